@@ -1,0 +1,55 @@
+* StrongARM comparator with NAND SR latch
+.subckt comparator INP INN STROBE DECISION VDD VSS
+
+* STROBE BUFFER
+XMB1 strobe_n STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u           $ 1/0.13
+XMB2 strobe_n STROBE VDD VDD sg13_lv_pmos w=2u l=0.13u           $ 2/0.13
+XMB3 clk strobe_n VSS VSS sg13_lv_nmos w=4u l=0.13u              $ 4/0.13
+XMB4 clk strobe_n VDD VDD sg13_lv_pmos w=8u l=0.13u              $ 8/0.13
+
+* STRONGARM
+XMT tail clk VSS VSS sg13_lv_nmos w=8u l=0.13u                   $ tail 8/0.13
+XM1 sense_p INP tail VSS sg13_lv_nmos w=8u l=0.5u                $ input pair 8/0.5
+XM2 sense_n INN tail VSS sg13_lv_nmos w=8u l=0.5u                $ input pair 8/0.5
+XM3 out_n out_p sense_p VSS sg13_lv_nmos w=4u l=0.13u            $ 4/0.13
+XM4 out_p out_n sense_n VSS sg13_lv_nmos w=4u l=0.13u            $ 4/0.13
+XM5 out_n out_p VDD VDD sg13_lv_pmos w=4u l=0.13u                $ 4/0.13
+XM6 out_p out_n VDD VDD sg13_lv_pmos w=4u l=0.13u                $ 4/0.13
+
+* PRECHARGE
+XM7 out_n clk VDD VDD sg13_lv_pmos w=2u l=0.13u                  $ 2/0.13
+XM8 out_p clk VDD VDD sg13_lv_pmos w=2u l=0.13u                  $ 2/0.13
+XM9 sense_p clk VDD VDD sg13_lv_pmos w=2u l=0.13u                $ 2/0.13
+XM10 sense_n clk VDD VDD sg13_lv_pmos w=2u l=0.13u               $ 2/0.13
+
+* ISOLATION
+* Two inverters on each side keep the latch's state-dependent load off the StrongARM
+* outputs. Loaded directly, the NAND inputs gave a systematic offset near 1.5 mV.
+XMI1 out_p_n out_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ 0.5/0.13
+XMI2 out_p_n out_p VDD VDD sg13_lv_pmos w=1u l=0.13u             $ 1/0.13
+XMI3 set_n out_p_n VSS VSS sg13_lv_nmos w=1u l=0.13u             $ 1/0.13
+XMI4 set_n out_p_n VDD VDD sg13_lv_pmos w=2u l=0.13u             $ 2/0.13
+XMI5 out_n_n out_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ 0.5/0.13
+XMI6 out_n_n out_n VDD VDD sg13_lv_pmos w=1u l=0.13u             $ 1/0.13
+XMI7 reset_n out_n_n VSS VSS sg13_lv_nmos w=1u l=0.13u           $ 1/0.13
+XMI8 reset_n out_n_n VDD VDD sg13_lv_pmos w=2u l=0.13u           $ 2/0.13
+
+* SR LATCH
+* set_n falls when INP is below INN and sets the latch.
+XML1 set_mid set_n VSS VSS sg13_lv_nmos w=2u l=0.13u             $ 2/0.13
+XML2 latch_p latch_n set_mid VSS sg13_lv_nmos w=2u l=0.13u       $ 2/0.13
+XML3 latch_p set_n VDD VDD sg13_lv_pmos w=1u l=0.13u             $ 1/0.13
+XML4 latch_p latch_n VDD VDD sg13_lv_pmos w=1u l=0.13u           $ 1/0.13
+XML5 reset_mid reset_n VSS VSS sg13_lv_nmos w=2u l=0.13u         $ 2/0.13
+XML6 latch_n latch_p reset_mid VSS sg13_lv_nmos w=2u l=0.13u     $ 2/0.13
+XML7 latch_n reset_n VDD VDD sg13_lv_pmos w=1u l=0.13u           $ 1/0.13
+XML8 latch_n latch_p VDD VDD sg13_lv_pmos w=1u l=0.13u           $ 1/0.13
+
+* OUTPUT BUFFER
+XMO1 decision_n latch_p VSS VSS sg13_lv_nmos w=1u l=0.13u        $ 1/0.13
+XMO2 decision_n latch_p VDD VDD sg13_lv_pmos w=2u l=0.13u        $ 2/0.13
+XMO3 DECISION decision_n VSS VSS sg13_lv_nmos w=2u l=0.13u       $ 2/0.13
+XMO4 DECISION decision_n VDD VDD sg13_lv_pmos w=4u l=0.13u       $ 4/0.13
+XMO5 dummy_n latch_n VSS VSS sg13_lv_nmos w=1u l=0.13u           $ balances the latch load
+XMO6 dummy_n latch_n VDD VDD sg13_lv_pmos w=2u l=0.13u           $ 2/0.13
+.ends

@@ -1,0 +1,60 @@
+import re
+import sys
+
+from measure import cli, rf
+from measure.compression import compression_points
+from measure.waveform import read_wrdata
+
+# FILE CONVENTION
+# Either one table of drive levels, or one transient record per level
+# (compression_0.txt, compression_1.txt, ...), never both.
+TABLE = "compression.txt"
+TABLE_COLUMNS = ("pin_dbm", "pout_dbm")
+RECORD = re.compile(r"compression_(\d+)\.txt")
+RECORD_VECTORS = {
+    "out_p": "v(rfout_p)",
+    "out_n": "v(rfout_n)",
+    "in_p": "v(rfin_p)",
+    "in_n": "v(rfin_n)",
+    "source_p": "i(vrfin_p)",
+    "source_n": "i(vrfin_n)",
+}
+FREQUENCY = 3.0e9
+LOAD_OHM = 50.0
+PERIODS = 10
+
+
+def record_powers(path):
+    columns = read_wrdata(path, RECORD_VECTORS.values())
+    wave = {key: columns[name] for key, name in RECORD_VECTORS.items()}
+    time = columns["time"]
+    p_in = rf.input_power(time, wave["in_p"], wave["source_p"], wave["in_n"], wave["source_n"], FREQUENCY, PERIODS)
+    p_out = rf.output_power(time, wave["out_p"], wave["out_n"], FREQUENCY, LOAD_OHM, PERIODS)
+    return rf.dbm(p_in), rf.dbm(p_out)
+
+
+def sweep(directory):
+    records = sorted(
+        (int(match.group(1)), path)
+        for path in directory.iterdir()
+        if (match := RECORD.fullmatch(path.name))
+    )
+    table = directory / TABLE
+    if table.exists() and records:
+        raise ValueError(f"{directory} holds both {TABLE} and per-level records")
+
+    if records:
+        levels = [record_powers(path) for _, path in records]
+        return [level[0] for level in levels], [level[1] for level in levels]
+    columns = read_wrdata(table, TABLE_COLUMNS[1:], scale=TABLE_COLUMNS[0])
+    return columns[TABLE_COLUMNS[0]], columns[TABLE_COLUMNS[1]]
+
+
+def figures(directory):
+    pin, pout = sweep(directory)
+    points = compression_points(pin, pout)
+    return {key: points[key] for key in ("op1db_dbm", "ip1db_dbm", "gain_ss_db")}
+
+
+if __name__ == "__main__":
+    sys.exit(cli.main(figures))

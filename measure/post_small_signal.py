@@ -1,0 +1,16 @@
+import sys
+
+from measure import cli, sparam
+
+# FILE CONVENTION
+# frequency, then S_1_1 to S_4_4 as complex column pairs, with ports
+# 1 to 4 on RFIN_P, RFIN_N, RFOUT_P and RFOUT_N at sparam.PORT_Z0
+FILE = "small_signal.txt"
+
+
+def figures(directory):
+    return sparam.summarize(directory / FILE)
+
+
+if __name__ == "__main__":
+    sys.exit(cli.main(figures))

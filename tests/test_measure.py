@@ -1,0 +1,349 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from measure import rf, sparam  # noqa: E402
+from measure.compression import compression_points  # noqa: E402
+from measure.waveform import WaveformError, read_wrdata  # noqa: E402
+
+FREQUENCY = 3.0e9
+
+
+def uneven_time(periods, seed=7):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2e-12, 3e-12, size=int(periods / FREQUENCY / 1.6e-12) + 50)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= periods / FREQUENCY]
+
+
+def ngspice(deck, folder):
+    shutil.copy(CASES / deck, folder / deck)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def post(module, folder):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run(
+        [sys.executable, "-m", f"measure.{module}"],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
+    )
+
+
+def printed(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def rapp_1db(gain_ss, p_sat, p):
+    ip1db = p_sat - gain_ss + (10 / p) * math.log10(10 ** (p / 10) - 1)
+    return ip1db, ip1db + gain_ss - 1
+
+
+# WRDATA READER
+
+def test_reads_transient_columns_by_name():
+    columns = read_wrdata(CASES / "wrdata_transient.txt", ["v(rfout_p)", "I(vrfin_p)"])
+    assert columns["time"][2] == pytest.approx(1e-14)
+    assert columns["v(rfout_p)"][-1] == pytest.approx(0.56341942849)
+    assert columns["i(vrfin_p)"][-1] == pytest.approx(-1.9676794077e-3)
+
+
+def test_reads_complex_pairs():
+    columns = read_wrdata(CASES / "wrdata_ac.txt", ["v(rfout_p)", "i(vrfin_p)"], scale="frequency", complex_values=True)
+    omega_rc = 2 * math.pi * columns["frequency"] * 50 * 1e-12
+    assert columns["v(rfout_p)"] == pytest.approx(1 / (1 + 1j * omega_rc), rel=1e-8)
+    assert columns["i(vrfin_p)"] == pytest.approx(-(1 - columns["v(rfout_p)"]) / 50, rel=1e-8)
+
+
+@pytest.mark.parametrize("case", [
+    "wrdata_missing.txt",
+    "wrdata_empty.txt",
+    "wrdata_header_only.txt",
+    "wrdata_no_header.txt",
+    "wrdata_short_row.txt",
+    "wrdata_text_value.txt",
+    "wrdata_nan.txt",
+])
+def test_garbled_file_raises(case):
+    with pytest.raises(WaveformError):
+        read_wrdata(CASES / case, ["v(rfout_p)"])
+
+
+def test_missing_vector_raises():
+    with pytest.raises(WaveformError, match="v\\(rfout_n\\)"):
+        read_wrdata(CASES / "wrdata_transient.txt", ["v(rfout_n)"])
+
+
+def test_wrong_scale_or_pairing_raises():
+    with pytest.raises(WaveformError):
+        read_wrdata(CASES / "wrdata_ac.txt", ["v(rfout_p)"])
+    with pytest.raises(WaveformError):
+        read_wrdata(CASES / "wrdata_transient.txt", ["v(rfout_p)"], complex_values=True)
+
+
+# FOURIER MEASUREMENTS
+
+def test_phasor_of_sine_on_uneven_grid():
+    time = uneven_time(14)
+    signal = 0.2 + 0.7 * np.cos(2 * np.pi * FREQUENCY * time + 0.3)
+    value = rf.phasor(time, signal, FREQUENCY, 10)
+    assert abs(value) == pytest.approx(0.7, rel=1e-3)
+    assert np.angle(value) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_window_is_the_last_periods():
+    time = uneven_time(20)
+    amplitude = np.where(time < 9.5 / FREQUENCY, 2.0, 1.0)
+    signal = amplitude * np.sin(2 * np.pi * FREQUENCY * time)
+    assert abs(rf.phasor(time, signal, FREQUENCY, 10)) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_differential_output_power():
+    time = uneven_time(12)
+    carrier = np.cos(2 * np.pi * FREQUENCY * time)
+    power = rf.output_power(time, 0.5 * carrier + 0.8, -0.5 * carrier + 0.8, FREQUENCY, 50.0, 10)
+    assert power == pytest.approx(1.0 / 100, rel=2e-3)
+    assert rf.output_power(time, carrier, carrier, FREQUENCY, 50.0, 10) < 1e-9
+
+
+def test_supply_power_sign_and_ripple():
+    time = uneven_time(12)
+    carrier = np.cos(2 * np.pi * FREQUENCY * time)
+    volts = 1.5 + 0.1 * carrier
+    amperes = -(0.02 + 0.01 * carrier)
+    assert rf.supply_power(time, volts, amperes, FREQUENCY, 10) == pytest.approx(0.0305, rel=1e-3)
+    assert rf.supply_power(time, volts, -amperes, FREQUENCY, 10) == pytest.approx(-0.0305, rel=1e-3)
+
+
+def test_input_power_from_source_current():
+    time = uneven_time(12)
+    carrier = np.cos(2 * np.pi * FREQUENCY * time)
+    power = rf.input_power(time, carrier, -carrier / 50, -carrier, carrier / 50, FREQUENCY, 10)
+    assert power == pytest.approx(0.02, rel=2e-3)
+
+
+def test_efficiencies():
+    assert rf.drain_efficiency(0.04, 0.1) == pytest.approx(0.4)
+    assert rf.power_added_efficiency(0.04, 0.004, 0.12) == pytest.approx(0.3)
+    assert rf.dbm(1e-3) == 0.0
+    assert rf.dbm(0.04) == pytest.approx(16.0206, abs=1e-4)
+    for bad in (0.0, -0.1):
+        with pytest.raises(ValueError):
+            rf.drain_efficiency(0.04, bad)
+        with pytest.raises(ValueError):
+            rf.dbm(bad)
+
+
+def test_bad_records_raise():
+    time = uneven_time(12)
+    signal = np.cos(2 * np.pi * FREQUENCY * time)
+    with pytest.raises(ValueError, match="shorter"):
+        rf.phasor(time, signal, FREQUENCY, 13)
+    backwards = time.copy()
+    backwards[100], backwards[101] = backwards[101], backwards[100]
+    with pytest.raises(ValueError, match="monotonic"):
+        rf.phasor(backwards, signal, FREQUENCY, 10)
+    holed = signal.copy()
+    holed[-50] = np.nan
+    with pytest.raises(ValueError):
+        rf.phasor(time, holed, FREQUENCY, 10)
+    with pytest.raises(ValueError):
+        rf.supply_power(time, signal, signal[:-1], FREQUENCY, 10)
+
+
+def test_large_signal_network_in_ngspice(tmp_path):
+    ngspice("large_signal_network.sp", tmp_path)
+    result = post("post_large_signal", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+
+    # 1 V sources behind 50 ohm, 25 ohm arms, 50 ohm load, 30 mW and 12 mW supplies
+    assert figures["psat_dbm"] == pytest.approx(10 * math.log10(2.5), abs=0.01)
+    assert figures["pin_dbm"] == pytest.approx(10 * math.log10(5.0), abs=0.01)
+    assert figures["drain_eff_pct"] == pytest.approx(100 * 2.5 / 30, abs=0.02)
+    assert figures["pae_pct"] == pytest.approx(100 * (2.5 - 5.0) / 42, abs=0.02)
+
+
+def test_large_signal_post_fails_on_bad_input(tmp_path):
+    result = post("post_large_signal", None)
+    assert result.returncode != 0 and result.stdout == ""
+
+    result = post("post_large_signal", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+    shutil.copy(CASES / "wrdata_transient.txt", tmp_path / "large_signal.txt")
+    result = post("post_large_signal", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# S-PARAMETERS
+
+def t_attenuator(series, shunt):
+    z = np.array([[[a + b, b], [b, a + b]] for a, b in zip(series, shunt)], dtype=complex)
+    return skrf.network.z2s(z, z0=50)
+
+
+def test_rollett_k_of_t_attenuator():
+    series = np.array([50.0, 10.0])
+    shunt = np.array([50.0, 100.0])
+    expected = 2 * ((series + shunt) / shunt) ** 2 - 1
+    assert sparam.rollett_k(t_attenuator(series, shunt)) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_k_min_picks_the_lowest_in_either_order(reverse):
+    series = np.array([50.0, 30.0, 10.0])
+    shunt = np.full(3, 50.0)
+    frequency = np.array([0.5e9, 6e9, 12e9])
+    if reverse:
+        series = series[::-1]
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=t_attenuator(series, shunt), z0=50)
+    k, k_frequency = sparam.k_min(network)
+    assert k == pytest.approx(2 * (60 / 50) ** 2 - 1)
+    assert k_frequency == (0.5e9 if reverse else 12e9)
+
+
+def test_k_min_needs_the_whole_band():
+    frequency = np.array([1e9, 3e9, 12e9])
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
+                           s=t_attenuator(np.full(3, 20.0), np.full(3, 50.0)), z0=50)
+    with pytest.raises(ValueError, match="band"):
+        sparam.k_min(network)
+    with pytest.raises(ValueError, match="GHz"):
+        sparam.gain_db(network, 2.0e9)
+
+
+def test_differential_network_in_ngspice(tmp_path):
+    ngspice("sparam_network.sp", tmp_path)
+    expected = tomllib.loads((CASES / "sparam_network.toml").read_text())
+    network = sparam.read_network(tmp_path / "sparam_network.txt")
+    two_port = sparam.differential_mode(network)
+    assert list(two_port.z0[0].real) == [100.0, 50.0]
+
+    # Half circuit closed form on every point
+    omega = 2 * np.pi * two_port.f
+    shunt = 1 / 200 + 1 / (20 + 1 / (1 / (1j * omega * 1e-9) + 1j * omega * 1e-12))
+    s21 = 2 * math.sqrt(50 * 25) / ((1 + 20 * shunt) * 25 + 20 + shunt * 50 * 25 + 50)
+    assert two_port.s[:, 1, 0] == pytest.approx(s21, rel=1e-6)
+    assert sparam.rollett_k(two_port.s) == pytest.approx(1 + 40 * shunt.real, rel=1e-6)
+    assert sparam.rollett_k(two_port.s) == pytest.approx(two_port.stability, rel=1e-9)
+
+    shutil.copy(tmp_path / "sparam_network.txt", tmp_path / "small_signal.txt")
+    result = post("post_small_signal", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert figures["gain_db"] == pytest.approx(expected["gain_db"], abs=1e-4)
+    assert figures["k_min"] == pytest.approx(expected["k_min"], abs=1e-5)
+    assert figures["k_min_freq_ghz"] == expected["k_min_freq_ghz"]
+
+
+def test_small_signal_post_fails_on_bad_input(tmp_path):
+    result = post("post_small_signal", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+    shutil.copy(CASES / "wrdata_ac.txt", tmp_path / "small_signal.txt")
+    result = post("post_small_signal", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# COMPRESSION
+
+def rapp_table():
+    columns = read_wrdata(CASES / "compression_rapp.txt", ["pout_dbm"], scale="pin_dbm")
+    return columns["pin_dbm"], columns["pout_dbm"]
+
+
+@pytest.mark.parametrize("order", ["rising", "falling", "shuffled"])
+def test_compression_of_rapp_sweep(order):
+    pin, pout = rapp_table()
+    index = np.arange(pin.size)
+    if order == "falling":
+        index = index[::-1]
+    elif order == "shuffled":
+        index = np.random.default_rng(3).permutation(index)
+    points = compression_points(pin[index], pout[index])
+    ip1db, op1db = rapp_1db(20.0, 18.0, 2.0)
+    assert points["gain_ss_db"] == pytest.approx(20.0, abs=1e-3)
+    assert points["ip1db_dbm"] == pytest.approx(ip1db, abs=0.02)
+    assert points["op1db_dbm"] == pytest.approx(op1db, abs=0.02)
+
+
+def test_compression_rejects_bad_sweeps():
+    pin, pout = rapp_table()
+    with pytest.raises(ValueError, match="compresses"):
+        compression_points(pin[:20], pout[:20])
+    with pytest.raises(ValueError, match="levels"):
+        compression_points(pin[-3:], pout[-3:])
+    with pytest.raises(ValueError, match="repeats"):
+        compression_points(np.append(pin, pin[5]), np.append(pout, pout[5] - 0.1))
+    holed = pout.copy()
+    holed[10] = np.nan
+    with pytest.raises(ValueError):
+        compression_points(pin, holed)
+    with pytest.raises(ValueError):
+        compression_points(pin, pout[:-1])
+
+
+def write_record(path, amplitude_in, amplitude_out, seed):
+    time = uneven_time(12, seed)
+    carrier = np.cos(2 * np.pi * FREQUENCY * time)
+    columns = [time, amplitude_out / 2 * carrier, -amplitude_out / 2 * carrier,
+               amplitude_in * carrier, -amplitude_in * carrier,
+               -amplitude_in / 50 * carrier, amplitude_in / 50 * carrier]
+    header = "time v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n)"
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=header, comments="")
+
+
+def test_compression_post_from_records_and_table(tmp_path):
+    pin, pout = rapp_table()
+    for index, (p_in, p_out) in enumerate(zip(pin, pout)):
+        # Pin over both 50 ohm pins is a^2/50, Pout into 50 ohm differential is b^2/100
+        amplitude_in = math.sqrt(50 * 1e-3 * 10 ** (p_in / 10))
+        amplitude_out = math.sqrt(100 * 1e-3 * 10 ** (p_out / 10))
+        write_record(tmp_path / f"compression_{index}.txt", amplitude_in, amplitude_out, index)
+    from_records = post("post_compression", tmp_path)
+    assert from_records.returncode == 0, from_records.stderr
+
+    table = tmp_path / "table"
+    table.mkdir()
+    shutil.copy(CASES / "compression_rapp.txt", table / "compression.txt")
+    from_table = post("post_compression", table)
+    assert from_table.returncode == 0, from_table.stderr
+
+    ip1db, op1db = rapp_1db(20.0, 18.0, 2.0)
+    for figures in (printed(from_records.stdout), printed(from_table.stdout)):
+        assert figures["op1db_dbm"] == pytest.approx(op1db, abs=0.03)
+        assert figures["ip1db_dbm"] == pytest.approx(ip1db, abs=0.03)
+        assert figures["gain_ss_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_compression_post_fails_on_bad_input(tmp_path):
+    result = post("post_compression", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+    shutil.copy(CASES / "compression_linear.txt", tmp_path / "compression.txt")
+    result = post("post_compression", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+    shutil.copy(CASES / "compression_rapp.txt", tmp_path / "compression.txt")
+    shutil.copy(CASES / "wrdata_transient.txt", tmp_path / "compression_0.txt")
+    result = post("post_compression", tmp_path)
+    assert result.returncode != 0 and "both" in result.stderr
