@@ -46,7 +46,8 @@ let r_sense = op1.drop_sense / (2m - 150u)
 let i_zero = op1.drop_ref / r_sense
 let i_step = 1m / r_sense
 echo "r_sense_ohm = $&r_sense"
-echo "i_zero_ma = $&i_zero"
+let i_zero_ma = 1e3 * i_zero
+echo "i_zero_ma = $&i_zero_ma"
 
 * STEP SWEEP
 * Each run raises the replica current by one step from V_SENSE - V_REF = +12 mV, and the

@@ -30,13 +30,14 @@ XMpk_p vcas_p vcas_p SENSE_P vcas_p sg13_lv_pmos w=100u l=0.13u ng=10
 XMpk_n vcas_n vcas_n SENSE_N vcas_n sg13_lv_pmos w=100u l=0.13u ng=10
 XCh_p vcas_p VSS cap_cmim w=80u l=80u                           $ hold, about 10 pF
 XCh_n vcas_n VSS cap_cmim w=80u l=80u
-XRh_p VDD_PA_REF vcas_p VSS rppd w=0.5u l=100u                  $ about 50 kohm bleed
-XRh_n VDD_PA_REF vcas_n VSS rppd w=0.5u l=100u
+XRh_p VDD_PA_REF vcas_p VSS rppd w=0.5u l=10u                   $ about 5 kohm bleed, settles in 0.2 us after power-up
+XRh_n VDD_PA_REF vcas_n VSS rppd w=0.5u l=10u
 
 * REPLICA
-* One tenth of both sides together, so it carries 2.0 mA when the core carries 20 mA.
-XMrcs x_rep VG_IN VSS VSS sg13_lv_nmos w=480u l=0.13u ng=80
-XMrcg V_SENSE VDD_PA_REF x_rep VSS sg13_hv_nmos w=240u l=0.45u ng=40
+* One tenth of both sides together, less 2.5%, because its drain sits 0.4 V below the core's
+* and the hv output conductance gives it that much more current at equal VG.
+XMrcs x_rep VG_IN VSS VSS sg13_lv_nmos w=468u l=0.13u ng=78
+XMrcg V_SENSE VDD_PA_REF x_rep VSS sg13_hv_nmos w=234u l=0.45u ng=39
 
 * SENSE AND REFERENCE RESISTORS
 * One 800 ohm unit: R_S is four in parallel, R_REF five in series, drawn interleaved.

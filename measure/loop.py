@@ -5,12 +5,14 @@ import numpy as np
 from measure.waveform import read_wrdata
 
 # SIGN CONVENTION
-# The loop runs from the driving node y to the loaded node x. ngspice gives the
-# branch current of a voltage source as the current into its + terminal, so the
-# deck puts the + terminal of the y-side probe on y and the - terminal of the
-# x-side probe on x, and both currents then flow in the loop direction. With
-# these signs T_v, T_i and T are positive real at low frequency for negative
-# feedback, and the phase margin is 180 degrees plus the angle of T.
+# The loop runs from the driving node y to the loaded node x. The voltage run
+# gives T_v = -V(y)/V(x) and the current run T_i = -I(y side)/I(x side), with
+# both currents flowing in the loop direction. ngspice gives the branch current
+# of a voltage source as the current into its + terminal, so the deck puts the
+# + terminal of the y-side probe on y and the - terminal of the x-side probe on
+# x. T_v, T_i and T are then positive at low frequency for negative feedback,
+# and the phase margin is 180 degrees plus the angle of T. The polarity of
+# either injection source cancels in its ratio.
 
 
 class LoopError(ValueError):
@@ -73,8 +75,8 @@ def stability(frequency, gain):
         side = "above" if abs(gain[0]) > 1 else "below"
         raise LoopError(f"|T| stays {side} 1 from {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz")
 
-    # Several crossings leave no single phase margin, and the lowest of them can
-    # hide a conditionally stable loop, so the Nyquist plot must be read instead.
+    # Several crossings leave no single phase margin, and even the lowest of them
+    # says nothing of conditional stability, so the run fails and lists them all.
     if len(crossings) > 1:
         listed = ", ".join(f"{hertz / 1e6:.4g} MHz ({margin:.1f} deg)" for hertz, margin in crossings)
         raise LoopError(f"|T| crosses 1 {len(crossings)} times: {listed}")

@@ -1,0 +1,28 @@
+* power-up stimulus and trim logic around eskel
+
+* SUPPLIES
+* Every rail ramps in 0.5 us through 0.1 ohm. RST_N is released at 1.5 us, after the rails
+* and IREF have settled, as the port table requires.
+Vvdd vdd_src 0 pwl(0 0 0.5u {vdd})
+Rvdd vdd_src vdd 0.1
+Vvdd_pa vdd_pa_src 0 pwl(0 0 0.5u {vdd_pa})
+Rvdd_pa vdd_pa_src vdd_pa 0.1
+Vvdd_pa_ref vdd_pa_ref_src 0 pwl(0 0 0.5u {vdd_pa})
+Rvdd_pa_ref vdd_pa_ref_src vdd_pa_ref 0.1
+Iiref 0 iref pwl(0 0 0.5u {iref})
+
+* CLOCK, RESET AND TESTER PINS
+Vclk clk_src 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
+Rrst rst_src rst_n 50
+Vovr ovr 0 0
+Voc4 oc4 0 0
+Voc3 oc3 0 0
+Voc2 oc2 0 0
+Voc1 oc1 0 0
+Voc0 oc0 0 0
+
+* TRIM LOGIC AND DUT
+Xlogic clk rst_n decision ovr oc4 oc3 oc2 oc1 oc0 tc4 tc3 tc2 tc1 tc0 round strobe done vdd 0 trim_logic
+Xdut rfin_p rfin_n rfout_p rfout_n vdd vdd_pa vdd_pa_ref 0 iref tc4 tc3 tc2 tc1 tc0 round strobe decision eskel
