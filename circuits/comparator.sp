@@ -1,4 +1,3 @@
-* StrongARM comparator with NAND SR latch
 .subckt comparator INP INN STROBE DECISION VDD VSS
 
 * STROBE BUFFER

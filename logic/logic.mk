@@ -1,5 +1,3 @@
-# Icarus image of the trim logic for ngspice d_cosim, built relative to the project root
-
 LOGIC_SOURCES := logic/trim_sar.sv logic/trim_sar_cosim.sv
 
 build/logic/trim_sar.vvp: $(LOGIC_SOURCES) logic/logic.mk

@@ -1,4 +1,3 @@
-* trim logic through d_cosim and Icarus
 .subckt trim_logic CLK RST_N DECISION OVERRIDE_EN OC4 OC3 OC2 OC1 OC0
 + TC4 TC3 TC2 TC1 TC0 ROUND STROBE DONE VDD VSS
 
