@@ -1,30 +1,32 @@
 Eskel gain compression at 3.0 GHz after its own trim
 .include circuits/eskel.sp
 .include benches/lib/trim_logic.inc
-.param iref=100u t_release=1.5u t_rf=5u rf_amp=0.03
+.param iref=100u t_release=1.5u
 .include benches/lib/powerup.inc
-.include benches/lib/rf_ports.inc
+
+* STEPPED SOURCE
+* After DONE the drive steps every 10 ns, from 5 us on, through ten levels. Each level gets
+* 30 periods, so the cascode hold nodes settle before the last ten are measured.
+Venv env 0 pwl(0 0 5u 0
++ 5u 0.02 5.01u 0.02 5.01u 0.05 5.02u 0.05 5.02u 0.1 5.03u 0.1 5.03u 0.15 5.04u 0.15
++ 5.04u 0.2 5.05u 0.2 5.05u 0.3 5.06u 0.3 5.06u 0.4 5.07u 0.4 5.07u 0.5 5.08u 0.5
++ 5.08u 0.7 5.09u 0.7 5.09u 1.0 5.1u 1.0)
+Bsig_p sig_p 0 v = v(env)*sin(6.283185307179586*3e9*(time-5u))
+Bsig_n sig_n 0 v = -v(env)*sin(6.283185307179586*3e9*(time-5u))
+Vrfin_p sig_p src_p 0
+Rsrc_p src_p rfin_p 50
+Vrfin_n sig_n src_n 0
+Rsrc_n src_n rfin_n 50
+Rload rfout_p rfout_n 50
 
 .option method=gear reltol=1e-4
 .control
 save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n)
+tran 5n 5.1u 0 5n
+let points = length(time)
+echo "points = $&points"
 set wr_singlescale
 set wr_vecnames
-let level = 0
-let points = 0
-
-* DRIVE SWEEP
-* One whole power-up and trim a level, because the logic has no state to carry between runs.
-foreach amp 0.03 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.85 1.0
-  alter @vrfin_p[sin] = [ 0 $amp 3e9 5u 0 0 ]
-  alter @vrfin_n[sin] = [ 0 $amp 3e9 5u 0 180 ]
-  tran 5n 5.012u 0 5n
-  let points = points + length(time)
-  set record = "compression_{$&level}.txt"
-  wrdata $record v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n)
-  let level = level + 1
-  destroy all
-end
-echo "points = $&points"
+wrdata compression_steps.txt v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n)
 .endc
 .end

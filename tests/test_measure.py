@@ -346,4 +346,33 @@ def test_compression_post_fails_on_bad_input(tmp_path):
     shutil.copy(CASES / "compression_rapp.txt", tmp_path / "compression.txt")
     shutil.copy(CASES / "wrdata_transient.txt", tmp_path / "compression_0.txt")
     result = post("post_compression", tmp_path)
-    assert result.returncode != 0 and "both" in result.stderr
+    assert result.returncode != 0 and "more than one form" in result.stderr
+
+
+def test_compression_post_from_stepped_record(tmp_path):
+    from measure import post_compression as stepped
+
+    pin, pout = rapp_table()
+    pick = np.arange(0, len(pin), max(1, len(pin) // 12))
+    pin, pout = pin[pick], pout[pick]
+    rng = np.random.default_rng(7)
+    steps = np.sort(rng.uniform(0, len(pin) * stepped.DWELL, 150 * len(pin) * 30))
+    end = [stepped.START + len(pin) * stepped.DWELL]
+    time = np.concatenate(([0.0, stepped.START / 2], stepped.START + steps, end))
+    level = np.clip(((time - stepped.START) / stepped.DWELL).astype(int), 0, len(pin) - 1)
+    amplitude_in = np.sqrt(50 * 1e-3 * 10 ** (pin[level] / 10))
+    amplitude_out = np.sqrt(100 * 1e-3 * 10 ** (pout[level] / 10))
+    carrier = np.cos(2 * np.pi * FREQUENCY * time)
+    columns = [time, amplitude_out / 2 * carrier, -amplitude_out / 2 * carrier,
+               amplitude_in * carrier, -amplitude_in * carrier,
+               -amplitude_in / 50 * carrier, amplitude_in / 50 * carrier]
+    header = "time v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n)"
+    np.savetxt(tmp_path / stepped.STEPPED, np.column_stack(columns), fmt="%.12e", header=header, comments="")
+
+    levels = stepped.stepped_powers(tmp_path / stepped.STEPPED)
+    assert [round(p, 2) for p, _ in levels] == pytest.approx(list(pin), abs=0.02)
+    assert [round(p, 2) for _, p in levels] == pytest.approx(list(pout), abs=0.02)
+
+    shutil.copy(CASES / "compression_rapp.txt", tmp_path / "compression.txt")
+    result = post("post_compression", tmp_path)
+    assert result.returncode != 0 and "more than one form" in result.stderr
