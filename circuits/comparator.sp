@@ -6,10 +6,19 @@ XMB2 strobe_n STROBE VDD VDD sg13_lv_pmos w=2u l=0.13u           $ 2/0.13
 XMB3 clk strobe_n VSS VSS sg13_lv_nmos w=4u l=0.13u              $ 4/0.13
 XMB4 clk strobe_n VDD VDD sg13_lv_pmos w=8u l=0.13u              $ 8/0.13
 
+* PREAMPLIFIER
+* A resistively loaded pair ahead of the latch, gain about 6, divides the latch's own offset
+* and keeps the latch's kickback off the sense networks.
+XMP1 pre_n INP pre_tail VSS sg13_lv_nmos w=40u l=0.5u ng=4       $ 40/0.5, about 1 mV sigma
+XMP2 pre_p INN pre_tail VSS sg13_lv_nmos w=40u l=0.5u ng=4
+XRP1 VDD pre_n VSS rppd w=1u l=19u                               $ about 5 kohm load
+XRP2 VDD pre_p VSS rppd w=1u l=19u
+XRPT pre_tail VSS VSS rppd w=1u l=22u                            $ about 100 uA tail at 1.1 V in
+
 * STRONGARM
-XMT tail clk VSS VSS sg13_lv_nmos w=8u l=0.13u                   $ tail 8/0.13
-XM1 sense_p INP tail VSS sg13_lv_nmos w=8u l=0.5u                $ input pair 8/0.5
-XM2 sense_n INN tail VSS sg13_lv_nmos w=8u l=0.5u                $ input pair 8/0.5
+XMT tail clk VSS VSS sg13_lv_nmos w=16u l=0.13u                  $ tail 16/0.13
+XM1 sense_p pre_p tail VSS sg13_lv_nmos w=16u l=0.26u ng=2       $ 16/0.26, wide for gm at the preamp's common mode
+XM2 sense_n pre_n tail VSS sg13_lv_nmos w=16u l=0.26u ng=2
 XM3 out_n out_p sense_p VSS sg13_lv_nmos w=4u l=0.13u            $ 4/0.13
 XM4 out_p out_n sense_n VSS sg13_lv_nmos w=4u l=0.13u            $ 4/0.13
 XM5 out_n out_p VDD VDD sg13_lv_pmos w=4u l=0.13u                $ 4/0.13

@@ -3,10 +3,10 @@
 
 * BIAS AND DRIVER
 Xbias IREF nbd VDD VSS bias
-Xdriver RFIN_P RFIN_N drv_p drv_n boost_p boost_n nbd VDD VSS driver
+Xdriver RFIN_P RFIN_N drv_p drv_n nbd VDD VSS driver
 
 * CORE WITH REPLICA, VG LOOP, DAC AND REFERENCE
-Xcore tap_p tap_n drv_p drv_n boost_p boost_n RFOUT_P RFOUT_N vg vg IREF
+Xcore tap_p tap_n drv_p drv_n vg vg IREF
 + TC4 TC3 TC2 TC1 TC0 ROUND v_sense v_ref VDD_PA_REF VDD VSS pa_core
 
 * OUTPUT NETWORK

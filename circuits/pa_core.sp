@@ -1,12 +1,55 @@
-.subckt pa_core TAP_P TAP_N DRV_P DRV_N BOOST_P BOOST_N SENSE_P SENSE_N VG_OUT VG_IN NB
+.subckt pa_core TAP_P TAP_N DRV_P DRV_N VG_OUT VG_IN NB
 + TC4 TC3 TC2 TC1 TC0 ROUND V_SENSE V_REF VDD_PA_REF VDD VSS
 + params: wcomp=100u
 
 * CORE, ONE SIDE EACH
-XMcs_p x_p gate_p VSS VSS sg13_lv_nmos w=2400u l=0.13u ng=400     $ 10 mA at VG near 0.44 V
-XMcg_p TAP_P cas_p x_p VSS sg13_hv_nmos w=1200u l=0.45u ng=200    $ half the lv width, wider was slower at 3 GHz
-XMcs_n x_n gate_n VSS VSS sg13_lv_nmos w=2400u l=0.13u ng=400
-XMcg_n TAP_N cas_n x_n VSS sg13_hv_nmos w=1200u l=0.45u ng=200
+* The kit's hv model puts about 35 ohm of gate resistance in series with every instance,
+* whatever its width or finger count. One 3600 um instance would filter its own gate at
+* 3 GHz, so the hv device is drawn and simulated as 30 cells of 120 um in parallel.
+* The kit draws one length error of about 2 nm for every lv instance, so the lv device is
+* 20 cells of 120 um. The replica then matches the core's average, not one cell.
+XMcg_p TAP_P vcas x_p VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=30
+XMcg_n TAP_N vcas x_n VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=30
+XMcs_p1 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p2 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p3 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p4 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p5 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p6 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p7 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p8 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p9 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p10 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p11 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p12 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p13 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p14 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p15 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p16 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p17 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p18 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p19 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_p20 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n1 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n2 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n3 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n4 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n5 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n6 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n7 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n8 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n9 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n10 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n11 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n12 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n13 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n14 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n15 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n16 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n17 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n18 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n19 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
+XMcs_n20 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
 
 * LV GATE DRIVE AND BIAS
 XCg_p DRV_P gate_p cap_cmim w=115u l=115u                       $ about 20 pF against about 4 pF of gate
@@ -14,30 +57,24 @@ XCg_n DRV_N gate_n cap_cmim w=115u l=115u
 XRg_p VG_IN gate_p VSS rppd w=0.5u l=10u                        $ about 5 kohm, keeps RF off VG
 XRg_n VG_IN gate_n VSS rppd w=0.5u l=10u
 
-* HV GATE DRIVE
-* Each hv gate is driven in phase with its own lv gate from the driver's boost tap, on top of
-* a cascode bias that rises from VDD_PA_REF under drive. A static 1.5 V gate passes about
-* 15 mA of fundamental at 3 GHz.
-XCc_p BOOST_P cas_p cap_cmim w=140u l=140u                      $ about 30 pF against about 3 pF of hv gate
-XCc_n BOOST_N cas_n cap_cmim w=140u l=140u
-XRc_p vcas_p cas_p VSS rppd w=0.5u l=4u                         $ about 2 kohm
-XRc_n vcas_n cas_n VSS rppd w=0.5u l=4u
-
-* ADAPTIVE CASCODE BIAS
-* The pmos peak detector charges vcas from the peaks of its own output line, so vcas equals
-* VDD_PA_REF at quiescent and the trim sees the same cascode bias as the replica.
-XMpk_p vcas_p vcas_p SENSE_P vcas_p sg13_lv_pmos w=100u l=0.13u ng=10
-XMpk_n vcas_n vcas_n SENSE_N vcas_n sg13_lv_pmos w=100u l=0.13u ng=10
-XCh_p vcas_p VSS cap_cmim w=80u l=80u                           $ hold, about 10 pF
-XCh_n vcas_n VSS cap_cmim w=80u l=80u
-XRh_p VDD_PA_REF vcas_p VSS rppd w=0.5u l=10u                   $ about 5 kohm bleed, settles in 0.2 us after power-up
-XRh_n VDD_PA_REF vcas_n VSS rppd w=0.5u l=10u
+* CASCODE BIAS
+* Both hv gates share one node, which is a virtual ground for the differential signal. The
+* MIM holds it for common mode and for the even harmonics.
+XRcas VDD_PA_REF vcas VSS rppd w=0.5u l=4u                       $ about 2 kohm
+XCcas vcas VSS cap_cmim w=160u l=160u                            $ about 38 pF
 
 * REPLICA
-* One tenth of both sides together, less 2.5%, because its drain sits 0.4 V below the core's
-* and the hv output conductance gives it that much more current at equal VG.
-XMrcs x_rep VG_IN VSS VSS sg13_lv_nmos w=468u l=0.13u ng=78
-XMrcg V_SENSE VDD_PA_REF x_rep VSS sg13_hv_nmos w=234u l=0.45u ng=39
+* One tenth of both sides together, less 2.5% on the lv cells because the replica drain sits
+* 0.4 V below the core drains and the cascode passes that much more current to it.
+XMrcg V_SENSE vcas x_rep VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=6
+XMrcs1 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
+XMrcs2 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
+XMrcs3 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
+XMrcs4 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
+XMrcs5 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
+XMrcs6 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
+XMrcs7 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
+XMrcs8 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
 
 * SENSE AND REFERENCE RESISTORS
 * One 800 ohm unit: R_S is four in parallel, R_REF five in series, drawn interleaved.
@@ -60,10 +97,10 @@ XMref V_REF_cas NB VSS VSS sg13_lv_nmos w=40u l=4u ng=4         $ 1:1 copy of IR
 XMrefc V_REF VDD V_REF_cas VSS sg13_hv_nmos w=10u l=0.45u       $ cascode, keeps R_REF's swing off the copy
 
 * VG GENERATOR
-* A 1/100 copy of one core side with its hv gate on VDD_PA_REF, so its lv drain sits where
+* A 1/100 copy of one core side with its hv gate on the cascode bias, so its lv drain sits where
 * the core's does. I_B enters the hv drain and a source follower closes the loop onto VG.
 XMgcs x_gen VG_IN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
-XMgcg gen VDD_PA_REF x_gen VSS sg13_hv_nmos w=12u l=0.45u ng=2
+XMgcg gen vcas x_gen VSS sg13_hv_nmos w=36u l=0.45u ng=6
 XMsf VDD gen VG_OUT VSS sg13_lv_nmos w=20u l=0.13u ng=2        $ source follower
 XMsfb VG_OUT NB VSS VSS sg13_lv_nmos w=20u l=4u ng=2           $ 50 uA follower bias
 XCcomp gen VSS cap_cmim w={wcomp} l={wcomp}                     $ dominant pole of the VG loop
@@ -121,8 +158,7 @@ Cw_tap_p TAP_P VSS 150f
 Cw_tap_n TAP_N VSS 150f
 Cw_gate_p gate_p VSS 80f
 Cw_gate_n gate_n VSS 80f
-Cw_cas_p cas_p VSS 80f
-Cw_cas_n cas_n VSS 80f
+Cw_vcas vcas VSS 80f
 Cw_vg VG_IN VSS 60f
 Cw_sense V_SENSE VSS 30f
 Cw_ref V_REF VSS 30f

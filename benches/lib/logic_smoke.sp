@@ -54,6 +54,7 @@ meas tran override_strobe max v(strobe) from=4.1u to=4.9u
 meas tran restart_done max v(done) from=4.9u to=7.8u
 meas tran second_done when v(done)=half rise=2
 meas tran second_code find code at=8.4u
+meas tran done_level max v(done)
 meas tran fifth_strobe when v(strobe)=half rise=5
 meas tran sixth_strobe when v(strobe)=half rise=6
 let points = length(time)

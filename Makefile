@@ -1,0 +1,38 @@
+# Eskel builds, benches and design runs
+
+SIGNOFF := signoff
+CONFIG := signoff/eskel.toml
+BENCHES := transformer trim bias_loop small_signal large_signal compression
+
+.PHONY: all test benches pytest signoff pending clean
+
+all: logic benches
+
+include logic/logic.mk
+-include design/design.mk
+
+# TYPICAL-CORNER BENCHES
+benches: logic
+	@for bench in $(BENCHES); do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# CI
+# The pending list is printed whatever the verdict, and the verdict sets the exit status.
+test: logic
+	python3 -m pytest
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	    $(MAKE) --no-print-directory pending; exit $$status
+
+pytest:
+	python3 -m pytest
+
+signoff: logic
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
