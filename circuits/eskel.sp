@@ -3,7 +3,7 @@
 
 * BIAS AND DRIVER
 Xbias IREF nbd VDD VSS bias
-Xdriver RFIN_P RFIN_N drv_p drv_n nbd VDD VSS driver
+Xdriver RFIN_P RFIN_N drv_p drv_n nbd VDD_PA_REF VDD VSS driver
 
 * CORE WITH REPLICA, VG LOOP, DAC AND REFERENCE
 Xcore tap_p tap_n drv_p drv_n vg vg IREF

@@ -64,17 +64,16 @@ XRcas VDD_PA_REF vcas VSS rppd w=0.5u l=4u                       $ about 2 kohm
 XCcas vcas VSS cap_cmim w=160u l=160u                            $ about 38 pF
 
 * REPLICA
-* One tenth of both sides together, less 2.5% on the lv cells because the replica drain sits
-* 0.4 V below the core drains and the cascode passes that much more current to it.
+* One tenth of both sides together, so it carries 2.0 mA when the core carries 20 mA.
 XMrcg V_SENSE vcas x_rep VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=6
-XMrcs1 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
-XMrcs2 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
-XMrcs3 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
-XMrcs4 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
-XMrcs5 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
-XMrcs6 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
-XMrcs7 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
-XMrcs8 x_rep VG_IN VSS VSS sg13_lv_nmos w=58.5u l=0.13u ng=10
+XMrcs1 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
+XMrcs2 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
+XMrcs3 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
+XMrcs4 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
+XMrcs5 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
+XMrcs6 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
+XMrcs7 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
+XMrcs8 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
 
 * SENSE AND REFERENCE RESISTORS
 * One 800 ohm unit: R_S is four in parallel, R_REF five in series, drawn interleaved.
@@ -93,8 +92,8 @@ XCks V_SENSE VSS cap_cmim w=58u l=58u                           $ about 5 pF eac
 XCkr V_REF VSS cap_cmim w=58u l=58u
 
 * REFERENCE COPY
-XMref V_REF_cas NB VSS VSS sg13_lv_nmos w=40u l=4u ng=4         $ 1:1 copy of IREF
-XMrefc V_REF VDD V_REF_cas VSS sg13_hv_nmos w=10u l=0.45u       $ cascode, keeps R_REF's swing off the copy
+XMref V_REF_cas NB VSS VSS sg13_lv_nmos w=39.1u l=4u ng=4       $ IREF less 2.3%, which nulls the replica and copy drain offsets at tt
+XMrefc V_REF vcas V_REF_cas VSS sg13_hv_nmos w=10u l=0.45u        $ gate on the cascode bias, so the copy's Vds matches the IREF diode's
 
 * VG GENERATOR
 * A 1/100 copy of one core side with its hv gate on the cascode bias, so its lv drain sits where

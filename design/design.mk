@@ -11,7 +11,7 @@ DESIGN_LOGIC := $(wildcard logic/*.sv)
 
 DESIGN_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 DESIGN_CROSSINGS := ss_cold_high ff_hot_low
-DESIGN_LOGIC_BENCHES := trim large_signal psat_fine late_pa_after late_pa_before trim_late_pa
+DESIGN_LOGIC_BENCHES := trim large_signal psat_fine psat_window late_pa_after late_pa_before trim_late_pa
 IREF_STEPS := 100u,100.485u,100.97u,101.455u,101.94u
 
 runs_of = $(foreach corner,$(2),$(DESIGN_RUNS)/$(1).$(corner).txt)
@@ -20,7 +20,7 @@ CORE_HALF_RUNS := $(call runs_of,core_half,tt ss_hot)
 END_CODES_RUNS := $(call runs_of,end_codes,$(DESIGN_CORNERS))
 REPLICA_RATIO_RUNS := $(call runs_of,replica_ratio,tt)
 IREF_STEP_RUNS := $(DESIGN_RUNS)/trim.tt_iref_step.txt
-PSAT_TMAX_RUNS := $(call runs_of,large_signal,tt) $(call runs_of,psat_fine,tt)
+PSAT_TMAX_RUNS := $(call runs_of,large_signal,tt) $(call runs_of,psat_window,tt) $(call runs_of,psat_fine,tt)
 LATE_PA_RUNS := $(call runs_of,late_pa_after,tt) $(call runs_of,late_pa_before,$(DESIGN_CORNERS)) \
     $(call runs_of,trim_late_pa,tt)
 COMPARATOR_TRIP_RUNS := $(call runs_of,comparator_trip,tt ss_cold ff_hot)
@@ -45,7 +45,20 @@ build/design/psat_fine.sp: benches/large_signal.sp
 	sed -e '1s/.*/Eskel saturated output power at 3.0 GHz, TMAX 2 ps throughout/' \
 	    -e 's/^tran 5n 5.012u 0 5n$$/tran 2p 5.012u 4.98u 2p/' $< > $@
 
+# The same deck at TMAX 5 ns, with a bench-only PWL source whose corners every 2 ps over the
+# RF window stop each step there. ngspice cannot change TMAX within a run, and every corner
+# restarts the integration at first order, so this check is no copy of the one above.
+build/design/psat_window.sp: benches/large_signal.sp
+	@mkdir -p $(@D)
+	grep -q '^\.control$$' $<
+	awk 'BEGIN { print "Eskel saturated output power at 3.0 GHz, 2 ps steps over the RF window" } \
+	    NR == 1 { next } \
+	    /^\.control$$/ { printf "Vgrid grid 0 pwl(0 0 4.999u 0"; \
+	        for (k = 0; k <= 6000; k++) printf "\n+ %.6fn %d", 5000 + 0.002 * k, k % 2; \
+	        print ")\nRgrid grid 0 1k" } { print }' $< > $@
+
 $(DESIGN_RUNS)/psat_fine.tt.txt: build/design/psat_fine.sp
+$(DESIGN_RUNS)/psat_window.tt.txt: build/design/psat_window.sp
 
 # ONE RUN
 $(DESIGN_RUNS)/%.txt: $(DESIGN_INPUTS)

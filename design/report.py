@@ -15,6 +15,7 @@ COLUMNS = {
     "replica_ratio": ["replica_ma", "core_ma", "replica_ratio", "sense_minus_ref_mv", "points"],
     "trim": ["trim_done", "trim_code", "iq_ma", "iq_pretrim_ma", "pq_mw", "points"],
     "large_signal": ["trim_done", "psat_dbm", "drain_eff_pct", "pae_pct", "driver_vds_peak_v", "points"],
+    "psat_window": ["trim_done", "psat_dbm", "drain_eff_pct", "pae_pct", "driver_vds_peak_v", "points"],
     "psat_fine": ["trim_done", "psat_dbm", "drain_eff_pct", "pae_pct", "driver_vds_peak_v", "points"],
     "late_pa_after": ["trim_done", "trim_code", "iq_ma", "iq_pretrim_ma", "points"],
     "late_pa_before": ["trim_done", "trim_code", "iq_ma", "iq_pretrim_ma", "points"],
@@ -159,9 +160,10 @@ def iref_step(rows):
 
 def psat_difference(rows):
     psat = {bench: number(require(values, "psat_dbm", bench)) for bench, _, values in rows}
-    if None in psat.values() or set(psat) != {"large_signal", "psat_fine"}:
-        raise RunError("psat of both runs is needed")
-    return f"psat_difference_db = {psat['psat_fine'] - psat['large_signal']:.3f}"
+    if None in psat.values() or "large_signal" not in psat or len(psat) < 2:
+        raise RunError("psat of the normal run and of a fine run is needed")
+    return "\n".join(f"psat_difference_db ({bench} less large_signal) = {value - psat['large_signal']:.3f}"
+                     for bench, value in psat.items() if bench != "large_signal")
 
 
 def replica_error(rows):

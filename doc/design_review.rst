@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work, and the cases below were found by working
+concrete examples through it. Each row gives the failing case, its severity, what the
+design does about it and the test or run that covers it now. Design runs are make targets
+whose results are kept in the design notes with the command that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With its gate held at VDD_PA the hv cascode passed about 32 mA of fundamental at
+       3 GHz against the 80 mA that 16 dBm needs.
+     - serious
+     - The loss came from the kit's hv model, which puts about 35 ohm in series with the
+       gate of every instance. The core's hv devices are 30 parallel cells of 120 um, and
+       their shared gate node is held by a 38 pF MIM. A static VCAS then passes about
+       100 mA, so neither the opposite-tap coupling nor the adaptive VCAS is used.
+     - ``make core-half``; large_signal at every corner; small_signal (K) at every corner
+   * - R2
+     - The driver's drain peaks near its breakdown at ff_cold with the drive that ss_hot
+       needs.
+     - serious
+     - The saturation drive is set once (0.25 V a side from 50 ohm) and the driver's
+       peak drain voltage is printed beside psat. The 1.8 V bound is met at tt with little
+       margin; see the design notes for the corners.
+     - large_signal prints ``driver_vds_peak_v`` at every corner; ``make crossings``
+   * - R3
+     - A VG diode at the wrong drain voltage made the spread before trim leave the DAC
+       range at ff_hot.
+     - serious
+     - The VG generator is a 1/100 copy of one core side, lv under hv, with its hv gate on
+       the cascode bias, closed by a source follower.
+     - trim at ff_hot and ss_cold in signoff; ``make end-codes``; bias_loop at every corner
+   * - R4
+     - Comparator kickback moved the trip point by about 15 LSB.
+     - serious
+     - Equal 5 pF MIM capacitors on V_SENSE and V_REF, and a resistively loaded preamplifier
+       ahead of the StrongARM latch.
+     - ``make comparator-trip``; iq_trimmed at every corner
+   * - R5
+     - The trim error budget did not close at 6%.
+     - serious
+     - R_S and R_REF come from one 800 ohm rppd unit. A half-LSB cell rounds the result at
+       DONE. The core and replica lv devices are split into cells, because the kit draws
+       one length error for each instance.
+     - iq_trimmed_mismatch (30 samples); ``make iref-step``
+   * - R6
+     - A shared supply pin read the replica and reference with the core.
+     - serious
+     - VDD_PA feeds the centre taps only. The replica, generator, DAC mirror and
+       resistors sit on VDD_PA_REF.
+     - trim prints ``vdd_pa_ma`` and ``vdd_pa_ref_ma``
+   * - R7
+     - Releasing the tester override left a stale code and a high DONE.
+     - serious
+     - OVERRIDE_EN passes a two-flop synchroniser, and its release loads code 16, holds
+       DONE low and restarts the search.
+     - the logic's self-checking bench, which is not built yet and is listed as pending
+   * - R8
+     - Without TMAX the RF benches ran for hours.
+     - serious
+     - Every transient sets TMAX and prints its point count. The RF drive starts after
+       DONE in the same transient.
+     - point counts in every bench; ``make psat-tmax``
+   * - R9
+     - "1/N of the core" was ambiguous, which could put the search at code 31.
+     - moderate
+     - The replica is one tenth of both sides together, less 2.5% for its lower drain
+       voltage.
+     - ``make replica-ratio``
+   * - R10
+     - A reversed winding passed a closed form written from the same netlist.
+     - moderate
+     - The transformer check also reproduces the lossless limit of the published
+       two-segment expression, 3.711 ohm.
+     - transformer bench; planted fault ``reverse_winding``
+   * - O1
+     - Equation (1) of the autotransformer paper does not describe its own one-segment
+       network.
+     - moderate
+     - The closed forms are derived from the simulated network. The published equations
+       are printed beside them for reference.
+     - transformer known-answer tests, with equation (1) kept as a listed miss
+   * - S1
+     - A trim that starts before VDD_PA is up sees no comparator input, ends at code 0 or
+       31 and still raises DONE.
+     - serious
+     - RST_N must stay low until VDD, VDD_PA, VDD_PA_REF and IREF have settled. The port
+       table and the datasheet state the rule.
+     - ``make late-pa`` runs both orders of power-up; see the design notes
