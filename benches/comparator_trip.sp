@@ -1,5 +1,5 @@
-* comparator trip point with the sense and reference networks
-.include ../circuits/comparator.sp
+Eskel comparator trip point with the sense and reference networks
+.include circuits/comparator.sp
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -7,16 +7,16 @@ Vdd vdd 0 {vdd}
 Vpa vdd_pa_ref 0 {vdd_pa}
 
 * SENSE AND REFERENCE NETWORKS
-* One 800 ohm rppd unit (w 3u, l 9u) throughout, R_S four in parallel, R_REF five in series
-XRS1 vdd_pa_ref v_sense 0 rppd w=3u l=9u
-XRS2 vdd_pa_ref v_sense 0 rppd w=3u l=9u
-XRS3 vdd_pa_ref v_sense 0 rppd w=3u l=9u
-XRS4 vdd_pa_ref v_sense 0 rppd w=3u l=9u
-XRR1 vdd_pa_ref ref1 0 rppd w=3u l=9u
-XRR2 ref1 ref2 0 rppd w=3u l=9u
-XRR3 ref2 ref3 0 rppd w=3u l=9u
-XRR4 ref3 ref4 0 rppd w=3u l=9u
-XRR5 ref4 v_ref 0 rppd w=3u l=9u
+* One 800 ohm rppd unit (w 2u, l 5.92u) throughout, R_S four in parallel, R_REF five in series
+XRS1 vdd_pa_ref v_sense 0 rppd w=2u l=5.92u
+XRS2 vdd_pa_ref v_sense 0 rppd w=2u l=5.92u
+XRS3 vdd_pa_ref v_sense 0 rppd w=2u l=5.92u
+XRS4 vdd_pa_ref v_sense 0 rppd w=2u l=5.92u
+XRR1 vdd_pa_ref ref1 0 rppd w=2u l=5.92u
+XRR2 ref1 ref2 0 rppd w=2u l=5.92u
+XRR3 ref2 ref3 0 rppd w=2u l=5.92u
+XRR4 ref3 ref4 0 rppd w=2u l=5.92u
+XRR5 ref4 v_ref 0 rppd w=2u l=5.92u
 XCS v_sense 0 cap_cmim w=58u l=58u
 XCR v_ref 0 cap_cmim w=58u l=58u
 

@@ -1,7 +1,7 @@
 Eskel gain compression at 3.0 GHz after its own trim
 .include circuits/eskel.sp
 .include benches/lib/trim_logic.inc
-.param iref=100u t_release=1.5u
+.param iref=100u t_pa=0 t_release=1.5u
 .include benches/lib/powerup.inc
 
 * STEPPED SOURCE

@@ -1,7 +1,8 @@
 Eskel power-up trim, no RF
 .include circuits/eskel.sp
 .include benches/lib/trim_logic.inc
-.param iref=100u t_release=1.5u
+.param iref=100u t_pa=0 t_release=1.5u
+.csparam t_release={t_release}
 .include benches/lib/powerup.inc
 
 * RF PORTS AT REST
@@ -12,25 +13,31 @@ Rload rfout_p rfout_n 50
 .option method=gear reltol=1e-4
 .control
 save i(vvdd) i(vvdd_pa) i(vvdd_pa_ref) v(vdd) v(vdd_pa) v(vdd_pa_ref) v(done) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(round)
-tran 5n 6u 0 5n
+* WINDOWS
+* The search takes 3.2 us from the release, and the idle figures are read 1 us after it.
+let t_stop = t_release + 4.5u
+let t_idle = t_release + 4u
+let t_pre_start = t_release - 0.2u
+let t_pre_end = t_release - 0.05u
+tran 5n $&t_stop 0 5n
 let points = length(time)
 echo "points = $&points"
 
 * IDLE FIGURES FROM THE TRANSIENT
-meas tran i_pa_pre avg i(vvdd_pa) from=1.3u to=1.45u
-meas tran i_pa avg i(vvdd_pa) from=5.5u to=6u
-meas tran i_ref avg i(vvdd_pa_ref) from=5.5u to=6u
-meas tran i_dd avg i(vvdd) from=5.5u to=6u
-meas tran v_done find v(done) at=6u
-meas tran b4 find v(tc4) at=6u
-meas tran b3 find v(tc3) at=6u
-meas tran b2 find v(tc2) at=6u
-meas tran b1 find v(tc1) at=6u
-meas tran b0 find v(tc0) at=6u
-meas tran v_round find v(round) at=6u
-meas tran v_dd find v(vdd) at=6u
-meas tran v_pa find v(vdd_pa) at=6u
-meas tran v_ref find v(vdd_pa_ref) at=6u
+meas tran i_pa_pre avg i(vvdd_pa) from=$&t_pre_start to=$&t_pre_end
+meas tran i_pa avg i(vvdd_pa) from=$&t_idle to=$&t_stop
+meas tran i_ref avg i(vvdd_pa_ref) from=$&t_idle to=$&t_stop
+meas tran i_dd avg i(vvdd) from=$&t_idle to=$&t_stop
+meas tran v_done find v(done) at=$&t_stop
+meas tran b4 find v(tc4) at=$&t_stop
+meas tran b3 find v(tc3) at=$&t_stop
+meas tran b2 find v(tc2) at=$&t_stop
+meas tran b1 find v(tc1) at=$&t_stop
+meas tran b0 find v(tc0) at=$&t_stop
+meas tran v_round find v(round) at=$&t_stop
+meas tran v_dd find v(vdd) at=$&t_stop
+meas tran v_pa find v(vdd_pa) at=$&t_stop
+meas tran v_ref find v(vdd_pa_ref) at=$&t_stop
 let iq_ma = -1000*i_pa
 let iq_pretrim_ma = -1000*i_pa_pre
 let vdd_pa_ma = -1000*i_pa

@@ -1,5 +1,5 @@
 .subckt driver RFIN_P RFIN_N OUT_P OUT_N NBD CASB VDD VSS
-+ params: ltank=0.75n ldamp=8u mcas=4
++ params: ltank=0.75n ldamp=8u
 
 * INPUT TERMINATION
 XRt_p RFIN_P VSS VSS rppd w=8u l=1.3u                        $ 50 ohm to ground
@@ -11,12 +11,14 @@ XRb_n NBD gate_n VSS rppd w=0.5u l=10u
 
 * CASCODE PAIR
 * The hv cascode takes the tank swing, so the lv device stays far inside its Vds bound at
-* the fast corners, where the tank swings most. It is split into cells for the same gate
-* resistance reason as the core's cascode.
+* the fast corners. Its gate sits on VDD_PA_REF, only 1.4 V at the slow corners, so the hv
+* device is 1440 um wide: with less, the lv drain falls into triode at the current peaks and
+* the drive to the core compresses at ss_hot. It is split into cells of 120 um for the same
+* gate resistance reason as the core's cascode.
 XM_p mid_p gate_p VSS VSS sg13_lv_nmos w=360u l=0.13u ng=60    $ 18 mA a side, 20 x the replica in bias
 XM_n mid_n gate_n VSS VSS sg13_lv_nmos w=360u l=0.13u ng=60
-XMc_p OUT_P CASB mid_p VSS sg13_hv_nmos w=120u l=0.45u ng=20 m={mcas}
-XMc_n OUT_N CASB mid_n VSS sg13_hv_nmos w=120u l=0.45u ng=20 m={mcas}
+XMc_p OUT_P CASB mid_p VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=12
+XMc_n OUT_N CASB mid_n VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=12
 
 * TANK
 Ltank_p VDD tank_p {ltank}                                   $ resonates the core lv gate

@@ -13,7 +13,7 @@ Xcore tap_p tap_n drv_p drv_n vg vg IREF
 * Two two-segment halves mirrored about the centre taps, which are the only load on VDD_PA.
 Xcoil_p tap_p VDD_PA RFOUT_P autotransformer2
 Xcoil_n tap_n VDD_PA RFOUT_N autotransformer2
-XCtune_p tap_p VSS cap_cmim w=50u l=50u                       $ with the hv drain, tunes the tap to 3 GHz
+XCtune_p tap_p VSS cap_cmim w=40u l=40u                       $ with the hv drain, tunes the tap to 3 GHz
 XCtune_n tap_n VSS cap_cmim w=50u l=50u
 
 * TRIM COMPARATOR

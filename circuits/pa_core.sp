@@ -4,12 +4,13 @@
 
 * CORE, ONE SIDE EACH
 * The kit's hv model puts about 35 ohm of gate resistance in series with every instance,
-* whatever its width or finger count. One 3600 um instance would filter its own gate at
-* 3 GHz, so the hv device is drawn and simulated as 30 cells of 120 um in parallel.
+* whatever its width or finger count. One wide instance would filter its own gate at 3 GHz,
+* so the hv device is drawn and simulated as 60 cells of 120 um in parallel. Its 7200 um
+* keep the lv drain out of deep triode at the current peaks with the gate at 1.4 V (ss_hot).
 * The kit draws one length error of about 2 nm for every lv instance, so the lv device is
 * 20 cells of 120 um. The replica then matches the core's average, not one cell.
-XMcg_p TAP_P vcas x_p VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=30
-XMcg_n TAP_N vcas x_n VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=30
+XMcg_p TAP_P vcas x_p VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=60
+XMcg_n TAP_N vcas x_n VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=60
 XMcs_p1 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
 XMcs_p2 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
 XMcs_p3 x_p gate_p VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
@@ -65,7 +66,7 @@ XCcas vcas VSS cap_cmim w=160u l=160u                            $ about 38 pF
 
 * REPLICA
 * One tenth of both sides together, so it carries 2.0 mA when the core carries 20 mA.
-XMrcg V_SENSE vcas x_rep VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=6
+XMrcg V_SENSE vcas x_rep VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=12
 XMrcs1 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
 XMrcs2 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
 XMrcs3 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
@@ -99,7 +100,7 @@ XMrefc V_REF vcas V_REF_cas VSS sg13_hv_nmos w=10u l=0.45u        $ gate on the 
 * A 1/100 copy of one core side with its hv gate on the cascode bias, so its lv drain sits where
 * the core's does. I_B enters the hv drain and a source follower closes the loop onto VG.
 XMgcs x_gen VG_IN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
-XMgcg gen vcas x_gen VSS sg13_hv_nmos w=36u l=0.45u ng=6
+XMgcg gen vcas x_gen VSS sg13_hv_nmos w=72u l=0.45u ng=12
 XMsf VDD gen VG_OUT VSS sg13_lv_nmos w=20u l=0.13u ng=2        $ source follower
 XMsfb VG_OUT NB VSS VSS sg13_lv_nmos w=20u l=4u ng=2           $ 50 uA follower bias
 XCcomp gen VSS cap_cmim w={wcomp} l={wcomp}                     $ dominant pole of the VG loop

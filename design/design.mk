@@ -1,42 +1,31 @@
 # DESIGN RUNS
-# Review runs outside CI. Each run is one bench at one corner, kept in build/design/runs as
-# BENCH.CORNER.txt, and each target prints its runs as tables into build/design/TARGET.txt.
+# Review runs outside CI. Each target runs its benches through signoff sim on the design
+# configuration and keeps the printed figures in build/design/TARGET.txt.
 
 DESIGN_CONFIG := design/runs.toml
-DESIGN_RUNS := build/design/runs
-DESIGN_SIM := signoff sim $(DESIGN_CONFIG) --samples 0 -j 1
-DESIGN_REPORT := python3 design/report.py
-DESIGN_INPUTS := $(DESIGN_CONFIG) design/report.py $(wildcard circuits/*.sp benches/*.sp benches/lib/*.inc benches/design/*.sp benches/design/*.py)
-DESIGN_LOGIC := $(wildcard logic/*.sv)
-
-DESIGN_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-DESIGN_CROSSINGS := ss_cold_high ff_hot_low
-DESIGN_LOGIC_BENCHES := trim large_signal psat_fine psat_window late_pa_after late_pa_before trim_late_pa
-IREF_STEPS := 100u,100.485u,100.97u,101.455u,101.94u
-
-runs_of = $(foreach corner,$(2),$(DESIGN_RUNS)/$(1).$(corner).txt)
-
-CORE_HALF_RUNS := $(call runs_of,core_half,tt ss_hot)
-END_CODES_RUNS := $(call runs_of,end_codes,$(DESIGN_CORNERS))
-REPLICA_RATIO_RUNS := $(call runs_of,replica_ratio,tt)
-IREF_STEP_RUNS := $(DESIGN_RUNS)/trim.tt_iref_step.txt
-PSAT_TMAX_RUNS := $(call runs_of,large_signal,tt) $(call runs_of,psat_window,tt) $(call runs_of,psat_fine,tt)
-LATE_PA_RUNS := $(call runs_of,late_pa_after,tt) $(call runs_of,late_pa_before,$(DESIGN_CORNERS)) \
-    $(call runs_of,trim_late_pa,tt)
-COMPARATOR_TRIP_RUNS := $(call runs_of,comparator_trip,tt ss_cold ff_hot)
-CROSSINGS_RUNS := $(call runs_of,bias_loop,$(DESIGN_CROSSINGS)) $(call runs_of,end_codes,$(DESIGN_CROSSINGS)) \
-    $(call runs_of,comparator_trip,$(DESIGN_CROSSINGS)) $(call runs_of,trim,$(DESIGN_CROSSINGS)) \
-    $(call runs_of,large_signal,$(DESIGN_CROSSINGS) ss_hot_driver)
-
+DESIGN_JOBS ?= 4
+DESIGN_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+DESIGN_CROSSINGS := ss_cold_high,ff_hot_low
+IREF_STEPS := 100e-6,100.485e-6,100.97e-6,101.455e-6,101.94e-6
 DESIGN_TARGETS := core-half end-codes replica-ratio iref-step psat-tmax late-pa comparator-trip crossings
 
-# LOGIC IMAGE
-# The co-simulated benches read build/logic/trim_sar_cosim.inc, which logic/logic.mk writes.
-.PHONY: design-logic
-design-logic:
-	$(MAKE) -f logic/logic.mk logic
+comma := ,
 
-# FINE-STEP DECK
+# RECORD
+# $(call design_record,RUN,BENCHES AND OPTIONS) runs signoff sim into build/design/RUN and
+# keeps its output in build/design/RUN.txt, only when it ends without an error.
+define design_record
+	@mkdir -p build/design
+	signoff sim $(DESIGN_CONFIG) $(2) --samples 0 -j $(DESIGN_JOBS) --out build/design/$(1) \
+	    > build/design/$(1).part 2>&1 || { cat build/design/$(1).part; exit 1; }
+	@mv build/design/$(1).part build/design/$(1).txt
+	@cat build/design/$(1).txt
+endef
+
+.PHONY: design-runs $(DESIGN_TARGETS)
+design-runs: $(DESIGN_TARGETS)
+
+# FINE-STEP DECKS
 # The large_signal deck with TMAX 2 ps from start to end. Only the RF window is stored, which
 # leaves the trim and RF figures unchanged.
 build/design/psat_fine.sp: benches/large_signal.sp
@@ -57,43 +46,30 @@ build/design/psat_window.sp: benches/large_signal.sp
 	        for (k = 0; k <= 6000; k++) printf "\n+ %.6fn %d", 5000 + 0.002 * k, k % 2; \
 	        print ")\nRgrid grid 0 1k" } { print }' $< > $@
 
-$(DESIGN_RUNS)/psat_fine.tt.txt: build/design/psat_fine.sp
-$(DESIGN_RUNS)/psat_window.tt.txt: build/design/psat_window.sp
-
-# ONE RUN
-$(DESIGN_RUNS)/%.txt: $(DESIGN_INPUTS)
-	@mkdir -p $(@D)
-	$(DESIGN_REPORT) run $@ $(basename $*) -- $(DESIGN_SIM) $(basename $*) \
-	    --corner $(subst .,,$(suffix $*)) --out $(DESIGN_RUNS)/$*
-
-$(IREF_STEP_RUNS): $(DESIGN_INPUTS)
-	@mkdir -p $(@D)
-	$(DESIGN_REPORT) run $@ trim -- $(DESIGN_SIM) trim --corner tt --at iref=$(IREF_STEPS) \
-	    --out $(DESIGN_RUNS)/trim.tt_iref_step
-
-# Runs of benches with the trim logic wait for its image and follow its sources.
-DESIGN_ALL_RUNS := $(sort $(CORE_HALF_RUNS) $(END_CODES_RUNS) $(REPLICA_RATIO_RUNS) $(IREF_STEP_RUNS) \
-    $(PSAT_TMAX_RUNS) $(LATE_PA_RUNS) $(COMPARATOR_TRIP_RUNS) $(CROSSINGS_RUNS))
-$(filter $(foreach bench,$(DESIGN_LOGIC_BENCHES),$(DESIGN_RUNS)/$(bench).%),$(DESIGN_ALL_RUNS)): \
-    $(DESIGN_LOGIC) | design-logic
-
 # TARGETS
-define design_target
-.PHONY: $(1)
-$(1): build/design/$(1).txt
-	@cat $$<
-build/design/$(1).txt: $(2)
-	$$(DESIGN_REPORT) table $(1) $$^ > $$@.part && mv $$@.part $$@
-endef
+core-half:
+	$(call design_record,$@,core_half --corner tt$(comma)ss_hot)
 
-$(eval $(call design_target,core-half,$(CORE_HALF_RUNS)))
-$(eval $(call design_target,end-codes,$(END_CODES_RUNS)))
-$(eval $(call design_target,replica-ratio,$(REPLICA_RATIO_RUNS)))
-$(eval $(call design_target,iref-step,$(IREF_STEP_RUNS)))
-$(eval $(call design_target,psat-tmax,$(PSAT_TMAX_RUNS)))
-$(eval $(call design_target,late-pa,$(LATE_PA_RUNS)))
-$(eval $(call design_target,comparator-trip,$(COMPARATOR_TRIP_RUNS)))
-$(eval $(call design_target,crossings,$(CROSSINGS_RUNS)))
+end-codes:
+	$(call design_record,$@,end_codes --corner $(DESIGN_CORNERS))
 
-.PHONY: design-runs
-design-runs: $(DESIGN_TARGETS)
+replica-ratio:
+	$(call design_record,$@,replica_ratio --corner tt)
+
+iref-step: logic
+	$(call design_record,$@,trim --corner tt --at iref=$(IREF_STEPS))
+
+psat-tmax: logic build/design/psat_fine.sp build/design/psat_window.sp
+	$(call design_record,$@,large_signal psat_window psat_fine --corner tt)
+
+# RST_N is released at 1.5 us, before VDD_PA and VDD_PA_REF rise from 2 us.
+late-pa: logic
+	$(call design_record,$@,trim --corner $(DESIGN_CORNERS) --at t_pa=2e-6 --at t_release=1.5e-6)
+
+comparator-trip:
+	$(call design_record,$@,comparator_trip --corner tt$(comma)ss_cold$(comma)ff_hot)
+
+crossings: logic
+	$(call design_record,$@,bias_loop end_codes comparator_trip trim large_signal \
+	    --corner $(DESIGN_CROSSINGS))
+	$(call design_record,$@-driver,large_signal --corner ss_hot_driver)

@@ -15,7 +15,7 @@ TRIM_DECK = """Eskel trim before the S-parameter run
 .include {netlist}
 .include {root}/circuits/eskel.sp
 .include {root}/benches/lib/trim_logic.inc
-.param iref=100u t_release=1.5u
+.param iref=100u t_pa=0 t_release=1.5u
 .include {root}/benches/lib/powerup.inc
 Rin_p rfin_p 0 50
 Rin_n rfin_n 0 50

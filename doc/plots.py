@@ -1,0 +1,62 @@
+"""Draws the datasheet plots from the records of a signoff run at tt."""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from measure.compression import compression_points
+from measure.post_compression import stepped_powers
+from measure.waveform import read_wrdata
+
+RUNS = Path("build/signoff/eskel/spec")
+OUT = Path("doc")
+WINDOW = 2e-9                                   # last six periods of the saturated record
+
+
+def compression(record, target):
+    levels = stepped_powers(record)
+    pin = np.array([level[0] for level in levels])
+    pout = np.array([level[1] for level in levels])
+    points = compression_points(pin, pout)
+
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    axes.plot(pin, pout, "o-", label="output power")
+    axes.plot(pin, pout - pin, "s--", label="gain")
+    axes.axhline(points["op1db_dbm"], color="grey", linewidth=0.8)
+    axes.set_xlabel("input power (dBm)")
+    axes.set_ylabel("dBm, dB")
+    axes.set_title("Eskel at 3.0 GHz, tt, schematic")
+    axes.grid(True, linewidth=0.4)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def waveform(record, target):
+    columns = read_wrdata(record, ["v(rfout_p)", "v(rfout_n)"])
+    time = columns["time"]
+    keep = time >= time[-1] - WINDOW
+    differential = columns["v(rfout_p)"][keep] - columns["v(rfout_n)"][keep]
+
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    axes.plot(1e9 * (time[keep] - time[keep][0]), differential)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("RFOUT_P - RFOUT_N (V)")
+    axes.set_title("Saturated output into 50 ohm, tt, schematic")
+    axes.grid(True, linewidth=0.4)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+def main():
+    compression(RUNS / "compression/tt/compression_steps.txt", OUT / "compression.png")
+    waveform(RUNS / "large_signal/tt/large_signal.txt", OUT / "output_waveform.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
