@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/eskel.toml
 BENCHES := transformer trim bias_loop small_signal large_signal compression
 
-.PHONY: all test benches pytest signoff pending clean
+.PHONY: all test benches pytest signoff pending plots clean
 
 all: logic benches
 
@@ -29,6 +29,11 @@ pytest:
 
 signoff: logic
 	$(SIGNOFF) run $(CONFIG)
+
+# DATASHEET PLOTS
+# Drawn from the tt records of the last signoff run.
+plots:
+	python3 -m doc.plots
 
 pending:
 	@echo "Pending (signoff/pending):"

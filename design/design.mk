@@ -25,18 +25,10 @@ endef
 .PHONY: design-runs $(DESIGN_TARGETS)
 design-runs: $(DESIGN_TARGETS)
 
-# FINE-STEP DECKS
-# The large_signal deck with TMAX 2 ps from start to end. Only the RF window is stored, which
-# leaves the trim and RF figures unchanged.
-build/design/psat_fine.sp: benches/large_signal.sp
-	@mkdir -p $(@D)
-	grep -q '^tran 5n 5.012u 0 5n$$' $<
-	sed -e '1s/.*/Eskel saturated output power at 3.0 GHz, TMAX 2 ps throughout/' \
-	    -e 's/^tran 5n 5.012u 0 5n$$/tran 2p 5.012u 4.98u 2p/' $< > $@
-
-# The same deck at TMAX 5 ns, with a bench-only PWL source whose corners every 2 ps over the
-# RF window stop each step there. ngspice cannot change TMAX within a run, and every corner
-# restarts the integration at first order, so this check is no copy of the one above.
+# FINE-STEP DECK
+# The large_signal deck with a bench-only PWL source whose corners, every 2 ps over the RF
+# window, bound each step there to 2 ps. ngspice cannot change TMAX within a run, and TMAX
+# 2 ps from the start would take millions of steps over the trim.
 build/design/psat_window.sp: benches/large_signal.sp
 	@mkdir -p $(@D)
 	grep -q '^\.control$$' $<
@@ -59,8 +51,8 @@ replica-ratio:
 iref-step: logic
 	$(call design_record,$@,trim --corner tt --at iref=$(IREF_STEPS))
 
-psat-tmax: logic build/design/psat_fine.sp build/design/psat_window.sp
-	$(call design_record,$@,large_signal psat_window psat_fine --corner tt)
+psat-tmax: logic build/design/psat_window.sp
+	$(call design_record,$@,large_signal psat_window --corner tt)
 
 # RST_N is released at 1.5 us, before VDD_PA and VDD_PA_REF rise from 2 us.
 late-pa: logic

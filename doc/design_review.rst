@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, and the cases below were found by working
-concrete examples through it. Each row gives the failing case, its severity, what the
+concrete examples through it. S1 came from a second reading of the plan and the
+specification. Each row gives the failing case, its severity, what the
 design does about it and the test or run that covers it now. Design runs are make targets
 whose results are kept in the design notes with the command that made them.
 
@@ -20,17 +21,18 @@ whose results are kept in the design notes with the command that made them.
        3 GHz against the 80 mA that 16 dBm needs.
      - serious
      - The loss came from the kit's hv model, which puts about 35 ohm in series with the
-       gate of every instance. The core's hv devices are 30 parallel cells of 120 um, and
-       their shared gate node is held by a 38 pF MIM. A static VCAS then passes about
-       100 mA, so neither the opposite-tap coupling nor the adaptive VCAS is used.
+       gate of every instance. The core's hv devices are 60 parallel cells of 120 um a
+       side, and their shared gate node is held by a 38 pF MIM. A static VCAS then passes
+       120 mA at tt and 91 mA at ss_hot, so neither the opposite-tap coupling nor the
+       adaptive VCAS is used.
      - ``make core-half``; large_signal at every corner; small_signal (K) at every corner
    * - R2
      - The driver's drain peaks near its breakdown at ff_cold with the drive that ss_hot
        needs.
      - serious
-     - The saturation drive is set once (0.25 V a side from 50 ohm) and the driver's
-       peak drain voltage is printed beside psat. The 1.8 V bound is met at tt with little
-       margin; see the design notes for the corners.
+     - The saturation drive is set once (0.35 V a side from 50 ohm). The driver is
+       cascoded by an hv device, so its lv drain peaks at 0.79 V at the fast corners,
+       and the hv drain takes the tank swing.
      - large_signal prints ``driver_vds_peak_v`` at every corner; ``make crossings``
    * - R3
      - A VG diode at the wrong drain voltage made the spread before trim leave the DAC
@@ -68,13 +70,15 @@ whose results are kept in the design notes with the command that made them.
      - Without TMAX the RF benches ran for hours.
      - serious
      - Every transient sets TMAX and prints its point count. The RF drive starts after
-       DONE in the same transient.
+       DONE in the same transient. psat with every step in the RF window bounded to 2 ps
+       differs by 0.004 dB.
      - point counts in every bench; ``make psat-tmax``
    * - R9
      - "1/N of the core" was ambiguous, which could put the search at code 31.
      - moderate
-     - The replica is one tenth of both sides together, less 2.5% for its lower drain
-       voltage.
+     - The replica is one tenth of both sides together, in the core's cells. The
+       reference copy is 2.3% narrower than the IREF diode, which offsets the replica's
+       lower drain voltage.
      - ``make replica-ratio``
    * - R10
      - A reversed winding passed a closed form written from the same netlist.
@@ -90,9 +94,11 @@ whose results are kept in the design notes with the command that made them.
        are printed beside them for reference.
      - transformer known-answer tests, with equation (1) kept as a listed miss
    * - S1
-     - A trim that starts before VDD_PA is up sees no comparator input, ends at code 0 or
-       31 and still raises DONE.
+     - A trim released while VDD_PA_REF is still down takes its first decisions from a
+       comparator without input. It ends at a wrong code with DONE high (17.2 mA at
+       ss_cold, 23.9 mA at ff_hot).
      - serious
      - RST_N must stay low until VDD, VDD_PA, VDD_PA_REF and IREF have settled. The port
        table and the datasheet state the rule.
-     - ``make late-pa`` runs both orders of power-up; see the design notes
+     - rows startup_vdd_pa_last and iq_trimmed_vdd_pa_last at every corner; ``make
+       late-pa`` shows the wrong code when RST_N is released first

@@ -26,7 +26,7 @@ def compression(record, target):
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     axes.plot(pin, pout, "o-", label="output power")
     axes.plot(pin, pout - pin, "s--", label="gain")
-    axes.axhline(points["op1db_dbm"], color="grey", linewidth=0.8)
+    axes.axhline(points["op1db_dbm"], color="grey", linewidth=0.8, label="output 1 dB compression")
     axes.set_xlabel("input power (dBm)")
     axes.set_ylabel("dBm, dB")
     axes.set_title("Eskel at 3.0 GHz, tt, schematic")

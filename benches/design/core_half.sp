@@ -31,8 +31,8 @@ Vdrain_p tap_p drain_p 0                                        $ hv drain curre
 Vdrain_n tap_n drain_n 0
 Xcoil_p tap_p vdd_pa out_p autotransformer2
 Xcoil_n tap_n vdd_pa out_n autotransformer2
-XCtune_p tap_p 0 cap_cmim w=50u l=50u
-XCtune_n tap_n 0 cap_cmim w=50u l=50u
+XCtune_p tap_p 0 cap_cmim w=40u l=40u
+XCtune_n tap_n 0 cap_cmim w=40u l=40u
 Cw_out_p out_p 0 100f
 Cw_out_n out_n 0 100f
 Rload out_p out_n 50
