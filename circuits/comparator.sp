@@ -1,10 +1,10 @@
 .subckt comparator INP INN STROBE DECISION VDD VSS
 
 * STROBE BUFFER
-XMB1 strobe_n STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u           $ 1/0.13
-XMB2 strobe_n STROBE VDD VDD sg13_lv_pmos w=2u l=0.13u           $ 2/0.13
-XMB3 clk strobe_n VSS VSS sg13_lv_nmos w=4u l=0.13u              $ 4/0.13
-XMB4 clk strobe_n VDD VDD sg13_lv_pmos w=8u l=0.13u              $ 8/0.13
+XMB1 strobe_n STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u           $ light load on the logic output
+XMB2 strobe_n STROBE VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMB3 clk strobe_n VSS VSS sg13_lv_nmos w=4u l=0.13u              $ fanout 4, drives the tail and precharge gates
+XMB4 clk strobe_n VDD VDD sg13_lv_pmos w=8u l=0.13u
 
 * PREAMPLIFIER
 * A resistively loaded pair ahead of the latch, gain about 6, divides the latch's own offset
@@ -16,48 +16,48 @@ XRP2 VDD pre_p VSS rppd w=1u l=19u
 XRPT pre_tail VSS VSS rppd w=1u l=22u                            $ about 100 uA tail at 1.1 V in
 
 * STRONGARM
-XMT tail clk VSS VSS sg13_lv_nmos w=16u l=0.13u                  $ tail 16/0.13
+XMT tail clk VSS VSS sg13_lv_nmos w=16u l=0.13u                  $ as wide as one input device, fast regeneration
 XM1 sense_p pre_p tail VSS sg13_lv_nmos w=16u l=0.26u ng=2       $ 16/0.26, wide for gm at the preamp's common mode
 XM2 sense_n pre_n tail VSS sg13_lv_nmos w=16u l=0.26u ng=2
-XM3 out_n out_p sense_p VSS sg13_lv_nmos w=4u l=0.13u            $ 4/0.13
-XM4 out_p out_n sense_n VSS sg13_lv_nmos w=4u l=0.13u            $ 4/0.13
-XM5 out_n out_p VDD VDD sg13_lv_pmos w=4u l=0.13u                $ 4/0.13
-XM6 out_p out_n VDD VDD sg13_lv_pmos w=4u l=0.13u                $ 4/0.13
+XM3 out_n out_p sense_p VSS sg13_lv_nmos w=4u l=0.13u            $ small cross pair, little load on the sense nodes
+XM4 out_p out_n sense_n VSS sg13_lv_nmos w=4u l=0.13u
+XM5 out_n out_p VDD VDD sg13_lv_pmos w=4u l=0.13u
+XM6 out_p out_n VDD VDD sg13_lv_pmos w=4u l=0.13u
 
 * PRECHARGE
-XM7 out_n clk VDD VDD sg13_lv_pmos w=2u l=0.13u                  $ 2/0.13
-XM8 out_p clk VDD VDD sg13_lv_pmos w=2u l=0.13u                  $ 2/0.13
-XM9 sense_p clk VDD VDD sg13_lv_pmos w=2u l=0.13u                $ 2/0.13
-XM10 sense_n clk VDD VDD sg13_lv_pmos w=2u l=0.13u               $ 2/0.13
+XM7 out_n clk VDD VDD sg13_lv_pmos w=2u l=0.13u                  $ precharge within the 50 ns low phase
+XM8 out_p clk VDD VDD sg13_lv_pmos w=2u l=0.13u
+XM9 sense_p clk VDD VDD sg13_lv_pmos w=2u l=0.13u
+XM10 sense_n clk VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * ISOLATION
 * Two inverters on each side keep the latch's state-dependent load off the StrongARM
 * outputs. Loaded directly, the NAND inputs gave a systematic offset near 1.5 mV.
-XMI1 out_p_n out_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ 0.5/0.13
-XMI2 out_p_n out_p VDD VDD sg13_lv_pmos w=1u l=0.13u             $ 1/0.13
-XMI3 set_n out_p_n VSS VSS sg13_lv_nmos w=1u l=0.13u             $ 1/0.13
-XMI4 set_n out_p_n VDD VDD sg13_lv_pmos w=2u l=0.13u             $ 2/0.13
-XMI5 out_n_n out_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ 0.5/0.13
-XMI6 out_n_n out_n VDD VDD sg13_lv_pmos w=1u l=0.13u             $ 1/0.13
-XMI7 reset_n out_n_n VSS VSS sg13_lv_nmos w=1u l=0.13u           $ 1/0.13
-XMI8 reset_n out_n_n VDD VDD sg13_lv_pmos w=2u l=0.13u           $ 2/0.13
+XMI1 out_p_n out_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u           $ smallest load on the latch node
+XMI2 out_p_n out_p VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMI3 set_n out_p_n VSS VSS sg13_lv_nmos w=1u l=0.13u             $ fanout 2 into the NAND
+XMI4 set_n out_p_n VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMI5 out_n_n out_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMI6 out_n_n out_n VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMI7 reset_n out_n_n VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMI8 reset_n out_n_n VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * SR LATCH
 * set_n falls when INP is below INN and sets the latch.
-XML1 set_mid set_n VSS VSS sg13_lv_nmos w=2u l=0.13u             $ 2/0.13
-XML2 latch_p latch_n set_mid VSS sg13_lv_nmos w=2u l=0.13u       $ 2/0.13
-XML3 latch_p set_n VDD VDD sg13_lv_pmos w=1u l=0.13u             $ 1/0.13
-XML4 latch_p latch_n VDD VDD sg13_lv_pmos w=1u l=0.13u           $ 1/0.13
-XML5 reset_mid reset_n VSS VSS sg13_lv_nmos w=2u l=0.13u         $ 2/0.13
-XML6 latch_n latch_p reset_mid VSS sg13_lv_nmos w=2u l=0.13u     $ 2/0.13
-XML7 latch_n reset_n VDD VDD sg13_lv_pmos w=1u l=0.13u           $ 1/0.13
-XML8 latch_n latch_p VDD VDD sg13_lv_pmos w=1u l=0.13u           $ 1/0.13
+XML1 set_mid set_n VSS VSS sg13_lv_nmos w=2u l=0.13u             $ stacked pair twice the pmos, equal edges
+XML2 latch_p latch_n set_mid VSS sg13_lv_nmos w=2u l=0.13u
+XML3 latch_p set_n VDD VDD sg13_lv_pmos w=1u l=0.13u
+XML4 latch_p latch_n VDD VDD sg13_lv_pmos w=1u l=0.13u
+XML5 reset_mid reset_n VSS VSS sg13_lv_nmos w=2u l=0.13u
+XML6 latch_n latch_p reset_mid VSS sg13_lv_nmos w=2u l=0.13u
+XML7 latch_n reset_n VDD VDD sg13_lv_pmos w=1u l=0.13u
+XML8 latch_n latch_p VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * OUTPUT BUFFER
-XMO1 decision_n latch_p VSS VSS sg13_lv_nmos w=1u l=0.13u        $ 1/0.13
-XMO2 decision_n latch_p VDD VDD sg13_lv_pmos w=2u l=0.13u        $ 2/0.13
-XMO3 DECISION decision_n VSS VSS sg13_lv_nmos w=2u l=0.13u       $ 2/0.13
-XMO4 DECISION decision_n VDD VDD sg13_lv_pmos w=4u l=0.13u       $ 4/0.13
+XMO1 decision_n latch_p VSS VSS sg13_lv_nmos w=1u l=0.13u        $ minimum load on the latch
+XMO2 decision_n latch_p VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMO3 DECISION decision_n VSS VSS sg13_lv_nmos w=2u l=0.13u       $ drives the route to the logic bridge
+XMO4 DECISION decision_n VDD VDD sg13_lv_pmos w=4u l=0.13u
 XMO5 dummy_n latch_n VSS VSS sg13_lv_nmos w=1u l=0.13u           $ balances the latch load
-XMO6 dummy_n latch_n VDD VDD sg13_lv_pmos w=2u l=0.13u           $ 2/0.13
+XMO6 dummy_n latch_n VDD VDD sg13_lv_pmos w=2u l=0.13u
 .ends

@@ -173,7 +173,7 @@ the 6% window. Two causes were found.
 
 * The comparator's offset reached 20 to 30 mV, about three LSB at V_SENSE, and some
   samples stuck at one decision. A preamplifier ahead of the StrongARM latch, with a gain of
-  about four and a wider latch input pair, brought the residual at the end of the search
+  about six and a wider latch input pair, brought the residual at the end of the search
   under 6 mV.
 * The kit draws one absolute length error (2 nm sigma) for every lv instance, however wide.
   At L 0.13 um that alone gave 2.5% sigma between two 468 um devices. The core lv device of
@@ -186,6 +186,9 @@ ss_cold, which lands at 19.03 mA, 0.23 mA inside the window.
 Benches
 -------
 
+* The schematics give no junction areas, because the kit's MOS wrappers compute them from
+  w and ng when none are given. Wire loads on the RF and bias nets are estimated
+  capacitors in each cell.
 * d_cosim with Icarus cannot run a second transient in one ngspice session. The
   compression bench therefore steps its drive inside one transient after DONE, and the
   small-signal bench runs two ngspice decks, one for the trim and one for the S-parameters

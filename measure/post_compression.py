@@ -15,14 +15,7 @@ START = 5.0e-6
 DWELL = 10e-9
 TABLE_COLUMNS = ("pin_dbm", "pout_dbm")
 RECORD = re.compile(r"compression_(\d+)\.txt")
-RECORD_VECTORS = {
-    "out_p": "v(rfout_p)",
-    "out_n": "v(rfout_n)",
-    "in_p": "v(rfin_p)",
-    "in_n": "v(rfin_n)",
-    "source_p": "i(vrfin_p)",
-    "source_n": "i(vrfin_n)",
-}
+RECORD_VECTORS = rf.PORT_VECTORS
 FREQUENCY = 3.0e9
 LOAD_OHM = 50.0
 PERIODS = 10

@@ -6,12 +6,7 @@ from measure.waveform import read_wrdata
 # FILE CONVENTION
 FILE = "large_signal.txt"
 VECTORS = {
-    "out_p": "v(rfout_p)",
-    "out_n": "v(rfout_n)",
-    "in_p": "v(rfin_p)",
-    "in_n": "v(rfin_n)",
-    "source_p": "i(vrfin_p)",
-    "source_n": "i(vrfin_n)",
+    **rf.PORT_VECTORS,
     "vdd_pa": "v(vdd_pa)",
     "supply_pa": "i(vvdd_pa)",
     "vdd": "v(vdd)",

@@ -2,6 +2,17 @@ import numpy as np
 
 POINTS_PER_PERIOD = 256
 
+# RF PORT RECORD
+# Vectors of the RF port records, keyed by the names the measurements use.
+PORT_VECTORS = {
+    "out_p": "v(rfout_p)",
+    "out_n": "v(rfout_n)",
+    "in_p": "v(rfin_p)",
+    "in_n": "v(rfin_n)",
+    "source_p": "i(vrfin_p)",
+    "source_n": "i(vrfin_n)",
+}
+
 
 def _check_signal(time, signal, label):
     signal = np.asarray(signal, dtype=float)

@@ -1,7 +1,5 @@
 import math
-import os
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -17,6 +15,8 @@ from measure import loop  # noqa: E402
 from measure.loop import LoopError  # noqa: E402
 from measure.post_bias_loop import CURRENT_FILE, VECTORS, VOLTAGE_FILE  # noqa: E402
 from measure.waveform import WaveformError  # noqa: E402
+from test_measure import ngspice, printed  # noqa: E402
+from test_measure import post as run_post  # noqa: E402
 
 SWEEP = np.logspace(1, 9, 801)
 
@@ -45,26 +45,8 @@ def closed_form(elements):
     return {"phase_margin_deg": margin, "unity_gain_mhz": unity / 1e6, "loop_gain_db": gain}
 
 
-def ngspice(deck, folder):
-    shutil.copy(CASES / deck, folder / deck)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-
-
 def post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "-m", "measure.post_bias_loop"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
-
-
-def printed(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
+    return run_post("post_bias_loop", folder)
 
 
 # DOUBLE INJECTION
