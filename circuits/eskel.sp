@@ -14,7 +14,7 @@ Xcore tap_p tap_n drv_p drv_n vg vg IREF
 Xcoil_p tap_p VDD_PA RFOUT_P autotransformer2
 Xcoil_n tap_n VDD_PA RFOUT_N autotransformer2
 XCtune_p tap_p VSS cap_cmim w=40u l=40u                       $ with the hv drain, tunes the tap to 3 GHz
-XCtune_n tap_n VSS cap_cmim w=50u l=50u
+XCtune_n tap_n VSS cap_cmim w=40u l=40u
 
 * TRIM COMPARATOR
 Xcmp v_sense v_ref STROBE DECISION VDD VSS comparator

@@ -149,10 +149,11 @@ and Modeling" (H. Ahn, B. C. Son, H. Ryu, O. Lee), whose coils were built and me
 * Coil loss: the coil here is a lumped network with Lm 0.8 nH, k 0.7 and Q 10 at 3 GHz in
   every winding, with interwinding capacitance and segment coupling. At Q 10 the
   two-segment form presents 5.6 ohm at the tap from a 25 ohm half load, or 7.1 ohm when
-  tuned at the tap with 5.5 pF, and passes 87% of the tap power to the load. The paper's
+  tuned at the tap with 5.5 pF, and passes 87% of the tap power to the load (transformer
+  bench of ``signoff run signoff/eskel.toml``, lumped network). The paper's
   lossless two-segment expression gives 3.711 ohm, which the transformer bench reproduces.
-* Device stack: the core is sg13_lv under sg13_hv. The tap peaks at 2.3 V in the
-  half-circuit run at tt, beyond the 1.8 V drain bound of the lv device, so the hv device
+* Device stack: the core is sg13_lv under sg13_hv. The tap peaks at 2.3 V at tt in
+  ``make core-half`` (schematic), beyond the 1.8 V drain bound of the lv device, so the hv device
   takes the swing.
 * Supply: the core runs on its own 1.5 V rail (VDD_PA), and the driver on the 1.2 V
   rail. The replica and reference sit on VDD_PA_REF, so that the trim reads no core current.

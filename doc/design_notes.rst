@@ -64,7 +64,8 @@ bias by 0.3 V in that run gave 2.5 dB more, but no rail above VDD_PA exists. The
 own hv cascode, with its gate on the same rail, compressed the drive the same way.
 
 The attempts below are ``large_signal`` at ss_hot on scratch copies of the cells, each
-with the sizes given.
+with the sizes given. In the rows with a 40 um tuning MIM, only the p-side tap had it and
+the n-side tap kept 50 um (see "Tap tuning slip" below).
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +115,18 @@ with the sizes given.
   the VG generator's hv device 72 um, so both keep their ratios. The driver cascode is 12
   cells of 120 um a side. The tap tuning MIM went from 50 um to 40 um square for the
   added drain capacitance.
-* Result: 18.4 dBm and 28.5% at ss_hot, and 21.6 dBm and 38.9% at tt, in the signoff run
-  that the README reports.
+* Result: 18.6 dBm and 29.9% at ss_hot, and 21.7 dBm and 40.5% at tt, in the signoff run
+  that the README reports (``signoff run signoff/eskel.toml``, schematic).
+
+Tap tuning slip
+---------------
+
+When the tap tuning MIM was cut from 50 um to 40 um square, the edit reached only the p-side
+tap, and the n side kept 50 um. One signoff run and the first ``psat-tmax`` and
+``crossings`` runs were made with the two taps tuned differently. The netlist that signoff
+writes for each run showed it. Both taps are now 40 um. The signoff run moved by 0.1 to
+0.2 dB of psat and 1 to 1.5 points of drain efficiency, upward at every corner, and the
+design runs above and below were run again on the corrected circuit.
 
 Driver drain voltage
 --------------------
@@ -123,7 +134,7 @@ Driver drain voltage
 The first driver was a plain lv common-source pair. With the saturation drive its drain
 peaked at 1.93 V at ff_cold, above the 1.8 V drain bound of the lv device (finding R2). The
 driver is now cascoded by an hv device with its gate on VDD_PA_REF, and the lv drain
-(``driver_vds_peak_v``) peaks at 0.79 V at ff_cold and ff_hot.
+(``driver_vds_peak_v``) peaks at 0.79 V at ff_cold and ff_hot in the signoff run.
 
 Driver tank
 -----------
@@ -180,7 +191,8 @@ the 6% window. Two causes were found.
   each side is now 20 cells of 120 um and the replica eight cells of 60 um, so the replica
   matches the core's average.
 
-The signoff run now ends its 30 samples between 19.11 and 20.43 mA. The tightest corner is
+The signoff run (``signoff run signoff/eskel.toml``, schematic) now ends its 30 samples
+between 19.11 and 20.43 mA. The tightest corner is
 ss_cold, which lands at 19.03 mA, 0.23 mA inside the window.
 
 Benches
@@ -313,10 +325,10 @@ so the code stays at 16 and the trimmed current tracks the target within 0.35%.
 Saturated power against step size (R8)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make psat-tmax``: large_signal at tt as in CI (TMAX 5 ns, 12540 points) and
+``make psat-tmax``: large_signal at tt as in CI (TMAX 5 ns, 12847 points) and
 with a bench-only PWL source that bounds every step in the RF window to 2 ps
-(32584 points). psat is 21.578 dBm and 21.574 dBm, and drain efficiency 38.93% and
-38.90%. A run at TMAX 2 ps from the start was not made, because its 2.5 million steps over
+(32470 points). psat is 21.730 dBm and 21.728 dBm, and drain efficiency 40.48% and
+40.46%. A run at TMAX 2 ps from the start was not made, because its 2.5 million steps over
 the trim would take hours. A first attempt was stopped after about two minutes.
 
 Power-up order (S1)
@@ -422,9 +434,9 @@ the driver swings most against the lowest cascode gate. Every figure meets its r
      - 19.91 mA, 14
      -
    * - psat, drain efficiency
-     - 23.10 dBm, 42.6%
-     - 19.63 dBm, 33.9%
-     - 18.94 dBm, 29.6%
+     - 23.27 dBm, 44.6%
+     - 19.76 dBm, 34.9%
+     - 19.15 dBm, 31.1%
    * - driver lv drain peak
      - 0.69 V
      - 0.63 V

@@ -5,7 +5,8 @@ The plan was reviewed before design work, and the cases below were found by work
 concrete examples through it. S1 came from a second reading of the plan and the
 specification. Each row gives the failing case, its severity, what the
 design does about it and the test or run that covers it now. Design runs are make targets
-whose results are kept in the design notes with the command that made them.
+whose results are kept in the design notes with the command that made them. Every figure
+below is from the schematic, in the run or test named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +72,7 @@ whose results are kept in the design notes with the command that made them.
      - serious
      - Every transient sets TMAX and prints its point count. The RF drive starts after
        DONE in the same transient. psat with every step in the RF window bounded to 2 ps
-       differs by 0.004 dB.
+       differs by 0.002 dB.
      - point counts in every bench; ``make psat-tmax``
    * - R9
      - "1/N of the core" was ambiguous, which could put the search at code 31.

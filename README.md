@@ -33,13 +33,13 @@ The model, logic bench and layout figures do not exist yet; their rows are pendi
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| psat, saturated output power | ≥ 16 dBm | 21.58 | 20.68 | 18.39 | 23.31 | 21.79 | met, schematic |
-| function_typical | ≥ 16 dBm at tt | 21.58 | | | | | met, schematic |
-| drain_efficiency | ≥ 25 % | 38.9 | 37.6 | 28.5 | 44.3 | 37.5 | met, schematic |
-| pae (stretch) | ≥ 25 % | 35.0 | 34.2 | 25.4 | 40.0 | 33.2 | met, schematic |
-| op1db (stretch) | ≥ 14 dBm | 22.17 | 21.11 | 19.31 | 23.79 | 22.76 | met, schematic |
-| gain at 3.0 GHz | ≥ 14 dB | 20.17 | 21.39 | 16.28 | 23.10 | 18.78 | met, schematic |
-| stability, lowest K from 0.5 to 12 GHz | ≥ 1 | 227 | 205 | 368 | 154 | 264 | met, schematic |
+| psat, saturated output power | ≥ 16 dBm | 21.73 | 20.89 | 18.60 | 23.44 | 21.91 | met, schematic |
+| function_typical | ≥ 16 dBm at tt | 21.73 | | | | | met, schematic |
+| drain_efficiency | ≥ 25 % | 40.5 | 39.5 | 29.9 | 45.8 | 38.7 | met, schematic |
+| pae (stretch) | ≥ 25 % | 36.4 | 36.0 | 26.6 | 41.3 | 34.3 | met, schematic |
+| op1db (stretch) | ≥ 14 dBm | 22.32 | 21.32 | 19.52 | 23.92 | 22.89 | met, schematic |
+| gain at 3.0 GHz | ≥ 14 dB | 20.32 | 21.59 | 16.47 | 23.21 | 18.89 | met, schematic |
+| stability, lowest K from 0.5 to 12 GHz | ≥ 1 | 189 | 168 | 301 | 132 | 224 | met, schematic |
 | startup, trim completes | 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
 | iq_trimmed | 18.8 to 21.2 mA | 19.95 | 19.03 | 19.31 | 20.26 | 20.22 | met, schematic |
 | spread before trim (printed, no limit) | | 19.75 | 17.80 | 18.88 | 20.73 | 23.75 | schematic |
