@@ -10,34 +10,17 @@ ROOT = Path(__file__).resolve().parent.parent
 TRIM_PATTERN = re.compile(r"^trim_code = (\d+)\s*$", re.MULTILINE)
 
 # TRIM DECK
-TRIM_DECK = """Eskel trim before the S-parameter run
-.include {header}
-.include {netlist}
-.include {root}/circuits/eskel.sp
-.include {root}/benches/lib/trim_logic.inc
-.param iref=100u t_pa=0 t_release=1.5u
-.include {root}/benches/lib/powerup.inc
-Rin_p rfin_p 0 50
-Rin_n rfin_n 0 50
-Rload rfout_p rfout_n 50
-.option method=gear reltol=1e-4
-.control
-save v(vdd) v(done) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
-tran 5n 5u 0 5n
-meas tran v_dd find v(vdd) at=5u
-meas tran v_done find v(done) at=5u
-meas tran b4 find v(tc4) at=5u
-meas tran b3 find v(tc3) at=5u
-meas tran b2 find v(tc2) at=5u
-meas tran b1 find v(tc1) at=5u
-meas tran b0 find v(tc0) at=5u
-let trim_done = v_done gt v_dd/2
-let trim_code = 16*(b4 gt v_dd/2) + 8*(b3 gt v_dd/2) + 4*(b2 gt v_dd/2) + 2*(b1 gt v_dd/2) + (b0 gt v_dd/2)
-echo "trim_done = $&trim_done"
-echo "trim_code = $&trim_code"
-.endc
-.end
-"""
+# The trim bench itself, with the corner's header and netlist and its includes made absolute.
+TRIM_BENCH = ROOT / "benches" / "trim.sp"
+INCLUDE = re.compile(r"^\.include\s+(?!/)(\S+)\s*$")
+
+
+def trim_deck(header, netlist):
+    lines = TRIM_BENCH.read_text().splitlines()
+    body = [f".include {ROOT / match.group(1)}" if (match := INCLUDE.match(line)) else line
+            for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
 
 # S-PARAMETER DECK
 # The override holds TRIM_CODE at the trimmed value with ROUND low. The operating point of an
@@ -92,7 +75,7 @@ def figures(directory):
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    trim_log = run_deck(directory, "trim", TRIM_DECK.format(header=header, netlist=netlist, root=ROOT))
+    trim_log = run_deck(directory, "trim", trim_deck(header, netlist))
     match = TRIM_PATTERN.search(trim_log)
     if not match or "trim_done = 1" not in trim_log:
         raise ValueError("the trim did not finish, so there is no code to hold")

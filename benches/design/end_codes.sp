@@ -1,15 +1,8 @@
 Eskel core quiescent current at the DAC end codes
 .include circuits/eskel.sp
-.param iref=100u code=16
+.param iref=100u t_pa=0 code=16
 
-* SUPPLIES
-Vvdd vdd_src 0 pwl(0 0 0.5u {vdd})
-Rvdd vdd_src vdd 0.1
-Vvdd_pa vdd_pa_src 0 pwl(0 0 0.5u {vdd_pa})
-Rvdd_pa vdd_pa_src vdd_pa 0.1
-Vvdd_pa_ref vdd_pa_ref_src 0 pwl(0 0 0.5u {vdd_pa})
-Rvdd_pa_ref vdd_pa_ref_src vdd_pa_ref 0.1
-Iiref 0 iref pwl(0 0 0.5u {iref})
+.include benches/lib/supplies.inc
 
 * CODE AT THE DAC BUFFERS
 * The bits follow the supply ramp, and STROBE stays low.

@@ -1,15 +1,9 @@
 * power-up stimulus and trim logic around eskel
 
 * SUPPLIES
-* Every rail ramps in 0.5 us through 0.1 ohm, VDD_PA and VDD_PA_REF from t_pa. RST_N is
-* released at t_release, after the rails and IREF have settled, as the port table requires.
-Vvdd vdd_src 0 pwl(0 0 0.5u {vdd})
-Rvdd vdd_src vdd 0.1
-Vvdd_pa vdd_pa_src 0 pwl(0 0 {t_pa+1n} 0 {t_pa+0.5u} {vdd_pa})
-Rvdd_pa vdd_pa_src vdd_pa 0.1
-Vvdd_pa_ref vdd_pa_ref_src 0 pwl(0 0 {t_pa+1n} 0 {t_pa+0.5u} {vdd_pa})
-Rvdd_pa_ref vdd_pa_ref_src vdd_pa_ref 0.1
-Iiref 0 iref pwl(0 0 0.5u {iref})
+* RST_N is released at t_release, after the rails and IREF have settled, as the port table
+* requires.
+.include supplies.inc
 
 * CLOCK, RESET AND TESTER PINS
 Vclk clk_src 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
