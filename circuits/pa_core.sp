@@ -1,6 +1,5 @@
 .subckt pa_core TAP_P TAP_N DRV_P DRV_N VG_OUT VG_IN NB
 + TC4 TC3 TC2 TC1 TC0 ROUND V_SENSE V_REF VDD_PA_REF VDD VSS
-+ params: wcomp=100u
 
 * CORE, ONE SIDE EACH
 * The kit's hv model puts about 35 ohm of gate resistance in series with every instance,
@@ -53,8 +52,13 @@ XMcs_n19 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
 XMcs_n20 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
 
 * LV GATE DRIVE AND BIAS
-XCg_p DRV_P gate_p cap_cmim w=115u l=115u                       $ about 20 pF against about 4 pF of gate
-XCg_n DRV_N gate_n cap_cmim w=115u l=115u
+* Each coupling MIM is three units of 66.4 um, about 20 pF against about 4 pF of gate.
+XCg_p1 DRV_P gate_p cap_cmim w=66.4u l=66.4u
+XCg_p2 DRV_P gate_p cap_cmim w=66.4u l=66.4u
+XCg_p3 DRV_P gate_p cap_cmim w=66.4u l=66.4u
+XCg_n1 DRV_N gate_n cap_cmim w=66.4u l=66.4u
+XCg_n2 DRV_N gate_n cap_cmim w=66.4u l=66.4u
+XCg_n3 DRV_N gate_n cap_cmim w=66.4u l=66.4u
 XRg_p VG_IN gate_p VSS rppd w=0.5u l=10u                        $ about 5 kohm, keeps RF off VG
 XRg_n VG_IN gate_n VSS rppd w=0.5u l=10u
 
@@ -62,7 +66,11 @@ XRg_n VG_IN gate_n VSS rppd w=0.5u l=10u
 * Both hv gates share one node, which is a virtual ground for the differential signal. The
 * MIM holds it for common mode and for the even harmonics.
 XRcas VDD_PA_REF vcas VSS rppd w=0.5u l=4u                       $ about 2 kohm
-XCcas vcas VSS cap_cmim w=160u l=160u                            $ about 38 pF
+XCcas1 vcas VSS cap_cmim w=71.6u l=71.6u                         $ five units, about 38 pF
+XCcas2 vcas VSS cap_cmim w=71.6u l=71.6u
+XCcas3 vcas VSS cap_cmim w=71.6u l=71.6u
+XCcas4 vcas VSS cap_cmim w=71.6u l=71.6u
+XCcas5 vcas VSS cap_cmim w=71.6u l=71.6u
 
 * REPLICA
 * One tenth of both sides together, so it carries 2.0 mA when the core carries 20 mA.
@@ -103,7 +111,8 @@ XMgcs x_gen VG_IN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
 XMgcg gen vcas x_gen VSS sg13_hv_nmos w=72u l=0.45u ng=12
 XMsf VDD gen VG_OUT VSS sg13_lv_nmos w=20u l=0.13u ng=2        $ source follower
 XMsfb VG_OUT NB VSS VSS sg13_lv_nmos w=20u l=4u ng=2           $ 50 uA follower bias
-XCcomp gen VSS cap_cmim w={wcomp} l={wcomp}                     $ dominant pole of the VG loop
+XCcomp1 gen VSS cap_cmim w=70.7u l=70.7u                        $ dominant pole of the VG loop, two units
+XCcomp2 gen VSS cap_cmim w=70.7u l=70.7u
 XCvg VG_OUT VSS cap_cmim w=58u l=58u                            $ about 5 pF
 
 * TRIM DAC
