@@ -3,6 +3,7 @@ Eskel gain compression at 3.0 GHz after its own trim
 .include benches/lib/trim_logic.inc
 .param iref=100u t_pa=0 t_release=1.5u
 .include benches/lib/powerup.inc
+.include benches/lib/package.inc
 
 * STEPPED SOURCE
 * After DONE the drive steps every 10 ns, from 5 us on, through sixteen levels. Each level gets

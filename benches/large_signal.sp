@@ -3,6 +3,7 @@ Eskel saturated output power at 3.0 GHz after its own trim
 .include benches/lib/trim_logic.inc
 .param iref=100u t_pa=0 t_release=1.5u t_rf=5u rf_amp=0.35
 .include benches/lib/powerup.inc
+.include benches/lib/package.inc
 .include benches/lib/rf_ports.inc
 
 .option method=gear reltol=1e-4

@@ -4,6 +4,7 @@ Eskel power-up trim, no RF
 .param iref=100u t_pa=0 t_release=1.5u
 .csparam t_release={t_release}
 .include benches/lib/powerup.inc
+.include benches/lib/no_package.inc
 
 * RF PORTS AT REST
 Rin_p rfin_p 0 50

@@ -18,5 +18,8 @@ Voc1 oc1 0 0
 Voc0 oc0 0 0
 
 * TRIM LOGIC AND DUT
-Xlogic clk rst_n decision ovr oc4 oc3 oc2 oc1 oc0 tc4 tc3 tc2 tc1 tc0 round strobe done vdd 0 trim_logic
-Xdut rfin_p rfin_n rfout_p rfout_n vdd vdd_pa vdd_pa_ref 0 iref tc4 tc3 tc2 tc1 tc0 round strobe decision eskel
+* The DUT sits on its pad nodes. The bench includes package.inc or no_package.inc to reach them.
+Xlogic clk rst_n decision ovr oc4 oc3 oc2 oc1 oc0 tc4 tc3 tc2 tc1 tc0 round strobe done vdd_pad vss_pad trim_logic
+Xdut rfin_p_pad rfin_n_pad rfout_p_pad rfout_n_pad vdd_pad vdd_pa_pad vdd_pa_ref_pad vss_pad iref
++ tc4 tc3 tc2 tc1 tc0 round strobe decision eskel
+
