@@ -1,8 +1,11 @@
 * bond wires between the board and the eskel pads
 
 * BOND WIRE
-* 1 nH and 0.1 ohm a wire. The board side of every wire is the bench node, so supplies,
-* sources and loads sit beyond the package.
+* 1 nH and 0.1 ohm a wire, one wire a pin and no coupling between wires. The board side of
+* every wire is the bench node, so supplies, sources and loads sit beyond the package. VSS
+* keeps a single wire, which puts the whole return of every supply through 1 nH. It is kept
+* as the harder case, since a real PA package would ground eskel through several wires or
+* down-bonds.
 .param lbond=1n rbond=0.1
 .subckt bondwire BOARD PAD
 Lwire BOARD mid {lbond}
