@@ -55,10 +55,15 @@ def trim_deck(header, netlist, directory):
 # The override holds TRIM_CODE at the trimmed value with ROUND low. The operating point of an
 # S-parameter run has no clock, so the code is applied where the override puts it, at the
 # DAC buffer inputs, with ROUND high as after DONE.
-SPARAM_DECK = """Eskel four-port S-parameters at the trimmed code
+# Eskel sits on its pads behind the bond wires of package.inc, as in the RF benches, and the
+# supplies and the four ports are on the board side. The linear sweep carries the gain and the
+# differential-mode figures. The logarithmic one reaches down to the bond-wire resonances for
+# the common mode, at 100 points a decade to resolve a Q of 10.
+SPARAM_DECK = """Eskel four-port S-parameters at the trimmed code, package included
 .include {header}
 .include {netlist}
 .include {root}/circuits/eskel.sp
+.include {root}/benches/lib/package.inc
 Vvdd vdd_src 0 {{vdd}}
 Rvdd vdd_src vdd 0.1
 Vvdd_pa vdd_pa_src 0 {{vdd_pa}}
@@ -73,7 +78,8 @@ Vtc1 tc1 0 {b1}
 Vtc0 tc0 0 {b0}
 Vround round 0 {{vdd}}
 Vstrobe strobe 0 0
-Xdut rfin_p rfin_n rfout_p rfout_n vdd vdd_pa vdd_pa_ref 0 iref tc4 tc3 tc2 tc1 tc0 round strobe decision eskel
+Xdut rfin_p_pad rfin_n_pad rfout_p_pad rfout_n_pad vdd_pad vdd_pa_pad vdd_pa_ref_pad vss_pad iref
++ tc4 tc3 tc2 tc1 tc0 round strobe decision eskel
 vrfin_p rfin_p 0 dc 0 ac 1 portnum 1 z0 50
 vrfin_n rfin_n 0 dc 0 ac 1 portnum 2 z0 50
 vrfout_p rfout_p 0 dc {{vdd_pa}} ac 1 portnum 3 z0 25
@@ -82,7 +88,9 @@ vrfout_n rfout_n 0 dc {{vdd_pa}} ac 1 portnum 4 z0 25
 set wr_singlescale
 set wr_vecnames
 sp lin 116 0.5e9 12e9
-wrdata small_signal.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+wrdata small_signal.txt {vectors}
+sp dec 100 10e6 12.1e9
+wrdata small_signal_cm.txt {vectors}
 .endc
 .end
 """
@@ -111,10 +119,12 @@ def figures(directory):
     code = int(match.group(1))
 
     levels = {f"b{bit}": vdd * ((code >> bit) & 1) for bit in range(5)}
-    run_deck(directory, "sparam", SPARAM_DECK.format(header=header, netlist=netlist, root=ROOT, **levels))
+    vectors = " ".join(name.upper() for name in sparam.s_vector_names())
+    run_deck(directory, "sparam", SPARAM_DECK.format(header=header, netlist=netlist, root=ROOT,
+                                                     vectors=vectors, **levels))
 
     values = {"trim_code": code}
-    values.update(sparam.summarize(directory / "small_signal.txt"))
+    values.update(sparam.summarize(directory / "small_signal.txt", directory / "small_signal_cm.txt"))
     return values
 
 

@@ -3,13 +3,15 @@ import sys
 from measure import cli, sparam
 
 # FILE CONVENTION
-# frequency, then S_1_1 to S_4_4 as complex column pairs, with ports
-# 1 to 4 on RFIN_P, RFIN_N, RFOUT_P and RFOUT_N at sparam.PORT_Z0
+# frequency, then S_1_1 to S_4_4 as complex column pairs, with ports 1 to 4 on RFIN_P, RFIN_N,
+# RFOUT_P and RFOUT_N at sparam.PORT_Z0. FILE covers sparam.BAND with a point at 3.0 GHz, and
+# COMMON_MODE_FILE covers sparam.COMMON_MODE_BAND.
 FILE = "small_signal.txt"
+COMMON_MODE_FILE = "small_signal_cm.txt"
 
 
 def figures(directory):
-    return sparam.summarize(directory / FILE)
+    return sparam.summarize(directory / FILE, directory / COMMON_MODE_FILE)
 
 
 if __name__ == "__main__":

@@ -247,12 +247,16 @@ def test_differential_network_in_ngspice(tmp_path):
     assert sparam.rollett_k(two_port.s) == pytest.approx(two_port.stability, rel=1e-9)
 
     shutil.copy(tmp_path / "sparam_network.txt", tmp_path / "small_signal.txt")
+    shutil.copy(tmp_path / "sparam_network_cm.txt", tmp_path / "small_signal_cm.txt")
     result = post("post_small_signal", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
     assert figures["gain_db"] == pytest.approx(expected["gain_db"], abs=1e-4)
     assert figures["k_min"] == pytest.approx(expected["k_min"], abs=1e-5)
     assert figures["k_min_freq_ghz"] == expected["k_min_freq_ghz"]
+    assert figures["cm_out_reflection_max"] == pytest.approx(expected["cm_out_reflection_max"], abs=1e-5)
+    assert figures["cm_in_reflection_max"] == pytest.approx(expected["cm_in_reflection_max"], abs=1e-5)
+    assert figures["cm_reflection_max"] == pytest.approx(expected["cm_in_reflection_max"], abs=1e-5)
 
 
 def test_small_signal_post_fails_on_bad_input(tmp_path):
@@ -260,6 +264,143 @@ def test_small_signal_post_fails_on_bad_input(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
 
     shutil.copy(CASES / "wrdata_ac.txt", tmp_path / "small_signal.txt")
+    result = post("post_small_signal", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# MU AND THE COMMON MODE
+
+def one_frequency(s, frequency=3e9):
+    return skrf.Network(frequency=skrf.Frequency.from_f([frequency], unit="hz"), s=np.asarray(s)[None], z0=50)
+
+
+def matched_attenuator(transmission):
+    """T attenuator matched to 50 ohm, with S21 equal to transmission."""
+    series = 50 * (1 - transmission) / (1 + transmission)
+    shunt = 100 * transmission / (1 - transmission ** 2)
+    return t_attenuator(series, shunt)
+
+
+def test_mu_of_matched_attenuator():
+    s = matched_attenuator(np.array([0.5]))
+    assert abs(s[0, 0, 0]) < 1e-12 and s[0, 1, 0].real == pytest.approx(0.5)
+    mu, mu_prime = sparam.edwards_sinsky_mu(s)
+    assert mu == pytest.approx([4.0], rel=1e-9)
+    assert mu_prime == pytest.approx([4.0], rel=1e-9)
+    assert sparam.rollett_k(s) == pytest.approx([2.125], rel=1e-9)
+
+
+def test_mu_names_each_side_of_a_unilateral_stage():
+    # With no reverse transmission mu is 1/|S22|, and mu' is 1/|S11| with the sign of 1 - |S22|^2
+    mu, mu_prime = sparam.edwards_sinsky_mu([[[0.5, 0.0], [4.0, -1.25j]]])
+    assert mu == pytest.approx([0.8], rel=1e-9)
+    assert mu_prime == pytest.approx([-2.0], rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mu_min_picks_the_lowest_in_either_order(reverse):
+    transmission = np.array([0.3, 0.5, 0.4])
+    frequency = np.array([0.5e9, 6e9, 12e9])
+    if reverse:
+        transmission = transmission[::-1]
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
+                           s=matched_attenuator(transmission), z0=50)
+    mu, mu_frequency, mu_prime, mu_prime_frequency = sparam.mu_min(network)
+    assert mu == pytest.approx(4.0) and mu_prime == pytest.approx(4.0)
+    assert mu_frequency == mu_prime_frequency == 6e9
+    with pytest.raises(ValueError, match="band"):
+        sparam.mu_min(network, band=(0.4e9, 12e9))
+
+
+def test_floating_load_leaves_the_common_mode_open():
+    frequency = skrf.Frequency.from_f([1e9, 3e9], unit="hz")
+    load = sparam.floating_load(frequency, 50.0, (25.0, 25.0))
+    assert load.s[0] == pytest.approx(np.full((2, 2), 0.5))
+    load.se2gmm(p=1)
+    assert load.s[:, 0, 0] == pytest.approx([0, 0], abs=1e-12)
+    assert load.s[:, 1, 1] == pytest.approx([1, 1])
+    assert list(load.z0[0].real) == [50.0, 12.5]
+
+
+MIXED_MODE = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / math.sqrt(2)
+
+
+def mixed_network(output, source, transfer):
+    """Single-ended 4-port whose common mode is the given 2-port and whose differential mode is matched."""
+    count = len(output)
+    mixed = np.zeros((count, 4, 4), dtype=complex)
+    mixed[:, 1, 0] = mixed[:, 0, 1] = 0.1
+    mixed[:, 2, 2] = source
+    mixed[:, 3, 3] = output
+    mixed[:, 2, 3] = mixed[:, 3, 2] = transfer
+    single = MIXED_MODE.T @ mixed @ MIXED_MODE
+    frequency = skrf.Frequency.from_f(np.linspace(10e6, 12e9, count), unit="hz")
+    network = skrf.Network(frequency=frequency, s=single, z0=[50, 50, 25, 25])
+    assert sparam.mixed_mode(network).s == pytest.approx(mixed, abs=1e-12)
+    return network
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_common_mode_picks_the_worst_in_either_order(reverse):
+    output = np.array([0.2, 0.9j, -0.5, 0.3])
+    source = np.array([0.1, 0.1, 0.1, 0.1])
+    transfer = np.array([0.0, 0.0, 0.6, 0.0])
+    if reverse:
+        output, source, transfer = output[::-1], source[::-1], transfer[::-1]
+    network = mixed_network(output, source, transfer)
+    figures = sparam.common_mode(network)
+    frequency = network.f / 1e9
+
+    # Input common mode through the open output: S11 + S12 S21 / (1 - S22)
+    worst = 2 if not reverse else 1
+    assert figures["cm_out_reflection_max"] == pytest.approx(0.9)
+    assert figures["cm_out_reflection_freq_ghz"] == pytest.approx(frequency[1 if not reverse else 2])
+    assert figures["cm_in_reflection_max"] == pytest.approx(abs(0.1 + 0.36 / 1.5))
+    assert figures["cm_in_reflection_freq_ghz"] == pytest.approx(frequency[worst])
+    assert figures["cm_reflection_max"] == pytest.approx(0.9)
+    assert figures["cm_return_min"] == pytest.approx(0.7)
+    assert figures["cm_return_freq_ghz"] == pytest.approx(frequency[3 if not reverse else 0])
+
+
+def test_common_mode_takes_the_input_when_it_is_worse():
+    network = mixed_network(np.full(3, 0.5), np.full(3, -0.95), np.zeros(3))
+    figures = sparam.common_mode(network)
+    assert figures["cm_reflection_max"] == pytest.approx(0.95)
+    assert figures["cm_out_reflection_max"] == pytest.approx(0.5)
+
+
+def test_common_mode_needs_the_whole_band():
+    network = mixed_network(np.full(3, 0.5), np.full(3, 0.1), np.zeros(3))
+    short = network[network.f > 1e9]
+    with pytest.raises(ValueError, match="band"):
+        sparam.common_mode(short)
+
+
+def test_common_mode_network_in_ngspice(tmp_path):
+    ngspice("sparam_common_mode.sp", tmp_path)
+    expected = tomllib.loads((CASES / "sparam_common_mode.toml").read_text())
+    result = post("post_small_signal", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-5), name
+
+
+def test_small_signal_post_fails_without_common_mode_sweep(tmp_path):
+    ngspice("sparam_common_mode.sp", tmp_path)
+    (tmp_path / "small_signal_cm.txt").rename(tmp_path / "moved.txt")
+    result = post("post_small_signal", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+    # The linear sweep starts at 0.5 GHz, short of the common-mode band
+    shutil.copy(tmp_path / "small_signal.txt", tmp_path / "small_signal_cm.txt")
+    result = post("post_small_signal", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "band" in result.stderr
+
+    text = (tmp_path / "moved.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "small_signal_cm.txt").write_text("\n".join(text) + "\n")
     result = post("post_small_signal", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
 

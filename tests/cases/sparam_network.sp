@@ -21,5 +21,7 @@ set wr_singlescale
 set wr_vecnames
 sp lin 116 0.5e9 12e9
 wrdata sparam_network.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+sp dec 100 10e6 12.1e9
+wrdata sparam_network_cm.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end
