@@ -64,9 +64,9 @@ Common-mode oscillation with the bare package
 
 With the bond wires on every pin and no decoupling, the circuit oscillates in common mode.
 
-* ``signoff sim /tmp/pkg/probe.toml large_signal_probe --corner ff_cold,ss_hot -j 2`` (the
-  large_signal deck with extra pad and tap probes) did not finish within signoff's 30 minute
-  limit at either corner. A transient of the power-up from 0 to 1.8 us with the package was
+* A scratch copy of the large_signal deck with extra pad and tap probes, run through
+  ``signoff sim`` at ff_cold and ss_hot, did not finish within signoff's 30 minute limit at
+  either corner. A transient of the power-up from 0 to 1.8 us with the package was
   stopped after 3 minutes, where the same span with the final decoupling takes 4.6 s. The
   supply and ground wires ring against the little capacitance between the rails on chip,
   with only their 0.2 ohm to damp them, and every logic edge restarts the ringing.
@@ -247,18 +247,18 @@ with the package in the deck. Every row is met.
   ports on their terminations is 0.44 (ff_cold) to 1.04 (ss_hot), so a source with a
   different common-mode impedance and an output with a common-mode path to ground could
   oscillate. The rows cover the floating load and any passive common-mode source.
-* Without the package (the condition of the centre-tap finding) the gain from VDD_PA to the
+* With ideal pads and no package, the gain from VDD_PA to the
   tap common mode is now 2.5 at 2.65 GHz, against 7.0 at 2.59 GHz before, and the peak
-  common-mode impedance at the taps fell from 36 to 14 ohm (tt, scratch deck with ideal pads).
+  common-mode impedance at the taps fell from 36 to 14 ohm (tt, scratch deck).
   With the package the gain from the board supply to the taps peaks at 1.36 at 0.14 GHz.
 
 Large-signal results
 --------------------
 
-The pad and tap figures come from a scratch copy of large_signal with extra probes only
-(``signoff sim /tmp/pkg/probe.toml large_signal_probe --corner ff_cold,ss_hot -j 2``), and psat
-and efficiency from the bench itself (``signoff sim signoff/eskel.toml large_signal --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``); the two agree to 0.001 dB. The bench was not
+The pad and tap figures come from the scratch copy of large_signal with extra probes only,
+run through ``signoff sim`` at ff_cold and ss_hot. psat and efficiency come from the bench
+itself (``signoff sim signoff/eskel.toml large_signal --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+-j 2``), and the two agree to 0.001 dB. The bench was not
 changed. Before the decoupling the bench cannot finish, so that column is the short RF
 transient, which gave the same psat as the bench without the package (21.73 dBm at tt).
 Voltages are to board ground, and the pad sits at 1.596 V (ff_cold) and 1.396 V (ss_hot)
@@ -322,9 +322,9 @@ efficiency 41.1, 41.3 and 39.1%.
 Trim with the package
 ---------------------
 
-A scratch copy of the trim bench with package.inc in place of no_package.inc
-(``signoff sim /tmp/pkg/probe.toml trim_package trim --corner tt,ff_hot -j 2``) ends at the same
-code as the trim bench: 16 at tt (19.92 mA against 19.96 mA) and 7 at ff_hot (20.12 mA against
+A scratch copy of the trim bench with package.inc in place of no_package.inc, run through
+``signoff sim`` beside the trim bench at tt and ff_hot, ends at the same code as the trim
+bench: 16 at tt (19.92 mA against 19.96 mA) and 7 at ff_hot (20.12 mA against
 20.22 mA). It takes 18.6 s at tt and 19.7 s at ff_hot (7484 and 7614 points), against 13.8 s
 and 11.1 s without the package.
 
