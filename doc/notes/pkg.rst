@@ -335,3 +335,5 @@ CPU time
   corners. The trim deck takes most of it.
 * large_signal: about 48 s a corner with the package and the decoupling, 240 s of CPU for
   the five corners. Before the decoupling it did not finish in 30 minutes.
+* compression at tt (``signoff sim signoff/eskel.toml compression --corner tt``): 284 s with
+  106,210 points, op1db 21.38 dBm. It was not run at the other corners.
