@@ -103,3 +103,22 @@ below is from the schematic, in the run or test named in the last column.
        table and the datasheet state the rule.
      - rows startup_vdd_pa_last and iq_trimmed_vdd_pa_last at every corner; ``make
        late-pa`` shows the wrong code when RST_N is released first
+
+Second review
+-------------
+
+The built schematic and the layout plan were reviewed a second time, by reading the
+netlists and by short runs on scratch copies, and the mismatch row was widened to every
+corner. The findings that the schematic handles are below. L7 to L9 come with the drawn
+core, and L10 and L15 with the model and the trim logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+L_ROWS_HERE

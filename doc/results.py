@@ -1,0 +1,118 @@
+"""Writes the README results table from the figures of the last signoff run."""
+import csv
+import json
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "eskel.toml"
+RUN = ROOT / "build" / "signoff" / "eskel"
+README = ROOT / "README.md"
+PENDING = ROOT / "signoff" / "pending"
+BEGIN = "<!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->"
+END = "<!-- end of results -->"
+STATUS = {"pass": "met", "fail": "missed"}
+
+
+def spec_rows(config=CONFIG):
+    """Rows in the order of the limits file, then the configuration's own."""
+    text = tomllib.loads(config.read_text())
+    rows = []
+    if "include" in text:
+        rows += tomllib.loads((ROOT / text["include"]).read_text()).get("spec", [])
+    rows += text.get("spec", [])
+    corners = [corner["name"] for corner in tomllib.loads((ROOT / text["include"]).read_text())["corner"]]
+    return rows, corners
+
+
+def read_values(path):
+    values = defaultdict(lambda: defaultdict(list))
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path} has no row, where and value columns")
+        for line in reader:
+            corner = line["where"].split()[0] if line["where"].strip() else ""
+            if not corner:
+                raise ValueError(f"{path}: row {line['row']} has no corner")
+            values[line["row"]][corner].append(float(line["value"]))
+    return values
+
+
+def read_pending(path=PENDING):
+    pending = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.partition(" ")
+            pending[key] = reason.strip()
+    return pending
+
+
+def pending_reason(pending, row):
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) >= 3 and parts[1] == "spec" and re.fullmatch(parts[2].replace("*", ".*"), row):
+            return reason
+    return None
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"≥ {row['min']:g}{unit}"
+    return f"≤ {row['max']:g}{unit}"
+
+
+def cell_text(values):
+    if not values:
+        return ""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g}"
+
+
+def table(rows, corners, values, items, pending):
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Status |",
+             "|---" * (len(corners) + 3) + "|"]
+    for row in rows:
+        name = row["name"]
+        label = f"{name} (stretch)" if row.get("stretch") else name
+        cells = [cell_text(values.get(name, {}).get(corner, [])) for corner in corners]
+        reason = pending_reason(pending, name)
+        if reason is not None:
+            status = f"pending: {reason}"
+        elif name in items:
+            status = STATUS.get(items[name], items[name])
+        else:
+            raise ValueError(f"row {name} is neither in the run's report nor pending")
+        lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
+    return "\n".join(lines)
+
+
+def main(run=RUN, readme=README):
+    report = json.loads((run / "report.json").read_text())
+    spec = report.get("checks", {}).get("spec")
+    if spec is None:
+        raise ValueError(f"{run / 'report.json'} has no spec check")
+    items = {item["name"]: item["status"] for item in spec["items"]}
+    rows, corners = spec_rows()
+    text = table(rows, corners, read_values(run / "spec" / "values.csv"), items, read_pending())
+    verdict = f"Verdict of that run: SIGNOFF {report['verdict']}."
+
+    readme_text = readme.read_text()
+    start, end = readme_text.find(BEGIN), readme_text.find(END)
+    if start < 0 or end < start:
+        raise ValueError(f"{readme} has no results markers")
+    readme.write_text(readme_text[:start + len(BEGIN)] + "\n" + text + "\n\n" + verdict + "\n" + readme_text[end:])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, KeyError) as error:
+        sys.exit(f"results: {error}")
