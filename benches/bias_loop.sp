@@ -17,8 +17,8 @@ Vround round 0 0
 
 * CORE AT QUIESCENT
 * The taps and driver nodes sit at their DC levels, which the coils and the driver tank set.
-Xbias iref nbd vdd 0 bias
-Xcore vdd_pa vdd_pa vdd vdd vg_y vg_x iref tc4 tc3 tc2 tc1 tc0 round
+Xbias nb nbd vdd 0 bias
+Xcore vdd_pa vdd_pa vdd vdd vg_y vg_x iref nb tc4 tc3 tc2 tc1 tc0 round
 + v_sense v_ref vdd_pa_ref vdd 0 pa_core
 
 * LOOP BREAK

@@ -1,4 +1,4 @@
-.subckt comparator INP INN STROBE DECISION VDD VSS
+.subckt comparator INP INN STROBE DECISION NB VDD_PA_REF VDD VSS
 
 * STROBE BUFFER
 XMB1 strobe_n STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u           $ light load on the logic output
@@ -7,13 +7,15 @@ XMB3 clk strobe_n VSS VSS sg13_lv_nmos w=4u l=0.13u              $ fanout 4, dri
 XMB4 clk strobe_n VDD VDD sg13_lv_pmos w=8u l=0.13u
 
 * PREAMPLIFIER
-* A resistively loaded pair ahead of the latch, gain about 6, divides the latch's own offset
-* and keeps the latch's kickback off the sense networks.
-XMP1 pre_n INP pre_tail VSS sg13_lv_nmos w=40u l=0.5u ng=4       $ 40/0.5, about 1 mV sigma
-XMP2 pre_p INN pre_tail VSS sg13_lv_nmos w=40u l=0.5u ng=4
-XRP1 VDD pre_n VSS rppd w=1u l=19u                               $ about 5 kohm load
-XRP2 VDD pre_p VSS rppd w=1u l=19u
-XRPT pre_tail VSS VSS rppd w=1u l=22u                            $ about 100 uA tail at 1.1 V in
+* A resistively loaded pair ahead of the latch, gain 4 to 8, divides the latch's own offset
+* and keeps the latch's kickback off the sense networks. The inputs sit 0.4 V under
+* VDD_PA_REF, so the loads go to that rail and the pair stays saturated from 0.95 to 1.25 V
+* of common mode. The tail is a copy of the IREF units, so its current follows no input.
+XMP1 pre_n INP pre_tail VSS sg13_lv_nmos w=80u l=0.5u ng=8       $ 80/0.5, about 0.9 mV sigma
+XMP2 pre_p INN pre_tail VSS sg13_lv_nmos w=80u l=0.5u ng=8
+XRP1 VDD_PA_REF pre_n VSS rppd w=1u l=26u                        $ about 7 kohm, 0.35 V drop
+XRP2 VDD_PA_REF pre_p VSS rppd w=1u l=26u
+XMPT pre_tail NB VSS VSS sg13_lv_nmos w=2u l=4u m=26             $ 100 uA tail
 
 * STRONGARM
 XMT tail clk VSS VSS sg13_lv_nmos w=16u l=0.13u                  $ as wide as one input device, fast regeneration

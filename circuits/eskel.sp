@@ -2,11 +2,11 @@
 + TC4 TC3 TC2 TC1 TC0 ROUND STROBE DECISION
 
 * BIAS AND DRIVER
-Xbias IREF nbd VDD VSS bias
+Xbias nb nbd VDD VSS bias
 Xdriver RFIN_P RFIN_N drv_p drv_n nbd VDD_PA_REF VDD VSS driver
 
 * CORE WITH REPLICA, VG LOOP, DAC AND REFERENCE
-Xcore tap_p tap_n drv_p drv_n vg vg IREF
+Xcore tap_p tap_n drv_p drv_n vg vg IREF nb
 + TC4 TC3 TC2 TC1 TC0 ROUND v_sense v_ref VDD_PA_REF VDD VSS pa_core
 
 * OUTPUT NETWORK
@@ -17,7 +17,7 @@ XCtune_p tap_p VSS cap_cmim w=40u l=40u                       $ with the hv drai
 XCtune_n tap_n VSS cap_cmim w=40u l=40u
 
 * TRIM COMPARATOR
-Xcmp v_sense v_ref STROBE DECISION VDD VSS comparator
+Xcmp v_sense v_ref STROBE DECISION nb VDD_PA_REF VDD VSS comparator
 
 * WIRE ESTIMATE
 Cw_out_p RFOUT_P VSS 100f

@@ -1,4 +1,4 @@
-.subckt pa_core TAP_P TAP_N DRV_P DRV_N VG_OUT VG_IN NB
+.subckt pa_core TAP_P TAP_N DRV_P DRV_N VG_OUT VG_IN IREF NB
 + TC4 TC3 TC2 TC1 TC0 ROUND V_SENSE V_REF VDD_PA_REF VDD VSS
 
 * CORE, ONE SIDE EACH
@@ -85,56 +85,106 @@ XMrcs7 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
 XMrcs8 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
 
 * SENSE AND REFERENCE RESISTORS
-* One 800 ohm unit: R_S is four in parallel, R_REF five in series, drawn interleaved.
+* One 800 ohm unit: R_S is four in parallel, R_REF five series groups of four, drawn interleaved.
 XRs1 VDD_PA_REF V_SENSE VSS rppd w=2u l=5.92u
 XRs2 VDD_PA_REF V_SENSE VSS rppd w=2u l=5.92u
 XRs3 VDD_PA_REF V_SENSE VSS rppd w=2u l=5.92u
 XRs4 VDD_PA_REF V_SENSE VSS rppd w=2u l=5.92u
-XRr1 VDD_PA_REF ref1 VSS rppd w=2u l=5.92u
-XRr2 ref1 ref2 VSS rppd w=2u l=5.92u
-XRr3 ref2 ref3 VSS rppd w=2u l=5.92u
-XRr4 ref3 ref4 VSS rppd w=2u l=5.92u
-XRr5 ref4 V_REF VSS rppd w=2u l=5.92u
+XRr1a VDD_PA_REF ref1 VSS rppd w=2u l=5.92u
+XRr1b VDD_PA_REF ref1 VSS rppd w=2u l=5.92u
+XRr1c VDD_PA_REF ref1 VSS rppd w=2u l=5.92u
+XRr1d VDD_PA_REF ref1 VSS rppd w=2u l=5.92u
+XRr2a ref1 ref2 VSS rppd w=2u l=5.92u
+XRr2b ref1 ref2 VSS rppd w=2u l=5.92u
+XRr2c ref1 ref2 VSS rppd w=2u l=5.92u
+XRr2d ref1 ref2 VSS rppd w=2u l=5.92u
+XRr3a ref2 ref3 VSS rppd w=2u l=5.92u
+XRr3b ref2 ref3 VSS rppd w=2u l=5.92u
+XRr3c ref2 ref3 VSS rppd w=2u l=5.92u
+XRr3d ref2 ref3 VSS rppd w=2u l=5.92u
+XRr4a ref3 ref4 VSS rppd w=2u l=5.92u
+XRr4b ref3 ref4 VSS rppd w=2u l=5.92u
+XRr4c ref3 ref4 VSS rppd w=2u l=5.92u
+XRr4d ref3 ref4 VSS rppd w=2u l=5.92u
+XRr5a ref4 V_REF VSS rppd w=2u l=5.92u
+XRr5b ref4 V_REF VSS rppd w=2u l=5.92u
+XRr5c ref4 V_REF VSS rppd w=2u l=5.92u
+XRr5d ref4 V_REF VSS rppd w=2u l=5.92u
 
 * KICKBACK CAPACITORS
 XCks V_SENSE VSS cap_cmim w=58u l=58u                           $ about 5 pF each, equal so the kick is common mode
 XCkr V_REF VSS cap_cmim w=58u l=58u
 
+* IREF INPUT
+* The lv diode, the reference copy and every DAC cell are one lv unit (w 2u, l 4u) under one hv
+* unit (w 3u), drawn as one common-centroid array, so the trim target and the DAC steps are
+* ratios of unit counts. IREF flows through an hv diode stacked on the lv diode, and the hv
+* gate is the cascode bias of the copy and of every DAC cell, so their lv drains sit at NB at
+* every corner and supply. The IREF pin sits at NB plus one hv Vgs, 1.0 to 1.3 V.
+XMin NB NB VSS VSS sg13_lv_nmos w=2u l=4u m=26                 $ 26 units, 3.85 uA each
+XMinc IREF IREF NB VSS sg13_hv_nmos w=3u l=0.45u m=26
+
 * REFERENCE COPY
-XMref V_REF_cas NB VSS VSS sg13_lv_nmos w=39.1u l=4u ng=4       $ IREF less 2.3%, which nulls the replica and copy drain offsets at tt
-XMrefc V_REF vcas V_REF_cas VSS sg13_hv_nmos w=10u l=0.45u        $ gate on the cascode bias, so the copy's Vds matches the IREF diode's
+* Four times IREF less one unit in 104. The replica runs 0.6 to 0.9% below a tenth of the core,
+* because its hv drain sits at V_SENSE, 0.4 V under the taps, and the missing unit (0.96%)
+* takes that out at every corner.
+XMref V_REF_cas NB VSS VSS sg13_lv_nmos w=2u l=4u m=103
+XMrefc V_REF IREF V_REF_cas VSS sg13_hv_nmos w=3u l=0.45u m=103
 
 * VG GENERATOR
 * A 1/100 copy of one core side with its hv gate on the cascode bias, so its lv drain sits where
-* the core's does. I_B enters the hv drain and a source follower closes the loop onto VG.
+* the core's does. Its hv drain hangs from a pmos diode, which holds it 0.5 V under VDD_PA_REF
+* at every corner. Fed from gen, whose level follows VG and the follower's Vgs, the hv device
+* went into triode at ff_hot and the core ran 14% above 200 x I_B.
 XMgcs x_gen VG_IN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
-XMgcg gen vcas x_gen VSS sg13_hv_nmos w=72u l=0.45u ng=12
+XMgcg gd vcas x_gen VSS sg13_hv_nmos w=72u l=0.45u ng=12
+XMpg gd gd VDD_PA_REF VDD_PA_REF sg13_lv_pmos w=40u l=1u ng=4
+XMpgo nd gd VDD_PA_REF VDD_PA_REF sg13_lv_pmos w=40u l=1u ng=4
+
+* GENERATOR CURRENT BACK TO GEN
+* The copy of the generator current is sunk from gen against I_B, and the follower closes the
+* loop onto VG. The sink's cascode is an hv unit stack on the IREF gate, so the sink's drain
+* sits near nd. Both mirrors are small, because their poles sit in the VG loop.
+XMngd nd nd VSS VSS sg13_lv_nmos w=20u l=2u ng=2
+XMngo gen_c nd VSS VSS sg13_lv_nmos w=20u l=2u ng=2
+XMngc gen IREF gen_c VSS sg13_hv_nmos w=3u l=0.45u m=26
 XMsf VDD gen VG_OUT VSS sg13_lv_nmos w=20u l=0.13u ng=2        $ source follower
-XMsfb VG_OUT NB VSS VSS sg13_lv_nmos w=20u l=4u ng=2           $ 50 uA follower bias
+XMsfb VG_OUT NB VSS VSS sg13_lv_nmos w=2u l=4u m=13            $ 50 uA follower bias
 XCcomp1 gen VSS cap_cmim w=70.7u l=70.7u                        $ dominant pole of the VG loop, two units
 XCcomp2 gen VSS cap_cmim w=70.7u l=70.7u
 XCvg VG_OUT VSS cap_cmim w=58u l=58u                            $ about 5 pF
 
 * TRIM DAC
-* Units of 1/52 of the IREF diode, so code 16 gives I_B = IREF. Codes 0 to 31 span 0.69 to 1.29.
-XMbase dbase NB VSS VSS sg13_lv_nmos w=27.69u l=4u ng=3        $ 36 units, always on
-XMsw_base isum VDD dbase VSS sg13_lv_nmos w=4u l=0.13u
-XMb4 d4 NB VSS VSS sg13_lv_nmos w=12.31u l=4u ng=2             $ 16 units
-XMsw4 isum c4 d4 VSS sg13_lv_nmos w=2u l=0.13u
-XMb3 d3 NB VSS VSS sg13_lv_nmos w=6.154u l=4u                  $ 8 units
-XMsw3 isum c3 d3 VSS sg13_lv_nmos w=2u l=0.13u
-XMb2 d2 NB VSS VSS sg13_lv_nmos w=3.077u l=4u                  $ 4 units
-XMsw2 isum c2 d2 VSS sg13_lv_nmos w=2u l=0.13u
-XMb1 d1 NB VSS VSS sg13_lv_nmos w=1.538u l=4u                  $ 2 units
-XMsw1 isum c1 d1 VSS sg13_lv_nmos w=2u l=0.13u
-XMb0 d0 NB VSS VSS sg13_lv_nmos w=0.769u l=4u                  $ 1 unit
-XMsw0 isum c0 d0 VSS sg13_lv_nmos w=2u l=0.13u
-XMbr dr NB VSS VSS sg13_lv_nmos w=0.769u l=8u                  $ half unit, rounds the result at DONE
-XMswr isum cr dr VSS sg13_lv_nmos w=2u l=0.13u
+* One LSB is two units and the half-LSB cell one, so code 16 sinks 104 units, four times IREF.
+* Codes 0 to 31 span 0.69 to 1.29 of code 16. Each cell's switch sits under its cascode, one
+* switch unit per current unit, so every lv unit sees the same drain voltage.
+XMbase dbase NB VSS VSS sg13_lv_nmos w=2u l=4u m=72             $ 72 units, always on
+XMsw_base sbase VDD dbase VSS sg13_lv_nmos w=2u l=0.13u m=72
+XMc_base isum IREF sbase VSS sg13_hv_nmos w=3u l=0.45u m=72
+XMb4 d4 NB VSS VSS sg13_lv_nmos w=2u l=4u m=32
+XMsw_4 s4 c4 d4 VSS sg13_lv_nmos w=2u l=0.13u m=32
+XMc_4 isum IREF s4 VSS sg13_hv_nmos w=3u l=0.45u m=32
+XMb3 d3 NB VSS VSS sg13_lv_nmos w=2u l=4u m=16
+XMsw_3 s3 c3 d3 VSS sg13_lv_nmos w=2u l=0.13u m=16
+XMc_3 isum IREF s3 VSS sg13_hv_nmos w=3u l=0.45u m=16
+XMb2 d2 NB VSS VSS sg13_lv_nmos w=2u l=4u m=8
+XMsw_2 s2 c2 d2 VSS sg13_lv_nmos w=2u l=0.13u m=8
+XMc_2 isum IREF s2 VSS sg13_hv_nmos w=3u l=0.45u m=8
+XMb1 d1 NB VSS VSS sg13_lv_nmos w=2u l=4u m=4
+XMsw_1 s1 c1 d1 VSS sg13_lv_nmos w=2u l=0.13u m=4
+XMc_1 isum IREF s1 VSS sg13_hv_nmos w=3u l=0.45u m=4
+XMb0 d0 NB VSS VSS sg13_lv_nmos w=2u l=4u m=2
+XMsw_0 s0 c0 d0 VSS sg13_lv_nmos w=2u l=0.13u m=2
+XMc_0 isum IREF s0 VSS sg13_hv_nmos w=3u l=0.45u m=2
+XMbr dr NB VSS VSS sg13_lv_nmos w=2u l=4u                       $ half LSB, rounds the result at DONE
+XMsw_r sr cr dr VSS sg13_lv_nmos w=2u l=0.13u
+XMc_r isum IREF sr VSS sg13_hv_nmos w=3u l=0.45u
 
 * DAC OUTPUT MIRROR
-XMpd isum isum VDD_PA_REF VDD_PA_REF sg13_lv_pmos w=20u l=1u ng=2
-XMpo gen isum VDD_PA_REF VDD_PA_REF sg13_lv_pmos w=20u l=1u ng=2
+* Four to one, from wide units in weak inversion. The output keeps its current down to
+* 0.25 V of Vsd, the headroom left under gen at ss_cold.
+XMpd isum isum VDD_PA_REF VDD_PA_REF sg13_lv_pmos w=160u l=2u ng=16 m=4
+XMpo gen isum VDD_PA_REF VDD_PA_REF sg13_lv_pmos w=160u l=2u ng=16
 
 * DAC BUFFERS
 XMp_4a c4n TC4 VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -171,5 +221,6 @@ Cw_vcas vcas VSS 80f
 Cw_vg VG_IN VSS 60f
 Cw_sense V_SENSE VSS 30f
 Cw_ref V_REF VSS 30f
+Cw_nb NB VSS 60f
 .ends pa_core
 

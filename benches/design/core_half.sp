@@ -22,8 +22,8 @@ Vdrv_n drv_src_n 0 dc {vdd} sin({vdd} {drv_amp} 3e9 0 0 180)
 Rdrv_n drv_src_n drv_n 1
 
 * CORE, VG LOOP CLOSED
-Xbias iref nbd vdd 0 bias
-Xcore drain_p drain_n drv_p drv_n vg vg iref tc4 tc3 tc2 tc1 tc0 round
+Xbias nb nbd vdd 0 bias
+Xcore drain_p drain_n drv_p drv_n vg vg iref nb tc4 tc3 tc2 tc1 tc0 round
 + v_sense v_ref vdd_pa_ref vdd 0 pa_core
 
 * TAP LOAD
