@@ -7,20 +7,26 @@ XMB3 clk strobe_n VSS VSS sg13_lv_nmos w=4u l=0.13u              $ fanout 4, dri
 XMB4 clk strobe_n VDD VDD sg13_lv_pmos w=8u l=0.13u
 
 * PREAMPLIFIER
-* A resistively loaded pair ahead of the latch, gain 4 to 8, divides the latch's own offset
-* and keeps the latch's kickback off the sense networks. The inputs sit 0.4 V under
-* VDD_PA_REF, so the loads go to that rail and the pair stays saturated from 0.95 to 1.25 V
-* of common mode. The tail is a copy of the IREF units, so its current follows no input.
-XMP1 pre_n INP pre_tail VSS sg13_lv_nmos w=80u l=0.5u ng=8       $ 80/0.5, about 0.9 mV sigma
+* Two resistively loaded pairs ahead of the latch, gain 18 to 50 together, divide the latch's
+* own offset (about 3.6 mV sigma) and keep its kickback off the sense networks. The inputs sit
+* 0.4 V under VDD_PA_REF, so the loads go to that rail and the first pair stays saturated from
+* 0.95 to 1.25 V of common mode. The tails are copies of the IREF units, so no current follows
+* the input common mode.
+XMP1 pre_n INP pre_tail VSS sg13_lv_nmos w=80u l=0.5u ng=8       $ 80/0.5, about 0.8 mV sigma
 XMP2 pre_p INN pre_tail VSS sg13_lv_nmos w=80u l=0.5u ng=8
 XRP1 VDD_PA_REF pre_n VSS rppd w=1u l=26u                        $ about 7 kohm, 0.35 V drop
 XRP2 VDD_PA_REF pre_p VSS rppd w=1u l=26u
 XMPT pre_tail NB VSS VSS sg13_lv_nmos w=2u l=4u m=26             $ 100 uA tail
+XMQ1 amp_n pre_p amp_tail VSS sg13_lv_nmos w=40u l=0.5u ng=4
+XMQ2 amp_p pre_n amp_tail VSS sg13_lv_nmos w=40u l=0.5u ng=4
+XRQ1 VDD_PA_REF amp_n VSS rppd w=1u l=26u
+XRQ2 VDD_PA_REF amp_p VSS rppd w=1u l=26u
+XMQT amp_tail NB VSS VSS sg13_lv_nmos w=2u l=4u m=26
 
 * STRONGARM
 XMT tail clk VSS VSS sg13_lv_nmos w=16u l=0.13u                  $ as wide as one input device, fast regeneration
-XM1 sense_p pre_p tail VSS sg13_lv_nmos w=16u l=0.26u ng=2       $ 16/0.26, wide for gm at the preamp's common mode
-XM2 sense_n pre_n tail VSS sg13_lv_nmos w=16u l=0.26u ng=2
+XM1 sense_p amp_p tail VSS sg13_lv_nmos w=16u l=0.26u ng=2       $ 16/0.26, wide for gm at the preamp's common mode
+XM2 sense_n amp_n tail VSS sg13_lv_nmos w=16u l=0.26u ng=2
 XM3 out_n out_p sense_p VSS sg13_lv_nmos w=4u l=0.13u            $ small cross pair, little load on the sense nodes
 XM4 out_p out_n sense_n VSS sg13_lv_nmos w=4u l=0.13u
 XM5 out_n out_p VDD VDD sg13_lv_pmos w=4u l=0.13u

@@ -3,20 +3,23 @@
 # configuration and keeps the printed figures in build/design/TARGET.txt.
 
 DESIGN_CONFIG := design/runs.toml
-DESIGN_JOBS ?= 4
+DESIGN_JOBS ?= 2
 DESIGN_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 DESIGN_CROSSINGS := ss_cold_high,ff_hot_low
+SUPPLY_ENDS := tt_low,tt_high,ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low
+COMPARATOR_CM := 0.95,1.25
 IREF_STEPS := 100e-6,100.485e-6,100.97e-6,101.455e-6,101.94e-6
-DESIGN_TARGETS := core-half end-codes replica-ratio iref-step psat-tmax late-pa comparator-trip crossings
+DESIGN_TARGETS := core-half held-codes held-codes-mismatch replica-ratio iref-step psat-tmax late-pa comparator-trip crossings
 
 comma := ,
 
 # RECORD
-# $(call design_record,RUN,BENCHES AND OPTIONS) runs signoff sim into build/design/RUN and
-# keeps its output in build/design/RUN.txt, only when it ends without an error.
+# $(call design_record,RUN,BENCHES AND OPTIONS[,SAMPLES]) runs signoff sim into build/design/RUN
+# and keeps its output in build/design/RUN.txt, only when it ends without an error. SAMPLES
+# mismatch samples are drawn for the stretch rows of the design configuration, none by default.
 define design_record
 	@mkdir -p build/design
-	signoff sim $(DESIGN_CONFIG) $(2) --samples 0 -j $(DESIGN_JOBS) --out build/design/$(1) \
+	signoff sim $(DESIGN_CONFIG) $(2) --samples $(or $(3),0) -j $(DESIGN_JOBS) --out build/design/$(1) \
 	    > build/design/$(1).part 2>&1 || { cat build/design/$(1).part; exit 1; }
 	@mv build/design/$(1).part build/design/$(1).txt
 	@cat build/design/$(1).txt
@@ -42,11 +45,14 @@ build/design/psat_window.sp: benches/large_signal.sp
 core-half:
 	$(call design_record,$@,core_half --corner tt$(comma)ss_hot)
 
-end-codes:
-	$(call design_record,$@,end_codes --corner $(DESIGN_CORNERS))
+held-codes:
+	$(call design_record,$@,held_codes --corner $(DESIGN_CORNERS))
+
+held-codes-mismatch:
+	$(call design_record,$@,held_codes --corner ss_cold,5)
 
 replica-ratio:
-	$(call design_record,$@,replica_ratio --corner tt)
+	$(call design_record,$@,replica_ratio --corner $(DESIGN_CORNERS)$(comma)$(SUPPLY_ENDS))
 
 iref-step: logic
 	$(call design_record,$@,trim --corner tt --at iref=$(IREF_STEPS))
@@ -59,9 +65,9 @@ late-pa: logic
 	$(call design_record,$@,trim --corner $(DESIGN_CORNERS) --at t_pa=2e-6 --at t_release=1.5e-6)
 
 comparator-trip:
-	$(call design_record,$@,comparator_trip --corner tt$(comma)ss_cold$(comma)ff_hot)
+	$(call design_record,$@,comparator_trip --corner $(DESIGN_CORNERS) --at cm=$(COMPARATOR_CM))
 
 crossings: logic
-	$(call design_record,$@,bias_loop end_codes comparator_trip trim large_signal \
+	$(call design_record,$@,bias_loop held_codes comparator_trip trim large_signal \
 	    --corner $(DESIGN_CROSSINGS))
 	$(call design_record,$@-driver,large_signal --corner ss_hot_driver)
