@@ -120,7 +120,7 @@ XCkr V_REF VSS cap_cmim w=58u l=58u
 * unit (w 3u), drawn as one common-centroid array, so the trim target and the DAC steps are
 * ratios of unit counts. IREF flows through an hv diode stacked on the lv diode, and the hv
 * gate is the cascode bias of the copy and of every DAC cell, so their lv drains sit at NB at
-* every corner and supply. The IREF pin sits at NB plus one hv Vgs, 1.0 to 1.3 V.
+* every corner and supply. The IREF pin sits at NB plus one hv Vgs, 1.04 to 1.32 V.
 XMin NB NB VSS VSS sg13_lv_nmos w=2u l=4u m=26                 $ 26 units, 3.85 uA each
 XMinc IREF IREF NB VSS sg13_hv_nmos w=3u l=0.45u m=26
 
@@ -134,8 +134,8 @@ XMrefc V_REF IREF V_REF_cas VSS sg13_hv_nmos w=3u l=0.45u m=103
 * VG GENERATOR
 * A 1/100 copy of one core side with its hv gate on the cascode bias, so its lv drain sits where
 * the core's does. Its hv drain hangs from a pmos diode, which holds it 0.5 V under VDD_PA_REF
-* at every corner. Fed from gen, whose level follows VG and the follower's Vgs, the hv device
-* went into triode at ff_hot and the core ran 14% above 200 x I_B.
+* at every corner. Do not feed it from gen: gen follows VG plus the follower's Vgs, 0.69 V at
+* ff_hot, where the hv device would sit in triode.
 XMgcs x_gen VG_IN VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
 XMgcg gd vcas x_gen VSS sg13_hv_nmos w=72u l=0.45u ng=12
 XMpg gd gd VDD_PA_REF VDD_PA_REF sg13_lv_pmos w=40u l=1u ng=4
@@ -143,7 +143,7 @@ XMpgo nd gd VDD_PA_REF VDD_PA_REF sg13_lv_pmos w=40u l=1u ng=4
 
 * GENERATOR CURRENT BACK TO GEN
 * The copy of the generator current is sunk from gen against I_B, and the follower closes the
-* loop onto VG. The sink's cascode is an hv unit stack on the IREF gate, so the sink's drain
+* loop onto VG. The sink is cascoded by hv units on the IREF gate, so its lv drain
 * sits near nd. Both mirrors are small, because their poles sit in the VG loop.
 XMngd nd nd VSS VSS sg13_lv_nmos w=20u l=2u ng=2
 XMngo gen_c nd VSS VSS sg13_lv_nmos w=20u l=2u ng=2

@@ -41,7 +41,7 @@ below is from the schematic, in the run or test named in the last column.
      - serious
      - The VG generator is a 1/100 copy of one core side, lv under hv, with its hv gate on
        the cascode bias, closed by a source follower.
-     - trim at ff_hot and ss_cold in signoff; ``make end-codes``; bias_loop at every corner
+     - trim at ff_hot and ss_cold in signoff; ``make held-codes``; bias_loop at every corner
    * - R4
      - Comparator kickback moved the trip point by about 15 LSB.
      - serious
