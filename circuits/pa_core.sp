@@ -75,14 +75,48 @@ XCcas5 vcas VSS cap_cmim w=71.6u l=71.6u
 * REPLICA
 * One tenth of both sides together, so it carries 2.0 mA when the core carries 20 mA.
 XMrcg V_SENSE vcas x_rep VSS sg13_hv_nmos w=120u l=0.45u ng=20 m=12
-XMrcs1 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
-XMrcs2 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
-XMrcs3 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
-XMrcs4 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
-XMrcs5 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
-XMrcs6 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
-XMrcs7 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
-XMrcs8 x_rep VG_IN VSS VSS sg13_lv_nmos w=60u l=0.13u ng=10
+* The kit draws one length error for every lv instance, so the replica's lv device is 40
+* cells of 12 um, one for each core lv cell. Eight cells left 1.9% sigma on the trim target.
+XMrcs1 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs2 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs3 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs4 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs5 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs6 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs7 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs8 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs9 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs10 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs11 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs12 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs13 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs14 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs15 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs16 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs17 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs18 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs19 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs20 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs21 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs22 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs23 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs24 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs25 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs26 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs27 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs28 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs29 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs30 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs31 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs32 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs33 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs34 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs35 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs36 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs37 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs38 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs39 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
+XMrcs40 x_rep VG_IN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2
 
 * SENSE AND REFERENCE RESISTORS
 * One 800 ohm unit: R_S is four in parallel, R_REF five series groups of four, drawn interleaved.
