@@ -5,10 +5,11 @@ MIN_POINTS = 4
 
 
 def compression_points(pin_dbm, pout_dbm):
-    """Small-signal gain and the 1 dB compression point of a drive sweep.
+    """Small-signal and peak gain and the 1 dB compression points of a drive sweep.
 
-    The small-signal gain is the mean over the lowest drive levels, and the
-    first crossing of 1 dB below it is interpolated linearly in input power.
+    The small-signal gain is the mean over the lowest drive levels. Each 1 dB
+    point is the first crossing of 1 dB below its reference gain, interpolated
+    linearly in input power.
     """
     pin = np.asarray(pin_dbm, dtype=float)
     pout = np.asarray(pout_dbm, dtype=float)
@@ -26,14 +27,34 @@ def compression_points(pin_dbm, pout_dbm):
 
     gain = pout - pin
     gain_ss = float(np.mean(gain[:SMALL_SIGNAL_POINTS]))
-    compression = gain_ss - gain
-    beyond = np.nonzero(compression >= 1.0)[0]
-    if beyond.size == 0:
-        raise ValueError(f"sweep compresses by at most {compression.max():.3f} dB")
+    ip1db = _crossing(pin, gain, gain_ss, 0, "the small-signal gain")
 
-    index = int(beyond[0])
+    # PEAK-GAIN REFERENCE
+    # The class-AB gain expands before it compresses, so the 1 dB point is also taken below the
+    # peak gain, searched from the peak level on.
+    top = int(np.argmax(gain))
+    gain_peak = float(gain[top])
+    ip1db_peak = _crossing(pin, gain, gain_peak, top, "the peak gain")
+    return {
+        "gain_ss_db": gain_ss,
+        "ip1db_dbm": ip1db,
+        "op1db_dbm": ip1db + gain_ss - 1.0,
+        "gain_peak_db": gain_peak,
+        "gain_expansion_db": gain_peak - gain_ss,
+        "ip1db_peak_dbm": ip1db_peak,
+        "op1db_peak_dbm": ip1db_peak + gain_peak - 1.0,
+    }
+
+
+def _crossing(pin, gain, reference, first, label):
+    """Input power where the gain first falls 1 dB below reference, from index first on."""
+    compression = reference - gain
+    beyond = np.nonzero(compression[first:] >= 1.0)[0]
+    if beyond.size == 0:
+        raise ValueError(f"sweep compresses by at most {compression[first:].max():.3f} dB below {label}")
+
+    index = first + int(beyond[0])
     if index == 0:
         raise ValueError("lowest drive level is already compressed by 1 dB")
     fraction = (1.0 - compression[index - 1]) / (compression[index] - compression[index - 1])
-    ip1db = float(pin[index - 1] + fraction * (pin[index] - pin[index - 1]))
-    return {"gain_ss_db": gain_ss, "ip1db_dbm": ip1db, "op1db_dbm": ip1db + gain_ss - 1.0}
+    return float(pin[index - 1] + fraction * (pin[index] - pin[index - 1]))

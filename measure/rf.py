@@ -104,3 +104,94 @@ def dbm(power):
     if not power > 0:
         raise ValueError(f"power {power:.4g} W is not positive")
     return float(10.0 * np.log10(power / 1e-3))
+
+
+# STEPPED DRIVE
+def drive_levels(time, envelope, frequency, periods):
+    """Plateaus of a stepped drive envelope, as (start, end, level) in time order.
+
+    A plateau is a run of equal envelope values above zero. Each must hold two
+    measurement windows, the settled one at its end and the one just before it.
+    """
+    time = np.asarray(time, dtype=float)
+    envelope = _check_signal(time, envelope, "drive envelope")
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("time axis needs at least two points")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time axis is not monotonic")
+
+    tolerance = 1e-9 * max(float(np.max(np.abs(envelope))), 1e-12)
+    flat = np.abs(np.diff(envelope)) <= tolerance
+    window = periods / frequency
+    levels = []
+    index = 0
+    while index < flat.size:
+        if not flat[index]:
+            index += 1
+            continue
+        first = index
+        while index < flat.size and flat[index]:
+            index += 1
+        start, end, level = time[first], time[index], float(envelope[first])
+        if level <= tolerance or end - start < 0.5 / frequency:
+            continue
+        if end - start < 2 * window * (1 - 1e-9):
+            raise ValueError(f"drive level {level:.4g} V lasts {end - start:.4g} s, "
+                             f"shorter than two windows of {periods} periods")
+        levels.append((float(start), float(end), level))
+    if not levels:
+        raise ValueError("record holds no drive level")
+    return levels
+
+
+def drive_onset(time, envelope):
+    """Start of the first drive transition, the last point before the envelope leaves zero."""
+    envelope = np.asarray(envelope, dtype=float)
+    active = np.nonzero(envelope != 0)[0]
+    if active.size == 0:
+        raise ValueError("record holds no drive")
+    return float(time[max(int(active[0]) - 1, 0)])
+
+
+def until(columns, end):
+    """The columns of a record up to time end."""
+    keep = columns["time"] <= end * (1 + 1e-12)
+    return {name: values[keep] for name, values in columns.items()}
+
+
+def peak(time, signal, start, end):
+    """Largest magnitude of a signal between start and end."""
+    time = np.asarray(time, dtype=float)
+    signal = _check_signal(time, signal, "signal")
+    inside = (time >= start) & (time <= end)
+    if not np.any(inside):
+        raise ValueError(f"no point between {start:.4g} s and {end:.4g} s")
+    return float(np.max(np.abs(signal[inside])))
+
+
+# DEVICE STRESS
+# Terminal pairs of the core and driver devices, each as (plus, minus) node vectors. The
+# on-chip VSS is the source of every lv device and the bulk of every device.
+STRESS_NODES = {
+    "core_lv_vgs_peak_v": ("v(xdut.xcore.gate_{side})", "v(vss_pad)"),
+    "core_lv_vgd_peak_v": ("v(xdut.xcore.gate_{side})", "v(xdut.xcore.x_{side})"),
+    "core_lv_vds_peak_v": ("v(xdut.xcore.x_{side})", "v(vss_pad)"),
+    "core_hv_vds_peak_v": ("v(xdut.tap_{side})", "v(xdut.xcore.x_{side})"),
+    "core_hv_vdg_peak_v": ("v(xdut.tap_{side})", "v(xdut.xcore.vcas)"),
+    "core_hv_vdb_peak_v": ("v(xdut.tap_{side})", "v(vss_pad)"),
+    "driver_vds_peak_v": ("v(xdut.xdriver.mid_{side})", "v(vss_pad)"),
+    "driver_tank_peak_v": ("v(xdut.drv_{side})", "v(vss_pad)"),
+}
+STRESS_VECTORS = sorted({node.format(side=side) for pair in STRESS_NODES.values()
+                         for node in pair for side in "pn"})
+
+
+def stress_peaks(columns, start, end):
+    """Peak of every device terminal pair of STRESS_NODES over both sides."""
+    time = columns["time"]
+    peaks = {}
+    for name, (plus, minus) in STRESS_NODES.items():
+        peaks[name] = max(
+            peak(time, columns[plus.format(side=side)] - columns[minus.format(side=side)], start, end)
+            for side in "pn")
+    return peaks

@@ -1,10 +1,16 @@
 Resistive stand-in for the amplifier with the large-signal file convention
 
-.param vdd=1.2 vdd_pa=1.5
+.param vdd=1.2 vdd_pa=1.5 first_level=0.5 second_level=1.0
 
-* DRIVE
-vrfin_p rfin_p 0 dc 0 sin(0 1 3e9) portnum 1 z0 50
-vrfin_n rfin_n 0 dc 0 sin(0 -1 3e9) portnum 2 z0 50
+* STEPPED DRIVE
+* Two plateaus of 8 ns, each after a 0.5 ns transition, as the benches step their drive.
+venv env 0 pwl(0 0 1n 0 1.5n {first_level} 9.5n {first_level} 10n {second_level} 18n {second_level})
+bsig_p sig_p 0 v = v(env)*sin(6.283185307179586*3e9*(time-1n))
+bsig_n sig_n 0 v = -v(env)*sin(6.283185307179586*3e9*(time-1n))
+vrfin_p src_p sig_p 0
+rsrc_p src_p rfin_p 50
+vrfin_n src_n sig_n 0
+rsrc_n src_n rfin_n 50
 
 * SIGNAL PATH
 rseries_p rfin_p rfout_p 25
@@ -16,11 +22,40 @@ vvdd_pa vdd_pa 0 dc {vdd_pa}
 rpa vdd_pa 0 75
 vvdd vdd 0 dc {vdd}
 rdriver vdd 0 120
+epad vdd_pa_pad 0 vol = 'v(vdd_pa) + 0.1*v(rfin_p)'
+rvss vss_pad 0 1
+
+* DEVICE NODES
+* Each node is a fixed multiple of one input pin, so its peak is known. The worst side differs
+* from pair to pair.
+.subckt core_nodes in_p in_n vpa
+egate_p gate_p 0 in_p 0 2.0
+egate_n gate_n 0 in_n 0 1.5
+ex_p x_p 0 in_p 0 0.2
+ex_n x_n 0 in_n 0 0.8
+vcas vcas 0 1.4
+.ends core_nodes
+.subckt driver_nodes in_p in_n
+emid_p mid_p 0 vol = '0.5 + 0.6*v(in_p)'
+emid_n mid_n 0 vol = '0.5 + 0.2*v(in_n)'
+.ends driver_nodes
+.subckt dut_nodes in_p in_n vpa vdd
+xcore in_p in_n vpa core_nodes
+xdriver in_p in_n driver_nodes
+etap_p tap_p 0 vol = 'v(vpa) + 2.0*v(in_p)'
+etap_n tap_n 0 vol = 'v(vpa) + 2.4*v(in_n)'
+edrv_p drv_p 0 vol = 'v(vdd) + 1.0*v(in_p)'
+edrv_n drv_n 0 vol = 'v(vdd) + 1.4*v(in_n)'
+.ends dut_nodes
+xdut rfin_p rfin_n vdd_pa vdd dut_nodes
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 6.67n 0 2p
+tran 1p 18n 0 2p
 wrdata large_signal.txt v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n) v(vdd_pa) i(vvdd_pa) v(vdd) i(vvdd)
++ v(env) v(vdd_pa_pad) v(vss_pad)
++ v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.vcas)
++ v(xdut.tap_p) v(xdut.tap_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.drv_p) v(xdut.drv_n)
 .endc
 .end
