@@ -1,37 +1,39 @@
 Eskel gain compression at 3.0 GHz after its own trim
 .include circuits/eskel.sp
 .include benches/lib/trim_logic.inc
-.param iref=100u t_pa=0 t_release=1.5u
+.param iref=100u t_pa=0 t_release=1.5u t_rf=5u
 .include benches/lib/powerup.inc
 .include benches/lib/package.inc
+.include benches/lib/rf_ports.inc
 
-* STEPPED SOURCE
-* After DONE the drive steps every 10 ns, from 5 us on, through sixteen levels. Each level gets
-* 30 periods, and the last ten are measured. The class-AB gain expands by about 6 dB
-* before it compresses, so the sweep runs well past the saturation drive.
+* STEPPED DRIVE
+* EMF a side, from t_rf after DONE, through thirteen levels, and the last ten periods of each
+* are measured. Every step takes 1 ns. The levels of the gain expansion hold 20 ns, because
+* there the gain follows the core bias and the supply and ground bond wires, which settle
+* over 10 to 15 ns after each step. The class-AB gain expands by about 7 dB before it
+* compresses, so the sweep runs to the top drive of large_signal.
 Venv env 0 pwl(0 0 5u 0
-+ 5.00u 0.005 5.01u 0.005 5.01u 0.01 5.02u 0.01 5.02u 0.02 5.03u 0.02
-+ 5.03u 0.04 5.04u 0.04 5.04u 0.06 5.05u 0.06 5.05u 0.08 5.06u 0.08
-+ 5.06u 0.1 5.07u 0.1 5.07u 0.13 5.08u 0.13 5.08u 0.16 5.09u 0.16
-+ 5.09u 0.2 5.10u 0.2 5.10u 0.25 5.11u 0.25 5.11u 0.3 5.12u 0.3
-+ 5.12u 0.4 5.13u 0.4 5.13u 0.5 5.14u 0.5 5.14u 0.7 5.15u 0.7
-+ 5.15u 1.0 5.16u 1.0)
-Bsig_p sig_p 0 v = v(env)*sin(6.283185307179586*3e9*(time-5u))
-Bsig_n sig_n 0 v = -v(env)*sin(6.283185307179586*3e9*(time-5u))
-Vrfin_p src_p sig_p 0
-Rsrc_p src_p rfin_p 50
-Vrfin_n src_n sig_n 0
-Rsrc_n src_n rfin_n 50
-Rload rfout_p rfout_n 50
++ 5.001u 0.005 5.011u 0.005 5.012u 0.01 5.022u 0.01 5.023u 0.03 5.038u 0.03
++ 5.039u 0.06 5.054u 0.06 5.055u 0.1 5.075u 0.1 5.076u 0.13 5.096u 0.13
++ 5.097u 0.16 5.117u 0.16 5.118u 0.2 5.132u 0.2 5.133u 0.25 5.147u 0.25
++ 5.148u 0.35 5.162u 0.35 5.163u 0.5 5.177u 0.5 5.178u 0.7 5.192u 0.7
++ 5.193u 1 5.207u 1)
 
 .option method=gear reltol=1e-4
 .control
-save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n)
-tran 5n 5.16u 0 5n
+* XSPICE lowers trtol from 7 to 1 for the whole circuit when any A device is present, which
+* doubles the RF steps. The trim logic's bridges do not need it, so the default is kept.
+set xtrtol=7
+save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n) v(env) v(vss_pad)
++ v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.vcas)
++ v(xdut.tap_p) v(xdut.tap_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.drv_p) v(xdut.drv_n)
+tran 5n 5.207u 0 5n
 let points = length(time)
 echo "points = $&points"
 set wr_singlescale
 set wr_vecnames
-wrdata compression_steps.txt v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n)
+wrdata compression_steps.txt v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n) v(env) v(vss_pad)
++ v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.vcas)
++ v(xdut.tap_p) v(xdut.tap_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.drv_p) v(xdut.drv_n)
 .endc
 .end

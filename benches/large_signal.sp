@@ -1,36 +1,51 @@
 Eskel saturated output power at 3.0 GHz after its own trim
 .include circuits/eskel.sp
 .include benches/lib/trim_logic.inc
-.param iref=100u t_pa=0 t_release=1.5u t_rf=5u rf_amp=0.35
+.param iref=100u t_pa=0 t_release=1.5u t_rf=5u
 .include benches/lib/powerup.inc
 .include benches/lib/package.inc
 .include benches/lib/rf_ports.inc
 
+* DRIVE SWEEP
+* EMF a side, from t_rf after DONE, each level read on its last ten periods. The first level
+* holds 40 ns, because the bias moves most at the onset, and each later step takes 2 ns. The
+* top level of 1.0 V is the largest drive that keeps the core lv gate within its bound at
+* ff_cold.
+Venv env 0 pwl(0 0 5u 0
++ 5.002u 0.35 5.042u 0.35
++ 5.044u 0.5 5.059u 0.5
++ 5.061u 0.7 5.076u 0.7
++ 5.078u 1.0 5.098u 1.0)
+
 .option method=gear reltol=1e-4
 .control
-save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n) v(vdd_pa) i(vvdd_pa) v(vdd) i(vvdd) v(done)
-+ v(xdut.drv_p) v(xdut.drv_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n)
-tran 5n 5.012u 0 5n
+* XSPICE lowers trtol from 7 to 1 for the whole circuit when any A device is present, which
+* doubles the RF steps. The trim logic's bridges do not need it, so the default is kept.
+set xtrtol=7
+save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n) v(vdd_pa) i(vvdd_pa) v(vdd) i(vvdd)
++ v(done) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(env) v(vdd_pa_pad) v(vss_pad)
++ v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.vcas)
++ v(xdut.tap_p) v(xdut.tap_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.drv_p) v(xdut.drv_n)
+tran 5n 5.098u 0 5n
 let points = length(time)
 echo "points = $&points"
 meas tran v_done find v(done) at=4.99u
 meas tran v_dd find v(vdd) at=4.99u
+meas tran b4 find v(tc4) at=4.99u
+meas tran b3 find v(tc3) at=4.99u
+meas tran b2 find v(tc2) at=4.99u
+meas tran b1 find v(tc1) at=4.99u
+meas tran b0 find v(tc0) at=4.99u
 let trim_done = v_done gt v_dd/2
+let trim_code = 16*(b4 gt v_dd/2) + 8*(b3 gt v_dd/2) + 4*(b2 gt v_dd/2) + 2*(b1 gt v_dd/2) + (b0 gt v_dd/2)
 echo "trim_done = $&trim_done"
-
-* DRIVER DRAIN PEAKS
-* The lv devices' drains are the cascode midpoints. The tank swing sits on the hv cascode.
-meas tran vds_p max v(xdut.xdriver.mid_p) from=5.002u to=5.012u
-meas tran vds_n max v(xdut.xdriver.mid_n) from=5.002u to=5.012u
-meas tran vhv_p max v(xdut.drv_p) from=5.002u to=5.012u
-meas tran vhv_n max v(xdut.drv_n) from=5.002u to=5.012u
-let driver_vds_peak_v = max(vds_p, vds_n)
-let driver_tank_peak_v = max(vhv_p, vhv_n)
-echo "driver_vds_peak_v = $&driver_vds_peak_v"
-echo "driver_tank_peak_v = $&driver_tank_peak_v"
+echo "trim_code = $&trim_code"
 
 set wr_singlescale
 set wr_vecnames
 wrdata large_signal.txt v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n) v(vdd_pa) i(vvdd_pa) v(vdd) i(vvdd)
++ v(env) v(vdd_pa_pad) v(vss_pad)
++ v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.vcas)
++ v(xdut.tap_p) v(xdut.tap_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.drv_p) v(xdut.drv_n)
 .endc
 .end

@@ -59,13 +59,16 @@ XCg_p3 DRV_P gate_p cap_cmim w=66.4u l=66.4u
 XCg_n1 DRV_N gate_n cap_cmim w=66.4u l=66.4u
 XCg_n2 DRV_N gate_n cap_cmim w=66.4u l=66.4u
 XCg_n3 DRV_N gate_n cap_cmim w=66.4u l=66.4u
-XRg_p VG_IN gate_p VSS rppd w=0.5u l=10u                        $ about 5 kohm, keeps RF off VG
-XRg_n VG_IN gate_n VSS rppd w=0.5u l=10u
+* Each gate feed is about 1.5 kohm, so the gate mean recovers from a drive step in about 36 ns.
+* Less loads the VG loop and cuts its phase margin (1.2 kohm leaves 63 deg at tt).
+XRg_p VG_IN gate_p VSS rppd w=0.5u l=4u
+XRg_n VG_IN gate_n VSS rppd w=0.5u l=4u
 
 * CASCODE BIAS
 * Both hv gates share one node, which is a virtual ground for the differential signal. The
-* MIM holds it for common mode and for the even harmonics.
-XRcas VDD_PA_REF vcas VSS rppd w=0.5u l=4u                       $ about 2 kohm
+* MIM holds it for common mode and for the even harmonics. Its feed of about 140 ohm gives a
+* 5 ns time constant, so the node returns to VDD_PA_REF soon after a drive step.
+XRcas VDD_PA_REF vcas VSS rppd w=2u l=0.8u
 XCcas1 vcas VSS cap_cmim w=71.6u l=71.6u                         $ five units, about 38 pF
 XCcas2 vcas VSS cap_cmim w=71.6u l=71.6u
 XCcas3 vcas VSS cap_cmim w=71.6u l=71.6u

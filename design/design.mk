@@ -9,7 +9,8 @@ DESIGN_CROSSINGS := ss_cold_high,ff_hot_low
 SUPPLY_ENDS := tt_low,tt_high,ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low
 COMPARATOR_CM := 0.95,1.25
 IREF_STEPS := 100e-6,100.485e-6,100.97e-6,101.455e-6,101.94e-6
-DESIGN_TARGETS := core-half held-codes held-codes-mismatch replica-ratio iref-step psat-tmax late-pa comparator-trip crossings
+DESIGN_TARGETS := core-half held-codes held-codes-mismatch replica-ratio iref-step psat-tmax late-pa comparator-trip crossings \
+    window-length
 
 comma := ,
 
@@ -38,8 +39,19 @@ build/design/psat_window.sp: benches/large_signal.sp
 	awk 'BEGIN { print "Eskel saturated output power at 3.0 GHz, 2 ps steps over the RF window" } \
 	    NR == 1 { next } \
 	    /^\.control$$/ { printf "Vgrid grid 0 pwl(0 0 4.999u 0"; \
-	        for (k = 0; k <= 6000; k++) printf "\n+ %.6fn %d", 5000 + 0.002 * k, k % 2; \
+	        for (k = 0; k <= 64000; k++) printf "\n+ %.6fn %d", 5000 + 0.002 * k, k % 2; \
 	        print ")\nRgrid grid 0 1k" } { print }' $< > $@
+
+# WINDOW-LENGTH DECK
+# The large_signal deck with its sweep replaced by one step to the top drive, held 600 ns.
+build/design/window_length.sp: benches/large_signal.sp
+	@mkdir -p $(@D)
+	grep -q '^Venv env 0 pwl(' $<
+	awk 'BEGIN { print "Eskel output power at the top drive against time after the onset" } \
+	    NR == 1 { next } \
+	    /^Venv env 0 pwl\(/ { skip = 1; print "Venv env 0 pwl(0 0 5u 0 5.002u 1.0 5.6u 1.0)" } \
+	    skip && /\)$$/ { skip = 0; next } skip { next } \
+	    /^tran / { print "tran 5n 5.6u 0 5n"; next } { print }' $< > $@
 
 # TARGETS
 core-half:
@@ -71,3 +83,6 @@ crossings: logic
 	$(call design_record,$@,bias_loop held_codes comparator_trip trim large_signal \
 	    --corner $(DESIGN_CROSSINGS))
 	$(call design_record,$@-driver,large_signal --corner ss_hot_driver)
+
+window-length: logic build/design/window_length.sp
+	$(call design_record,$@,window_length --corner tt$(comma)ss_hot)

@@ -77,9 +77,9 @@ below is from the schematic, in the run or test named in the last column.
    * - R9
      - "1/N of the core" was ambiguous, which could put the search at code 31.
      - moderate
-     - The replica is one tenth of both sides together, in the core's cells. The
-       reference copy is 2.3% narrower than the IREF diode, which offsets the replica's
-       lower drain voltage.
+     - The replica is one tenth of both sides together, its lv device one 12 um cell for
+       each core lv cell. The reference copy is 103 units against 104, which offsets the
+       replica's lower drain voltage at every corner.
      - ``make replica-ratio``
    * - R10
      - A reversed winding passed a closed form written from the same netlist.
@@ -121,4 +121,78 @@ core, and L10 and L15 with the model and the trim logic bench.
      - Severity
      - Fix, or reason for none
      - Covered by
-L_ROWS_HERE
+   * - L1
+     - The RF figures were read 2 to 12 ns after the drive started, while vcas and the core
+       gates were still recovering with 100 to 120 ns time constants, and the one fixed drive
+       of 0.35 V sat below saturation.
+     - serious
+     - L1_FIX
+     - L1_TEST
+   * - L2
+     - The reference copy's cascode gate sat on VDD_PA_REF, so the trim target moved by
+       about ±4% across corners before any mismatch.
+     - serious
+     - IREF enters a stacked hv and lv diode. The hv diode's gate is the cascode bias of the
+       copy and of every DAC cell, so their drains sit at the diode's voltage at every corner
+       and supply end. The replica's drain offset is nulled by a copy of 103 units against
+       104, a ratio that holds at every corner.
+     - ``make replica-ratio`` at every corner and both supply ends; iq_trimmed and
+       iq_trimmed_mismatch at every corner
+   * - L3
+     - The comparator's nmos preamplifier lost its gain at 1.23 V of input common mode, and
+       offsets of 4 to 8 LSB put 29 of 120 mismatch samples outside the window.
+     - serious
+     - The preamplifier loads sit on VDD_PA_REF, its tails are IREF units, and a second
+       stage of the same kind follows. The trip point stays within 0.01 mV at 0.95 and
+       1.25 V of common mode at every corner, and the offset is 1.7 mV sigma at ff_hot.
+     - ``make comparator-trip`` at both common-mode ends and every corner, from both
+       decisions; iq_trimmed_mismatch at every corner
+   * - L4
+     - The DAC weights were scaled widths, and one step at ff_cold was 2.2 LSB.
+     - serious
+     - The IREF diode, the reference copy, every DAC weight, the base and the half-LSB cell
+       are one lv unit under one hv unit, in one family that the layout draws as one array.
+       bias takes NB from pa_core. The largest step is at most 1.02 of the mean step.
+     - ``make held-codes`` (all 32 codes at every corner) and ``make held-codes-mismatch``
+   * - L5
+     - The DAC output mirror had 0.29 V of headroom at ss_cold, and code 31 gave only
+       +22.5% over code 16.
+     - serious
+     - A four-to-one pmos mirror of wide units in weak inversion, and a VG generator whose
+       hv drain hangs from a pmos diode, so codes 0 to 31 span −31.8 to +30.0% or more at
+       every corner.
+     - ``make held-codes`` and ``make held-codes-mismatch`` (ss_cold)
+   * - L6
+     - Four MIMs exceeded the largest MIM of the layout rules.
+     - serious
+     - Every MIM is made of equal units of at most 75 um square, repeated as instances.
+     - DRC of the drawn pa_core, which is not drawn yet and is listed as pending
+   * - L11
+     - K was large only because the cascodes isolate, mu was 1.13, and no bench had a
+       package or judged the common mode.
+     - serious
+     - The RF benches have a bond wire of 1 nH and 0.1 ohm on every supply, ground and RF
+       pin. small_signal prints mu beside K and the common-mode reflections with the
+       floating 50 ohm load.
+     - rows stability_mu and common_mode_stability at every corner
+   * - L12
+     - The centre taps had no decoupling, the common mode resonated 13% below the carrier,
+       and with the package the circuit oscillated in common mode.
+     - serious
+     - Damped on-chip decoupling on VDD_PA (405 pF), VDD (101 pF) and VDD_PA_REF (51 pF),
+       and the tap tuning MIMs meet at a node with 10 ohm to VSS that damps only the common
+       mode.
+     - large_signal prints the VDD_PA pad swing at every corner; common_mode_stability
+   * - L13
+     - ngspice lowercased the absolute d_cosim image path, so a checkout whose path has a
+       capital letter broke the small-signal bench.
+     - moderate
+     - The small-signal command links the image into its run folder and names it by a
+       relative path.
+     - one run of small_signal from a checkout under /tmp/CapCheck/Eskel, recorded in the
+       design notes
+   * - L14
+     - Only the driver's lv drain was printed among the device peaks.
+     - moderate
+     - L14_FIX
+     - L14_TEST
