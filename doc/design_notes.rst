@@ -441,3 +441,787 @@ the driver swings most against the lowest cascode gate. Every figure meets its r
      - 0.69 V
      - 0.63 V
      - 0.52 V
+
+Trim path
+---------
+
+The trim path now works from one family of unit devices. The IREF diode, the reference copy
+and every DAC cell are an lv unit (w 2 um, l 4 um) under an hv unit (w 3 um, l 0.45 um), and
+the layout will draw them as one common-centroid array in pa_core. IREF enters a stacked hv
+and lv diode, so NB is the lv diode's gate and the IREF pin is the hv diode's gate. That pin
+is the cascode bias of the copy and of every DAC cell, so their lv drains sit at NB at every
+corner and supply. bias takes NB from pa_core for its driver sink. Every figure below is from
+the schematic and names the command that made it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Units
+     - Current
+   * - IREF diode
+     - 26
+     - 100 uA
+   * - reference copy
+     - 103
+     - 396 uA into R_REF (five series groups of four 800 ohm units, 1 kohm)
+   * - DAC base, always on
+     - 72
+     - 277 uA
+   * - DAC bits 4 to 0
+     - 32, 16, 8, 4, 2
+     - 7.7 uA an LSB
+   * - half-LSB cell, on at DONE
+     - 1
+     - 3.85 uA
+   * - follower bias, comparator tails (two)
+     - 13, 26, 26
+     - 50, 100, 100 uA
+   * - driver sink in bias
+     - 234
+     - 0.9 mA
+
+Code 16 sinks 104 units, four times IREF, and the DAC output mirror divides by four into the
+VG generator, so I_B is IREF at code 16.
+
+The IREF pin sits at NB plus one hv Vgs: 1.18 V at tt, 1.32 V at ss_cold, 1.27 V at ss_hot,
+1.09 V at ff_cold and 1.04 V at ff_hot. The reference source must hold its current up to
+1.32 V, which is 0.08 V under VDD_PA_REF at ss.
+
+Reference copy and trim target (L2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With its hv gate on vcas the copy's drain moved with VDD_PA_REF, and the copy carried 94.8 to
+102.8 uA at code 16. The copy now takes its hv gate from the IREF stack. The replica still
+runs below a tenth of the core, because its hv drain sits at V_SENSE, 0.4 V under the taps.
+We measured that offset at every corner before choosing the null, and found it nearly
+constant, so the copy is one unit short of 104 (0.96% low). The null is a ratio of unit
+counts and holds at every corner. The old copy, 39.1 um against 40 um, had nulled both
+offsets at tt only.
+
+``make replica-ratio`` holds code 16 and reads the replica and copy currents through
+follower-held copies of R_S and R_REF. The target is the core current at which V_SENSE meets
+V_REF, against 200 times IREF. The supply-end corners are in design/runs.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Copy over 103/26 IREF
+     - Replica ratio
+     - Target
+     - Target error
+   * - tt
+     - −0.04%
+     - 0.09922
+     - 19.95 mA
+     - −0.23%
+   * - tt_low, tt_high
+     - −0.09%, +0.01%
+     - 0.09917, 0.09927
+     - 19.96, 19.95 mA
+     - −0.22%, −0.23%
+   * - ss_cold, ss_cold_high
+     - −0.18%, −0.08%
+     - 0.09916, 0.09925
+     - 19.94, 19.94 mA
+     - −0.30%, −0.29%
+   * - ss_hot, ss_hot_high
+     - −0.13%, −0.05%
+     - 0.09907, 0.09918
+     - 19.97, 19.96 mA
+     - −0.16%, −0.19%
+   * - ff_cold, ff_cold_low
+     - +0.08%, −0.03%
+     - 0.09939, 0.09931
+     - 19.95, 19.94 mA
+     - −0.27%, −0.31%
+   * - ff_hot, ff_hot_low
+     - +0.07%, −0.02%
+     - 0.09936, 0.09928
+     - 19.95, 19.95 mA
+     - −0.26%, −0.26%
+
+Trim DAC (L4)
+~~~~~~~~~~~~~
+
+Every weight is a number of units with m on the kit device, and each cell's switch units
+scale with its current units. Note that copies made with m share one mismatch draw, width
+error included, which is pessimistic for the sum of a cell.
+
+* Failure: the first unit DAC had no cascodes. Its units sat at 0.44 to 0.82 V of Vds against
+  NB at 0.38 to 0.47 V, and the base cell carried 4% more than its ratio at tt and 7.4% more
+  at ff_hot (``signoff sim design/runs.toml replica_ratio`` with the device currents probed).
+  The steps stayed uniform but the spread before trim grew. Fix: an hv unit on the IREF gate
+  above each cell's switch. I_B at code 16 is now 96.7 to 101.8 uA.
+* Failure: with 0.5 us per code, the first step of the held-code run read 0.89 of the mean
+  step at ss_hot. The core gates follow VG through their 5 kohm feeds, so the core current
+  was still moving. At 1 us per code the smallest step is 0.98 of the mean. The replica's
+  gate sits on VG directly, so the trim's own decisions do not wait for this.
+
+``make held-codes`` holds every code for 1 us from 3 us and reads the core current over the
+last 60% of each hold. Codes 0 to 31 span −31.8 to −32.3% and +30.0 to +30.8% around code 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 16
+     - Code 31
+     - Largest step over mean
+     - Smallest step over mean
+   * - tt
+     - 13.56 mA
+     - 19.98 mA
+     - 26.06 mA
+     - 1.010
+     - 0.982
+   * - ss_cold
+     - 13.18 mA
+     - 19.34 mA
+     - 25.14 mA
+     - 1.004
+     - 0.980
+   * - ss_hot
+     - 13.56 mA
+     - 19.96 mA
+     - 26.05 mA
+     - 1.011
+     - 0.974
+   * - ff_cold
+     - 13.51 mA
+     - 19.90 mA
+     - 25.94 mA
+     - 1.009
+     - 0.987
+   * - ff_hot
+     - 13.65 mA
+     - 20.16 mA
+     - 26.38 mA
+     - 1.019
+     - 0.980
+
+``make held-codes-mismatch`` runs five mismatch samples at ss_cold. Code 16 falls between
+16.86 and 20.37 mA, the span stays between −31.4 and −33.0% and between +29.6 and +31.3%, and
+the largest step is 1.03 to 1.06 of the mean.
+
+DAC output and VG generator (L5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC output mirror is four to one in 160 um by 2 um pmos units in weak inversion. A pair of
+these units at ss_cold keeps 96% of its current at 0.2 V of Vsd and 98% at 0.3 V, against 87%
+and 95% for the old 20 um by 1 um pair (scratch DC runs). gen sits 0.28 V under VDD_PA_REF at
+ss_cold.
+
+* Failure: with the wider mirror the spread before trim still reached +17% at ff_hot, and
+  code 31 gave only +25.1% there. The generator's hv drain was gen itself, and gen sits at VG
+  plus the follower's Vgs, 0.69 V at ff_hot against 1.12 V at ss_cold. At ff_hot the hv
+  device had 20 mV of Vds, its lv drain sat at 0.67 V against 0.83 V in the core, and the core
+  ran 14% above 200 times I_B. No level shift from a follower fits both corners, because VG
+  and the follower's Vgs both fall at ff_hot. Fix: the generator's hv drain hangs from a pmos
+  diode 0.5 V under VDD_PA_REF, and a pmos and an nmos mirror sink its current from gen
+  against I_B. The sink is cascoded by hv units on the IREF gate.
+* Failure: the first mirrors (160 um by 2 um pmos, 26 lv units) put their poles near 10 MHz
+  of the loop's crossing and the phase margin fell to 40 to 47 deg
+  (``signoff sim signoff/eskel.toml bias_loop`` at the five corners). Fix: a 40 um by 1 um
+  pmos pair and a 20 um by 2 um nmos pair. The margin is back to 67 to 69 deg.
+
+The spread before trim at code 16 is now 19.34 to 20.16 mA across the corners
+(``make held-codes``).
+
+Comparator (L3)
+~~~~~~~~~~~~~~~
+
+The first preamplifier pair loads onto VDD_PA_REF instead of VDD, because the inputs sit
+0.4 V under that rail at every corner. Its tail is 26 IREF units, so its current follows no
+input. At the ends of 0.95 to 1.25 V of common mode its gain is 4.1 to 7.7 at every corner,
+the lowest at ss_hot and 1.25 V (scratch DC runs of the pair). The comparator has two new
+ports, NB and VDD_PA_REF.
+
+* Failure: with one stage the trip point spread 3.97 mV sigma over ten mismatch samples at
+  ff_hot and 1.2 V, −8.2 to +4.3 mV (``signoff sim design/runs.toml comparator_trip --corner
+  ff_hot --at cm=1.2 --samples 10``). Scratch runs with the mismatch of one part switched off
+  (mm_ok=0) gave 0.75 mV for the pair and its loads alone and 3.62 mV for the latch alone.
+  Fix: a second pair of the same kind, 40 um by 0.5 um with 7 kohm loads, for a gain of 18 to
+  50. The same run now gives 1.72 mV sigma, −2.0 to +3.4 mV, and the kick on V_SENSE fell
+  from 4.6 to 1.3 mV.
+
+``make comparator-trip`` runs at 0.95 and 1.25 V of common mode at every corner. Each run
+approaches the trip point from decision 0 (the replica current rising) and from decision 1
+(falling), and bisects six times from each side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common mode
+     - Trip from decision 0
+     - Trip from decision 1
+     - Delay, rising and falling
+     - Kick on V_SENSE and V_REF
+   * - tt
+     - 0.95 V
+     - 0.005 mV
+     - 0.005 mV
+     - 0.46, 0.50 ns
+     - 0.73, 0.74 mV
+   * - tt
+     - 1.25 V
+     - −0.007 mV
+     - −0.007 mV
+     - 0.46, 0.50 ns
+     - 0.75, 0.76 mV
+   * - ss_cold
+     - 0.95 V
+     - 0.007 mV
+     - 0.007 mV
+     - 0.78, 0.83 ns
+     - 0.42, 0.43 mV
+   * - ss_cold
+     - 1.25 V
+     - −0.007 mV
+     - −0.007 mV
+     - 0.79, 0.85 ns
+     - 0.44, 0.45 mV
+   * - ss_hot
+     - 0.95 V
+     - 0.007 mV
+     - 0.007 mV
+     - 0.76, 0.81 ns
+     - 0.45, 0.47 mV
+   * - ss_hot
+     - 1.25 V
+     - −0.007 mV
+     - −0.007 mV
+     - 0.77, 0.83 ns
+     - 0.56, 0.59 mV
+   * - ff_cold
+     - 0.95 V
+     - 0.002 mV
+     - 0.002 mV
+     - 0.30, 0.33 ns
+     - 1.14, 1.15 mV
+   * - ff_cold
+     - 1.25 V
+     - 0.008 mV
+     - 0.008 mV
+     - 0.30, 0.33 ns
+     - 1.16, 1.18 mV
+   * - ff_hot
+     - 0.95 V
+     - 0.002 mV
+     - 0.002 mV
+     - 0.33, 0.35 ns
+     - 1.23, 1.26 mV
+   * - ff_hot
+     - 1.25 V
+     - 0.008 mV
+     - 0.008 mV
+     - 0.33, 0.36 ns
+     - 1.28, 1.31 mV
+
+Both approaches bisect to the same 16 uV step, so the latch shows no hysteresis on the
+schematic.
+
+Mismatch of the trimmed current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/eskel.toml trim --corner C -j 2`` for each corner. Every row of the trim
+bench is met at the five corners. The ±4% goal is not met at every corner, and the cause is
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal, code
+     - 30 samples
+     - Sigma
+     - Before trim, 30 samples
+     - Codes
+   * - tt
+     - 19.78 mA, 15
+     - 18.89 to 20.76 mA
+     - 2.3%
+     - 17.41 to 21.96 mA
+     - 10 to 22
+   * - ss_cold
+     - 19.92 mA, 17
+     - 18.90 to 21.03 mA
+     - 2.5%
+     - 16.96 to 21.69 mA
+     - 12 to 25
+   * - ss_hot
+     - 19.77 mA, 15
+     - 19.21 to 20.73 mA
+     - 2.3%
+     - 17.48 to 21.98 mA
+     - 10 to 22
+   * - ff_cold
+     - 20.10 mA, 16
+     - 19.11 to 20.79 mA
+     - 2.3%
+     - 17.32 to 21.96 mA
+     - 10 to 23
+   * - ff_hot
+     - 19.96 mA, 15
+     - 19.15 to 20.89 mA
+     - 2.2%
+     - 17.74 to 22.12 mA
+     - 10 to 22
+
+The lowest sample is the same draw (sample 10) at every corner. To find the dominant
+contribution we ran the replica-ratio bench with 30 samples at ss_cold, with the mismatch of
+every kit device switched off but one group (scratch copies with mm_ok=0). The figure is the
+sigma of the trim target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch left on
+     - Target sigma at ss_cold
+   * - everything
+     - 2.33%
+   * - replica lv cells (8 of 60 um, l 0.13 um)
+     - 1.85%
+   * - IREF diode, copy, R_S and R_REF
+     - 0.67%
+   * - core lv cells
+     - 0.56%
+   * - replica hv
+     - 0.15%
+   * - core hv
+     - 0.10%
+
+The kit draws one length error of 2 nm for each instance, whatever its finger count, and at
+l 0.13 um that alone moves a cell by several percent. The replica averages only eight draws.
+A scratch replica of 40 cells of 12 um (ng 2, the same 6 um fingers) lowered the target sigma
+at ss_cold to 1.44% and the trim at ss_cold (30 samples) to 19.32 to 20.46 mA, sigma 1.5%,
+inside ±4%. The replica section was not changed here, because its cells belong to the core.
+The comparator (about 0.4%) and the half-LSB quantization (±0.96%) take the rest of the
+budget.
+
+Bias loop
+~~~~~~~~~
+
+``signoff sim signoff/eskel.toml bias_loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin
+     - Unity-gain frequency
+     - Loop gain at 1 kHz
+   * - tt
+     - 68.0 deg
+     - 10.1 MHz
+     - 48.4 dB
+   * - ss_cold
+     - 68.7 deg
+     - 10.5 MHz
+     - 40.1 dB
+   * - ss_hot
+     - 68.8 deg
+     - 8.5 MHz
+     - 45.6 dB
+   * - ff_cold
+     - 67.2 deg
+     - 12.3 MHz
+     - 49.5 dB
+   * - ff_hot
+     - 66.9 deg
+     - 10.2 MHz
+     - 51.9 dB
+
+Bench CPU time
+~~~~~~~~~~~~~~
+
+One trim run at tt takes 14.4 s of one core (``/usr/bin/time signoff sim
+signoff/eskel.toml trim --corner tt --samples 0 -j 1``, two runs in 28.8 s), against 11.6 s
+for the previous revision on the same machine and load. It has 5163 points against 4833.
+The mismatch row's 150 runs then take about 7 minutes more of CPU time. A held-code run takes
+about 14 s, a replica-ratio run 3 s and a comparator-trip run about 100 s.
+
+Other runs on this revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* ``make iref-step``: the code stays at 15 from 100 to 101.94 uA and the trimmed current
+  tracks 200 times IREF within −1.1% (19.78 to 20.16 mA).
+* ``make late-pa``: with RST_N released before VDD_PA and VDD_PA_REF, every corner now ends
+  between 19.92 and 20.37 mA, at codes 16 or 17. No row covers that order, so the power-up
+  order of the datasheet stands.
+* ``make crossings`` was not run on this revision.
+
+Package, decoupling and common mode
+-----------------------------------
+
+Eskel now has on-chip decoupling on every supply and a damped common mode at the centre taps,
+and the small-signal bench runs with the bond wires of the RF benches. Every figure here is
+from the schematic. The attempts were scratch copies of eskel.sp with the sizes given, run in
+the small-signal deck or in a short transient that holds the trimmed code and starts the RF
+from the operating point. Those copies were not kept.
+
+Package
+~~~~~~~
+
+benches/lib/package.inc keeps one wire a pin, 1 nH and 0.1 ohm, with no coupling between
+wires. VSS has a single wire, so the return of every supply passes 1 nH. A PA package would
+normally ground the die through several wires or down-bonds, and we kept the single wire as
+the harder case. The small-signal deck now includes package.inc, places eskel on its pads and
+puts the supplies and the four ports on the board side.
+
+Stability figures
+~~~~~~~~~~~~~~~~~
+
+The small-signal bench prints these figures beside the gain and K.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - ``mu_min``
+     - lower of the differential-mode Edwards-Sinsky mu (``mu_load_min``) and mu'
+       (``mu_source_min``) from 0.5 to 12 GHz, each printed with its frequency
+     - stability_mu, at least 1
+   * - ``cm_out_reflection_max``
+     - largest output common-mode reflection from 10 MHz to 12 GHz, with the inputs on their
+       50 ohm sources and the output differential mode on its 50 ohm load
+     -
+   * - ``cm_in_reflection_max``
+     - largest input common-mode reflection with the floating 50 ohm load at the output
+     -
+   * - ``cm_reflection_max``
+     - the larger of the two above
+     - common_mode_stability, at most 1
+   * - ``cm_return_min``
+     - smallest distance of the output common-mode reflection from +1
+     - printed only
+
+The floating load terminates the output differential mode in its own impedance and leaves
+the output common mode open, a reflection of +1. With every other mode on its reference
+impedance, the loop that this open closes is exactly the output common-mode reflection, so
+the circuit cannot oscillate through it while that reflection stays below 1 at every
+frequency. The input common-mode reflection below 1, with the floating load in place, then
+holds for any passive common-mode source as well. The limit of 1 is that boundary. We took no
+margin off it, because the bond wires alone bring a nearly lossless reflection toward 1 at
+12 GHz (0.93 in the final circuit). ``cm_return_min`` shows how close the loop comes to +1 and
+so how well the common mode is damped.
+
+The common-mode figures use a second, logarithmic sweep from 10 MHz to 12.1 GHz at 100
+points a decade, because the supply loops resonate between 0.15 and 0.5 GHz and the 0.1 GHz
+grid of the gain sweep would step over a common-mode peak with a Q of 10.
+
+Common-mode oscillation with the bare package
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the bond wires on every pin and no decoupling, the circuit oscillates in common mode.
+
+* A scratch copy of the large_signal deck with extra pad and tap probes, run through
+  ``signoff sim`` at ff_cold and ss_hot, did not finish within signoff's 30 minute limit at
+  either corner. A transient of the power-up from 0 to 1.8 us with the package was
+  stopped after 3 minutes, where the same span with the final decoupling takes 4.6 s. The
+  supply and ground wires ring against the little capacitance between the rails on chip,
+  with only their 0.2 ohm to damp them, and every logic edge restarts the ringing.
+* The short RF transient (code held, RF from the operating point, 12 ns) gave an output of
+  -5.1 dBm at tt. VSS bounced by 1.35 V peak to peak, VDD swung from 0.33 to 2.91 V and the
+  taps reached 3.82 V. The common-mode output oscillated near 1.25 GHz.
+* In the small-signal deck, the output common-mode reflection reached 1.26 at 1.41 GHz (tt),
+  and 1.20 to 1.35 at the other corners. The common mode has gain through the VSS wire: the
+  core's common-mode current moves on-chip VSS, the driver sees that as gate drive, and its
+  tank feeds the core gates.
+
+Decoupling and damping attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row is the scratch small-signal deck at the corner given, with a plain unit meaning a
+75 um MIM straight to VSS and a damped unit one behind a resistor. "Out" is the largest output
+common-mode reflection, and the tap figure is the peak common-mode impedance at the taps with
+the floating load, 1 A shared between the taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - VDD_PA
+     - VDD
+     - VDD_PA_REF
+     - Out
+     - Tap impedance
+   * - 1, tt
+     - 48 plain
+     - none
+     - none
+     - 9.29 at 2.0 GHz
+     - 35 ohm at 2.68 GHz
+   * - 2, tt
+     - 12 plain, 36 behind 1.5 ohm
+     - none
+     - none
+     - 3.74 at 2.0 GHz
+     - 40 ohm at 2.74 GHz
+   * - 3, tt
+     - 12 plain, 36 behind 1.5 ohm
+     - 4 plain, 8 behind 3 ohm
+     - 2 plain, 4 behind 5 ohm
+     - 0.96 at 12 GHz
+     - 25 ohm at 2.78 GHz
+   * - 4, ff_cold
+     - as 3, and 10 ohm under the tuning MIMs
+     - as 3
+     - as 3
+     - 1.05 at 3.16 GHz
+     - 12.3 ohm at 3.0 GHz
+   * - 5, ff_cold
+     - as 4
+     - 12 behind 5 ohm
+     - as 3
+     - 0.93 at 11.7 GHz
+     - 12.6 ohm at 3.07 GHz
+
+* Decoupling VDD_PA alone made the common mode worse. It closes the tap current on chip but
+  leaves the driver and the bias rails floating on their own wires against VSS.
+* Every supply needs damped decoupling. With plain MIMs only on VDD and VDD_PA_REF the output
+  reflection still reached 1.14.
+* A plain MIM on VDD shorts the driver tanks' common mode at 3 GHz, and the loop through the
+  VSS wire then has gain near the carrier (attempt 4). With every VDD unit behind a resistor
+  of 2 to 8 ohm in all, the peak near 3 GHz is gone at ff_cold (1 ohm still left 0.95 there).
+  Fix: VDD as attempt 5, which meets the row at every corner (below).
+* The tuning MIMs were moved from VSS to a shared node, tune_cm, with 10 ohm to VSS. That node
+  carries no differential current, so the differential gain is unchanged (20.37 dB without the
+  package, 21.62 dB with it, tt), and the peak common-mode impedance at the taps halves. 5 ohm
+  left 14 ohm at 2.87 GHz, and 20 or 40 ohm let it move up to 3.3 to 3.5 GHz at 13 to 17 ohm.
+* A lower ground inductance also helps. With VSS at 0.25 nH and no decoupling the output
+  reflection was still 1.42, and with the decoupling of attempt 4 it was 0.94 at ff_cold. We
+  did not rely on it.
+
+Final network
+~~~~~~~~~~~~~
+
+Every MIM unit is 75 um square (about 8.44 pF), repeated as instances. The resistors are
+rppd, w 20 um and l 0.5 um for 10 ohm, w 10 um and l 0.5 um for 20 ohm (at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Plain units
+     - Damped units
+     - Resistors
+     - Capacitance
+   * - VDD_PA
+     - 12
+     - 36, in six groups of 6
+     - six of 10 ohm, 1.7 ohm in all
+     - 405 pF
+   * - VDD
+     - 0
+     - 12, in four groups of 3
+     - four of 20 ohm, 5 ohm in all
+     - 101 pF
+   * - VDD_PA_REF
+     - 2
+     - 4, in two groups of 2
+     - two of 10 ohm, 5 ohm in all
+     - 51 pF
+   * - tune_cm
+     - the two 40 um tuning MIMs
+     -
+     - one of 10 ohm
+     -
+
+The 66 decoupling units take 0.37 mm² of MIM. The tuning MIMs are unchanged in size.
+
+Small-signal results
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/eskel.toml small_signal --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``,
+with the package in the deck. Every row is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain
+     - K
+     - mu, mu'
+     - Out
+     - In
+     - Return
+   * - tt
+     - 16
+     - 21.62 dB
+     - 188
+     - 1.028, 1.249
+     - 0.928
+     - 0.887
+     - 0.418 at 3.31 GHz
+   * - ss_cold
+     - 21
+     - 23.09 dB
+     - 168
+     - 1.027, 1.242
+     - 0.928
+     - 0.889
+     - 0.419 at 3.39 GHz
+   * - ss_hot
+     - 17
+     - 17.87 dB
+     - 304
+     - 1.027, 1.276
+     - 0.926
+     - 0.877
+     - 0.413 at 3.16 GHz
+   * - ff_cold
+     - 15
+     - 24.37 dB
+     - 131
+     - 1.028, 1.234
+     - 0.930
+     - 0.893
+     - 0.411 at 3.47 GHz
+   * - ff_hot
+     - 7
+     - 19.91 dB
+     - 225
+     - 1.028, 1.255
+     - 0.928
+     - 0.885
+     - 0.404 at 3.24 GHz
+
+* mu and mu' are lowest at 12 GHz at every corner, where the output bond wires make
+  |S22dd| about 0.97. Without the package mu was 1.13 at 2.2 GHz (tt). The margin is thin
+  but set by a reactive reflection, not by gain.
+* The gain is 0.9 to 1.4 dB higher with the package, because the input bond wires improve
+  the input match (S11dd from -12.2 to -19.3 dB at tt).
+* Both common-mode reflections peak at 11.7 GHz, on the bond wires.
+* The common mode is not unconditionally stable. The common-mode mu with the differential
+  ports on their terminations is 0.44 (ff_cold) to 1.04 (ss_hot), so a source with a
+  different common-mode impedance and an output with a common-mode path to ground could
+  oscillate. The rows cover the floating load and any passive common-mode source.
+* With ideal pads and no package, the gain from VDD_PA to the
+  tap common mode is now 2.5 at 2.65 GHz, against 7.0 at 2.59 GHz before, and the peak
+  common-mode impedance at the taps fell from 36 to 14 ohm (tt, scratch deck).
+  With the package the gain from the board supply to the taps peaks at 1.36 at 0.14 GHz.
+
+Large-signal results
+~~~~~~~~~~~~~~~~~~~~
+
+The pad and tap figures come from the scratch copy of large_signal with extra probes only,
+run through ``signoff sim`` at ff_cold and ss_hot. psat and efficiency come from the bench
+itself (``signoff sim signoff/eskel.toml large_signal --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+-j 2``), and the two agree to 0.001 dB. The bench was not
+changed. Before the decoupling the bench cannot finish, so that column is the short RF
+transient, which gave the same psat as the bench without the package (21.73 dBm at tt).
+Voltages are to board ground, and the pad sits at 1.596 V (ff_cold) and 1.396 V (ss_hot)
+before the RF. The steady figures are the last 3 ns of the 12 ns RF window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold, before
+     - ff_cold, after
+     - ss_hot, before
+     - ss_hot, after
+   * - VDD_PA pad, steady
+     - 0.23 to 3.07 V
+     - 1.542 to 1.556 V
+     - 0.31 to 2.43 V
+     - 1.361 to 1.373 V
+   * - VDD_PA pad, lowest in the first RF period
+     - 1.16 V
+     - 1.48 V
+     - 1.25 V
+     - 1.36 V
+   * - VDD_PA pad, lowest after the onset
+     - 0.18 V
+     - 1.386 V
+     - 0.27 V
+     - 1.277 V
+   * - tap peak
+     - 4.25 V
+     - 3.42 V
+     - 3.25 V
+     - 2.43 V
+   * - VSS pad bounce
+     - 1.46 V peak to peak
+     - 0 to 0.18 V
+     - 1.17 V peak to peak
+     - 0 to 0.10 V
+   * - VDD pad
+     - 0.36 to 3.34 V
+     - 1.254 to 1.404 V
+     - 0.28 to 2.45 V
+     - 1.039 to 1.127 V
+   * - psat, drain efficiency
+     - -5.4 dBm, 0.4%
+     - 22.43 dBm, 45.0%
+     - -5.6 dBm, 0.4%
+     - 18.57 dBm, 33.3%
+
+After the onset the pad rings with a period of about 2 ns for two periods and settles
+within about 6 ns. At tt, ss_cold and ff_hot the bench gives psat 21.01, 20.34 and 21.23 dBm and drain
+efficiency 41.1, 41.3 and 39.1%.
+
+* The output bond wires add about 19 ohm of reactance a side at 3 GHz to the load that the
+  coils see. psat falls by 0.7 dB at tt and 1.0 dB at ff_cold against the circuit without the
+  package, and the tap peak at ff_cold rises from 2.94 to 3.42 V (3.39 V to the VSS pad in
+  the short transient). The output network is not yet tuned for the bond wires.
+* The dip after the onset is 0.21 V at ff_cold, set by the 405 pF against 2 nH. Halving it
+  would take about four times the capacitance.
+
+Trim with the package
+~~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of the trim bench with package.inc in place of no_package.inc, run through
+``signoff sim`` beside the trim bench at tt and ff_hot, ends at the same code as the trim
+bench: 16 at tt (19.92 mA against 19.96 mA) and 7 at ff_hot (20.12 mA against
+20.22 mA). It takes 18.6 s at tt and 19.7 s at ff_hot (7484 and 7614 points), against 13.8 s
+and 11.1 s without the package.
+
+CPU time
+~~~~~~~~
+
+* small_signal: about 14 s a corner, as before the package, 69 s of CPU for the five
+  corners. The trim deck takes most of it.
+* large_signal: about 48 s a corner with the package and the decoupling, 240 s of CPU for
+  the five corners. Before the decoupling it did not finish in 30 minutes.
+* compression at tt (``signoff sim signoff/eskel.toml compression --corner tt``): 284 s with
+  106,210 points, op1db 21.38 dBm. It was not run at the other corners.
+
+Replica split for the mismatch goal
+-----------------------------------
+
+The trim runs above left the worst samples at −5.6% (tt) and −5.5% (ss_cold), outside the
+±4% goal, with the replica's eight lv cells as the largest contribution. The replica's lv
+device is now 40 cells of 12 um (ng 2), one for each core lv cell. ``signoff sim
+signoff/eskel.toml trim --corner tt,ss_cold -j 6`` then ends its 30 samples between 19.38 and
+20.45 mA at tt and between 19.32 and 20.46 mA at ss_cold (schematic), inside ±4%. The other
+corners are covered by the signoff run only.
+
+Settled RF figures
+------------------
+
+The RF benches now step their drive after DONE and read each level on its last ten periods.
+
+* The cascode bias feed was cut from about 2 kohm to about 140 ohm (5 ns with the 38 pF), and
+  each core gate feed from about 5 kohm to about 1.5 kohm (about 36 ns). A 1.2 kohm gate feed
+  left 63 deg of phase margin in the VG loop at tt, so 1.5 kohm was kept. With the merged
+  trim path the VG loop keeps 64.6 to 69.8 deg at tt, ss_cold and ff_hot (``signoff sim
+  signoff/eskel.toml bias_loop --corner tt,ff_hot,ss_cold``).
+* large_signal holds 0.35 V of source EMF a side for 40 ns from the onset, then steps to 0.5,
+  0.7 and 1.0 V with 2 ns edges and 15 to 20 ns holds. psat is the largest output of these
+  settled levels, and drain efficiency and PAE are taken at that level. 1.0 V is the largest
+  drive that keeps the core lv gate within its bound at ff_cold.
+* compression steps through thirteen levels with 1 ns edges, holding 20 ns where the gain
+  expands, because there the gain follows the core bias and the bond wires, which settle
+  over 10 to 15 ns. It prints op1db against the small-signal gain and against the peak gain.
+* XSPICE lowers trtol from 7 to 1 for the whole circuit when any code model is present,
+  which doubled the RF steps. Both RF benches set xtrtol back to 7.
+* The window-length design run (``make window-length``, tt and ss_hot) was made in a scratch
+  copy and its figures were not recorded in this revision.
