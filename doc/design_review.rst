@@ -126,8 +126,12 @@ core, and L10 and L15 with the model and the trim logic bench.
        gates were still recovering with 100 to 120 ns time constants, and the one fixed drive
        of 0.35 V sat below saturation.
      - serious
-     - L1_FIX
-     - L1_TEST
+     - The cascode bias feed is about 140 ohm (5 ns) and each core gate feed about 1.5 kohm.
+       large_signal steps its drive from 0.35 to 1.0 V after a 40 ns first level, reads
+       each level on its last ten periods, and takes psat as the largest settled output,
+       with efficiency and PAE at that drive.
+     - psat, drain_efficiency and pae at every corner; compression prints op1db against
+       the small-signal and the peak gain; ``make window-length`` (not recorded yet)
    * - L2
      - The reference copy's cascode gate sat on VDD_PA_REF, so the trim target moved by
        about ±4% across corners before any mismatch.
@@ -194,5 +198,7 @@ core, and L10 and L15 with the model and the trim logic bench.
    * - L14
      - Only the driver's lv drain was printed among the device peaks.
      - moderate
-     - L14_FIX
-     - L14_TEST
+     - large_signal and compression print the core's hv Vds, Vdg, lv Vds and Vgs peaks,
+       the tap peak and the driver's lv drain at every corner.
+     - large_signal and compression at every corner; the bounds in the datasheet are
+       not written yet
