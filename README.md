@@ -27,38 +27,16 @@ IREF -> bias -> trim DAC -> I_B -> VG generator (1/100 lv/hv stack + follower)
 
 ## Results
 
-Every figure below is from `signoff run signoff/eskel.toml` on the schematic netlists of the
-blocks (no block is drawn yet), with the trim logic co-simulated in Icarus through d_cosim.
-The model, logic bench and layout figures do not exist yet; their rows are pending.
+The table below is written by `python3 -m doc.results` from the last `signoff run
+signoff/eskel.toml` on the schematic netlists of the blocks (no block is drawn yet), with the
+trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
+supply, ground and RF pin of the RF benches. The mismatch row runs 30 fixed-seed samples at
+every corner. psat is the largest output of a settled drive sweep from 0.35 to 1.0 V of source
+EMF a side, and drain efficiency and PAE are read at that drive.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| psat, saturated output power | ≥ 16 dBm | 21.73 | 20.89 | 18.60 | 23.44 | 21.91 | met, schematic |
-| function_typical | ≥ 16 dBm at tt | 21.73 | | | | | met, schematic |
-| drain_efficiency | ≥ 25 % | 40.5 | 39.5 | 29.9 | 45.8 | 38.7 | met, schematic |
-| pae (stretch) | ≥ 25 % | 36.4 | 36.0 | 26.6 | 41.3 | 34.3 | met, schematic |
-| op1db (stretch) | ≥ 14 dBm | 22.32 | 21.32 | 19.52 | 23.92 | 22.89 | met, schematic |
-| gain at 3.0 GHz | ≥ 14 dB | 20.32 | 21.59 | 16.47 | 23.21 | 18.89 | met, schematic |
-| stability, lowest K from 0.5 to 12 GHz | ≥ 1 | 189 | 168 | 301 | 132 | 224 | met, schematic |
-| startup, trim completes | 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
-| iq_trimmed | 18.8 to 21.2 mA | 19.95 | 19.03 | 19.31 | 20.26 | 20.22 | met, schematic |
-| spread before trim (printed, no limit) | | 19.75 | 17.80 | 18.88 | 20.73 | 23.75 | schematic |
-| iq_trimmed_mismatch, 30 samples at tt | 18.8 to 21.2 mA | 19.11 to 20.43 | | | | | met, schematic |
-| quiescent_power | ≤ 90 mW at tt | 70.4 | | | | | met, schematic |
-| bias_loop_stability, phase margin | ≥ 60° | 74.5 | 75.9 | 75.5 | 74.3 | 78.9 | met, schematic |
-| rin_closed_form, largest gap | ≤ 3 % | 7e-8 | | | | | met, lumped network |
-| startup_vdd_pa_last (own row) | 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
-| iq_trimmed_vdd_pa_last (own row) | 18.8 to 21.2 mA | 19.95 | 19.03 | 19.31 | 20.26 | 20.22 | met, schematic |
-| model_agreement | ≤ 0.5 dB | | | | | | pending, no model yet |
-| logic_bench, logic_reset | 0 | | | | | | pending, no logic bench yet |
-| flow rows (slack, derate, violations) | | | | | | | pending, no flow yet |
-
-Quiescent currents come from the transient after DONE, never from an operating point. The
-two own rows power VDD_PA and VDD_PA_REF up last (from 2 µs) and release RST_N at 3 µs.
-
-The saturated output power is measured with 0.35 V of source EMF on each side from 50 Ω
-(−2.1 dBm available), a 3.0 GHz sine applied after DONE. This is the one saturation drive
-of every bench and corner.
+<!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->
+The table has not been written from a run of this revision yet.
+<!-- end of results -->
 
 The plots in doc/ are drawn by `make plots` (doc/plots.py) from the tt records of the same run:
 
