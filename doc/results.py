@@ -14,7 +14,7 @@ README = ROOT / "README.md"
 PENDING = ROOT / "signoff" / "pending"
 BEGIN = "<!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->"
 END = "<!-- end of results -->"
-STATUS = {"pass": "met", "fail": "missed"}
+STATUS = {"pass": "met, schematic", "fail": "missed, schematic"}
 
 
 def spec_rows(config=CONFIG):
@@ -86,6 +86,8 @@ def table(rows, corners, values, items, pending):
         reason = pending_reason(pending, name)
         if reason is not None:
             status = f"pending: {reason}"
+        elif row.get("stretch"):
+            status = "stretch, printed only"
         elif name in items:
             status = STATUS.get(items[name], items[name])
         else:

@@ -35,7 +35,36 @@ every corner. psat is the largest output of a settled drive sweep from 0.35 to 1
 EMF a side, and drain efficiency and PAE are read at that drive.
 
 <!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->
-The table has not been written from a run of this revision yet.
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| psat | ≥ 16 dBm | 21.81 | 21.08 | 19.75 | 23.11 | 22.27 | met, schematic |
+| function_typical | ≥ 16 dBm | 21.81 |  |  |  |  | met, schematic |
+| drain_efficiency | ≥ 25 % | 43.31 | 43.9 | 37 | 46.06 | 41.67 | met, schematic |
+| pae (stretch) | ≥ 25 % | 37.51 | 38.25 | 31.54 | 39.91 | 35.77 | stretch, printed only |
+| op1db (stretch) | ≥ 14 dBm | 21.59 | 20.79 | 19.51 | 22.79 | 22.08 | stretch, printed only |
+| gain | ≥ 14 dB | 21.44 | 23.43 | 18.13 | 24.2 | 19.73 | met, schematic |
+| stability | ≥ 1 | 194.8 | 162.6 | 300.2 | 135.8 | 232 | met, schematic |
+| startup | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
+| iq_trimmed | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.96 | met, schematic |
+| iq_trimmed_mismatch | 18.8 to 21.2 mA | 19.38 to 20.45 |  |  |  |  | met, schematic |
+| quiescent_power | ≤ 90 mW | 71.38 |  |  |  |  | met, schematic |
+| bias_loop_stability | ≥ 60 deg | 67.39 | 69.8 | 68.14 | 66.8 | 64.61 | met, schematic |
+| rin_closed_form | ≤ 3 % | 6.92e-08 |  |  |  |  | met, schematic |
+| model_agreement | ≤ 0.5 dB |  |  |  |  |  | pending: the real-number model is not built yet, so there is no model bench |
+| logic_bench | ≤ 0 |  |  |  |  |  | pending: the self-checking trim logic bench around the model is not built yet |
+| logic_reset | ≤ 0 |  |  |  |  |  | pending: the Icarus reset test of the trim logic is not built yet |
+| flow_setup_slow | ≥ 0 ns |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
+| flow_hold_slow | ≥ 0 ns |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
+| flow_setup_fast | ≥ 0 ns |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
+| flow_hold_fast | ≥ 0 ns |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
+| flow_derate | ≥ 5 % |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
+| flow_violations | ≤ 0 |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
+| startup_vdd_pa_last | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
+| iq_trimmed_vdd_pa_last | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.96 | met, schematic |
+| stability_mu | ≥ 1 | 1.028 | 1.027 | 1.027 | 1.028 | 1.028 | met, schematic |
+| common_mode_stability | ≤ 1 | 0.928 | 0.928 | 0.9261 | 0.93 | 0.9282 | met, schematic |
+
+Verdict of that run: SIGNOFF OPEN.
 <!-- end of results -->
 
 The plots in doc/ are drawn by `make plots` (doc/plots.py) from the tt records of the same run:
