@@ -9,13 +9,14 @@ Eskel saturated output power at 3.0 GHz after its own trim
 * DRIVE SWEEP
 * EMF a side, from t_rf after DONE, each level read on its last ten periods. The first level
 * holds 40 ns, because the bias moves most at the onset, and each later step takes 2 ns. The
-* top level of 1.0 V is the largest drive that keeps the core lv gate within its bound at
-* ff_cold.
+* top level of 0.7 V is the largest drive that keeps the core lv gate within its 1.6 V bound
+* at every corner and supply crossing: 1.57 V at ss, -40 C with both rails high, where 1.0 V
+* gave 1.62 V for 0.1 dB more output.
 Venv env 0 pwl(0 0 5u 0
 + 5.002u 0.35 5.042u 0.35
 + 5.044u 0.5 5.059u 0.5
-+ 5.061u 0.7 5.076u 0.7
-+ 5.078u 1.0 5.098u 1.0)
++ 5.061u 0.6 5.076u 0.6
++ 5.078u 0.7 5.098u 0.7)
 
 .option method=gear reltol=1e-4
 .control

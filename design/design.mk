@@ -30,16 +30,17 @@ endef
 design-runs: $(DESIGN_TARGETS)
 
 # FINE-STEP DECK
-# The large_signal deck with a bench-only PWL source whose corners, every 2 ps over the RF
-# window, bound each step there to 2 ps. ngspice cannot change TMAX within a run, and TMAX
-# 2 ps from the start would take millions of steps over the trim.
+# The large_signal deck with a bench-only flat PWL source whose time points, every 2 ps over
+# the RF window, are breakpoints that bound each step there to 2 ps. ngspice cannot change
+# TMAX within a run, and TMAX 2 ps from the start would take millions of steps over the trim.
+# With the package this run stops at a "Timestep too small" (design notes, R8).
 build/design/psat_window.sp: benches/large_signal.sp
 	@mkdir -p $(@D)
 	grep -q '^\.control$$' $<
 	awk 'BEGIN { print "Eskel saturated output power at 3.0 GHz, 2 ps steps over the RF window" } \
 	    NR == 1 { next } \
 	    /^\.control$$/ { printf "Vgrid grid 0 pwl(0 0 4.999u 0"; \
-	        for (k = 0; k <= 64000; k++) printf "\n+ %.6fn %d", 5000 + 0.002 * k, k % 2; \
+	        for (k = 0; k <= 64000; k++) printf "\n+ %.6fn 0", 5000 + 0.002 * k; \
 	        print ")\nRgrid grid 0 1k" } { print }' $< > $@
 
 # WINDOW-LENGTH DECK
@@ -49,7 +50,7 @@ build/design/window_length.sp: benches/large_signal.sp
 	grep -q '^Venv env 0 pwl(' $<
 	awk 'BEGIN { print "Eskel output power at the top drive against time after the onset" } \
 	    NR == 1 { next } \
-	    /^Venv env 0 pwl\(/ { skip = 1; print "Venv env 0 pwl(0 0 5u 0 5.002u 1.0 5.6u 1.0)" } \
+	    /^Venv env 0 pwl\(/ { skip = 1; print "Venv env 0 pwl(0 0 5u 0 5.002u 0.7 5.6u 0.7)" } \
 	    skip && /\)$$/ { skip = 0; next } skip { next } \
 	    /^tran / { print "tran 5n 5.6u 0 5n"; next } { print }' $< > $@
 

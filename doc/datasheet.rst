@@ -132,12 +132,182 @@ OVERRIDE_EN passes a two-flop synchroniser. While it is high, TRIM_CODE follows
 OVERRIDE_CODE, ROUND is low and STROBE stays low. Its release loads code 16, lowers DONE
 and restarts the search.
 
-Drive level
------------
+RF drive and reading
+--------------------
 
-The saturated figures are measured with 0.35 V of source EMF a side from 50 ohm, a 3.0 GHz
-sine applied after DONE. The available input power is −2.1 dBm, and about −2.5 dBm is
-delivered into the termination and driver.
+The RF benches drive each input from a 50 ohm source with a 3.0 GHz sine. RST_N is released
+at 1.5 µs, and the drive starts at 5 µs, about 0.3 µs after DONE. The drive is written as
+the source EMF of one side; the other side is in antiphase.
+
+* large_signal holds 0.35 V for 40 ns from the onset, then steps to 0.5, 0.6 and 0.7 V with
+  2 ns edges and holds of 15 to 20 ns. Each level is read on its last ten periods, after the
+  bias has settled under drive. psat is the largest output of these four levels, and drain
+  efficiency and PAE are read at that level.
+* 0.7 V EMF a side (3.9 dBm available from the two sources) is the largest rated drive. It
+  keeps the core lv gate within its 1.6 V bound at the five corners and at the three supply
+  crossings of ``make crossings`` (see Device stress and the design notes). At 1.0 V the output rose by only 0.1 dB, and the core lv Vgs reached
+  1.62 V at ss, −40 °C with both rails at their maximum.
+* compression steps the EMF through thirteen levels from 5 mV to 0.7 V with 1 ns edges, and
+  prints the output 1 dB compression point against the small-signal gain (the row op1db)
+  and against the peak gain. The gain expands by 6 to 7 dB before it compresses.
+
+Device stress
+-------------
+
+large_signal and compression print the peak terminal voltages of the core devices and the
+driver's lv drain under drive. The table gives the peaks at the top drive of large_signal
+(1.0 V EMF, last ``signoff run signoff/eskel.toml``, schematic, package in the bench) and
+the bounds used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Voltage
+     - Bound
+     - Source of the bound
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - core lv Vgs
+     - 1.6 V
+     - kit model card
+     - 1.37 V
+     - 1.41 V
+     - 1.27 V
+     - 1.44 V
+     - 1.30 V
+   * - core lv Vgd
+     - 1.6 V
+     - kit model card
+     - 1.32 V
+     - 1.37 V
+     - 1.22 V
+     - 1.46 V
+     - 1.54 V
+   * - core lv Vds
+     - 1.8 V
+     - 90% of the lv BVDSS of at least 2.0 V (process specification)
+     - 0.82 V
+     - 0.65 V
+     - 0.68 V
+     - 0.97 V
+     - 0.99 V
+   * - core hv Vds
+     - 3.0 V
+     - kit model card
+     - 2.37 V
+     - 2.27 V
+     - 1.98 V
+     - 2.68 V
+     - 2.41 V
+   * - core hv Vdg
+     - 3.0 V
+     - kit model card
+     - 1.62 V
+     - 1.45 V
+     - 1.19 V
+     - 1.97 V
+     - 1.72 V
+   * - core hv Vdb
+     - 5.3 V
+     - hv BVDSS of at least 5.3 V (process specification); see below
+     - 3.08 V
+     - 2.82 V
+     - 2.55 V
+     - 3.53 V
+     - 3.28 V
+   * - driver lv Vds
+     - 1.8 V
+     - as core lv Vds
+     - 0.71 V
+     - 0.56 V
+     - 0.60 V
+     - 0.83 V
+     - 0.86 V
+
+The hv model card gives VDB_MAX 1.6 V beside VDS_MAX 3.0 V. With its source on the bulk, an hv
+device at its own VDS_MAX would already break that 1.6 V, so the card's value is not the bound
+of the hv drain junction. That junction is bounded by its breakdown, which the process
+specification's hv BVDSS of at least 5.3 V includes. The cascode's drain sits on the tap and
+its bulk on VSS, so its Vdb is the tap voltage: 3.53 V at ff_cold, 1.8 V under 5.3 V. The
+hot-carrier stress of the device follows Vds, which stays within 3.0 V.
+
+Package and decoupling
+----------------------
+
+The RF benches place eskel behind one bond wire a pin, 1 nH and 0.1 ohm with no coupling
+between wires, on VDD, VDD_PA, VDD_PA_REF, VSS and each RF pin; the RF sources, the load and
+the supplies sit on the board side of the wires. VSS has a single wire, so every return
+passes 1 nH. A package with lower ground inductance only helps (design notes, "Package,
+decoupling and common mode"). The trim bench ties the pads directly.
+
+Eskel carries its own decoupling, in 75 µm MIM units (about 8.44 pF each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - Capacitance
+     - Damping
+   * - VDD_PA
+     - 405 pF
+     - 12 units plain, 36 behind six 10 ohm rppd (1.7 ohm in all)
+   * - VDD
+     - 101 pF
+     - 12 units behind four 20 ohm rppd (5 ohm in all)
+   * - VDD_PA_REF
+     - 51 pF
+     - 2 units plain, 4 behind two 10 ohm rppd (5 ohm in all)
+
+The two tap tuning MIMs meet at one node with 10 ohm to VSS, which damps the tap common mode
+without touching the differential mode. The board must still decouple each rail at its pin.
+Under the top drive the VDD_PA pad swings 0.09 to 0.16 V peak to peak (large_signal,
+``vdd_pa_pad_pp_v``).
+
+The output common mode is stable with the floating 50 ohm load and any passive common-mode
+source at the input (rows stability_mu and common_mode_stability). It is not unconditionally
+stable in common mode: an output with a common-mode path to ground needs its own check.
+
+IREF pin
+--------
+
+IREF enters a stacked hv and lv diode in pa_core, so the pin sits at the lv diode's Vgs plus
+one hv Vgs: 1.18 V at tt, 1.32 V at ss_cold, 1.27 V at ss_hot, 1.09 V at ff_cold and 1.04 V at
+ff_hot (schematic). The reference source must hold 100 µA from 1.04 V to 1.32 V. At ss, 1.32 V
+is 0.08 V under VDD_PA_REF at its 1.4 V minimum, so a source on VDD_PA_REF would keep only
+0.08 V of headroom there. The source needs a rail above VDD_PA_REF. The benches use an ideal
+source.
+
+Blocks and their ports
+----------------------
+
+Each block is one subcircuit in circuits/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+   * - eskel
+     - RFIN_P RFIN_N RFOUT_P RFOUT_N VDD VDD_PA VDD_PA_REF VSS IREF TC4 TC3 TC2 TC1 TC0 ROUND
+       STROBE DECISION
+   * - pa_core
+     - TAP_P TAP_N DRV_P DRV_N VG_OUT VG_IN IREF NB TC4 TC3 TC2 TC1 TC0 ROUND V_SENSE V_REF
+       VDD_PA_REF VDD VSS
+   * - bias
+     - NB NBD VDD VSS
+   * - driver
+     - RFIN_P RFIN_N OUT_P OUT_N NBD CASB VDD VSS
+   * - comparator
+     - INP INN STROBE DECISION NB VDD_PA_REF VDD VSS
+   * - autotransformer1, autotransformer2
+     - TAP CT OUT
+
+pa_core holds the core, the replica, the VG generator, R_S and R_REF, the IREF diode, the
+reference copy and the trim DAC, which share one family of unit devices. NB, the gate of the
+IREF diode, feeds bias and the comparator's tails.
 
 Changes from the published autotransformer design
 --------------------------------------------------
@@ -148,8 +318,9 @@ and Modeling" (H. Ahn, B. C. Son, H. Ryu, O. Lee), whose coils were built and me
 
 * Coil loss: the coil here is a lumped network with Lm 0.8 nH, k 0.7 and Q 10 at 3 GHz in
   every winding, with interwinding capacitance and segment coupling. At Q 10 the
-  two-segment form presents 5.6 ohm at the tap from a 25 ohm half load, or 7.1 ohm when
-  tuned at the tap with 5.5 pF, and passes 87% of the tap power to the load (transformer
+  two-segment form presents 4.63 ohm at the tap from a 25 ohm half load (5.60 ohm from
+  50 ohm), or 7.14 ohm when tuned at the tap with 5.48 pF, and passes 87% of the tap power to
+  the load (transformer
   bench of ``signoff run signoff/eskel.toml``, lumped network). The paper's
   lossless two-segment expression gives 3.711 ohm, which the transformer bench reproduces.
 * Device stack: the core is sg13_lv under sg13_hv. The tap peaks at 2.3 V at tt in

@@ -173,8 +173,8 @@ The replica drain sits at V_SENSE, about 1.1 V, against 1.5 V at the core taps, 
 replica carries a little more than one tenth of the core at equal VG. Rather than narrow
 the replica, which would break its match to the core's cells, the reference copy is 2.3%
 narrower than the IREF diode (39.1 um against 40 um), which moves V_REF by the same amount.
-``make replica-ratio`` gives a ratio of 0.0992 at code 16 at tt, and the trim then lands at
-19.95 mA at code 16.
+That copy nulled both offsets at tt only. It was replaced by a copy of 103 units against
+104 with its cascode on the IREF stack (see "Reference copy and trim target (L2)").
 
 Trim error in the mismatch run
 ------------------------------
@@ -191,9 +191,9 @@ the 6% window. Two causes were found.
   each side is now 20 cells of 120 um and the replica eight cells of 60 um, so the replica
   matches the core's average.
 
-The signoff run (``signoff run signoff/eskel.toml``, schematic) now ends its 30 samples
-between 19.11 and 20.43 mA. The tightest corner is
-ss_cold, which lands at 19.03 mA, 0.23 mA inside the window.
+The signoff run of that revision ended its 30 samples between 19.11 and 20.43 mA. The
+replica has since been split further, into 40 cells of 12 um (see "Replica split for the
+mismatch goal").
 
 Benches
 -------
@@ -207,17 +207,27 @@ Benches
   with the trimmed code held at the DAC inputs.
 * The first compression record read negative input power, because its ammeter source was
   written against the current direction that the measurement expects.
-* The class-AB gain expands by about 8 dB before it compresses (doc/compression.png), so
-  the compression sweep runs to 1 V a side, past the saturation drive.
+* The class-AB gain expands before it compresses (doc/compression.png), so the compression
+  sweep runs to 1 V a side, past the saturation drive. The size of the expansion is given
+  once, under "Settled RF figures".
 * The comparator trip bench first used a 3 um by 9 um resistor unit, not the one of
   pa_core. It now uses pa_core's 2 um by 5.92 um unit.
+* The small-signal command first named the trim logic image by its absolute path in the
+  d_cosim line. ngspice lowercases the deck, so in a checkout whose path held a capital letter
+  the image was not found. The command now links build/logic/trim_sar.vvp into its run folder
+  and names it ./trim_sar.vvp. A ``signoff sim signoff/eskel.toml small_signal --corner tt``
+  from a clone under /tmp/CapCheck/Eskel then finished its trim and gave 20.37 dB, on the
+  circuit of that time (before the package).
 
 Design runs
 -----------
 
 Each run below is a make target of design/design.mk, run on the design configuration
 design/runs.toml with ``make TARGET``. Its printed figures are kept in
-build/design/TARGET.txt. All were run on the circuits of this revision.
+build/design/TARGET.txt. Every run in this section and in the trim path sections below was
+made on the circuits and benches of this revision (schematic), with the RF drive ending at
+0.7 V. Two runs of the first revision were replaced: ``end-codes`` by ``held-codes``, and the
+trip point from decision 0 only by the two-sided ``comparator-trip``.
 
 Core half-circuit (R1)
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -236,179 +246,85 @@ and the output power that of both into 50 ohm. The plan's targets of 110 mA at t
      - Tap peak
      - lv drain peak
    * - tt
-     - 119.7 mA
-     - 18.91 dBm
+     - 120.9 mA
+     - 19.00 dBm
      - 2.29 V
      - 0.78 V
    * - ss_hot
-     - 91.4 mA
-     - 16.65 dBm
-     - 1.98 V
-     - 0.65 V
+     - 93.7 mA
+     - 16.87 dBm
+     - 1.99 V
+     - 0.66 V
 
-DAC end codes (R3)
-~~~~~~~~~~~~~~~~~~
+Settled window (L1)
+~~~~~~~~~~~~~~~~~~~
 
-``make end-codes``: the core current with codes 0, 16 and 31 held at the DAC inputs. The
-trim can reach 20 mA at every corner, with the least range left at ss_cold (code 31 gives
-8% above the target) and ff_hot (code 0 gives 13% below it).
+``make window-length``: large_signal with its sweep replaced by one step to the top drive of
+0.7 V, held 600 ns, and read on the ten periods before each time after the onset.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code 0
-     - Code 16
-     - Code 31
+     - Read at
+     - Output power
+     - Drain efficiency
    * - tt
-     - 14.13 mA
-     - 19.79 mA
-     - 24.78 mA
-   * - ss_cold
-     - 12.81 mA
-     - 17.67 mA
-     - 21.65 mA
+     - 10, 100, 300, 600 ns
+     - 21.49, 21.74, 21.76, 21.76 dBm
+     - 43.2, 43.0, 43.1, 43.1%
    * - ss_hot
-     - 13.48 mA
-     - 18.88 mA
-     - 23.57 mA
-   * - ff_cold
-     - 14.96 mA
-     - 20.76 mA
-     - 25.88 mA
-   * - ff_hot
-     - 17.49 mA
-     - 23.73 mA
-     - 29.20 mA
+     - 10, 100, 300, 600 ns
+     - 19.30, 19.66, 19.70, 19.70 dBm
+     - 36.2, 36.7, 36.8, 36.8%
 
-Replica ratio (R9)
-~~~~~~~~~~~~~~~~~~
-
-``make replica-ratio``: at code 16 and tt the core draws 19.79 mA and the replica
-1.964 mA, a ratio of 0.0992. V_SENSE sits 2.7 mV above V_REF there.
-
-IREF stepped across one LSB (R5)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make iref-step``: the trim at tt with IREF from 100 uA to 101.94 uA in quarter-LSB
-steps. The target is 200 times IREF, and the DAC and the reference copy both follow IREF,
-so the code stays at 16 and the trimmed current tracks the target within 0.35%.
-
-.. list-table::
-   :header-rows: 1
-
-   * - IREF
-     - Code
-     - Trimmed current
-     - Target
-   * - 100.000 uA
-     - 16
-     - 19.955 mA
-     - 20.000 mA
-   * - 100.485 uA
-     - 16
-     - 20.046 mA
-     - 20.097 mA
-   * - 100.970 uA
-     - 16
-     - 20.137 mA
-     - 20.194 mA
-   * - 101.455 uA
-     - 16
-     - 20.229 mA
-     - 20.291 mA
-   * - 101.940 uA
-     - 16
-     - 20.320 mA
-     - 20.388 mA
+A read 10 ns after a cold step is 0.3 to 0.4 dB low, and a read at 100 ns is 0.02 dB (tt)
+and 0.04 dB (ss_hot) under the 600 ns figure. large_signal reads its top level 95 to 98 ns
+after the onset, after 40 ns at 0.35 V and two lower steps.
 
 Saturated power against step size (R8)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make psat-tmax``: large_signal at tt as in CI (TMAX 5 ns, 12847 points) and
-with a bench-only PWL source that bounds every step in the RF window to 2 ps
-(32470 points). psat is 21.730 dBm and 21.728 dBm, and drain efficiency 40.48% and
-40.46%. A run at TMAX 2 ps from the start was not made, because its 2.5 million steps over
-the trim would take hours. A first attempt was stopped after about two minutes.
+``make psat-tmax`` runs large_signal at tt as in CI next to a copy whose extra PWL source puts a
+breakpoint every 2 ps over the RF window. On the circuit of the first revision, before the
+package and with a 12 ns RF window, the two gave 21.730 and 21.728 dBm.
+
+* Failure: on this revision the 2 ps copy stops at 5.0728 us, 73 ns after the onset, with
+  "Timestep too small" on the middle node of the VSS bond wire, after 168,398 points. It
+  stopped at the same time with the grid source toggling between 0 and 1 V and with a flat
+  grid (both forms kept breakpoints, by the point count). The cause was not found, and the
+  target is left failing as it stands.
+* What stands in: the CI bench's own steps over the RF window of the same run (record
+  build/design/psat-tmax/spec/large_signal/tt, read with numpy). After the onset it takes
+  49,932 points over 96 ns, a mean step of 1.90 ps and a largest step of 4.63 ps, about 1/72
+  of the 3 GHz period. 60% of its steps are already 2 ps or less. That run gives psat
+  21.730 dBm and 43.03% drain efficiency at 0.7 V.
 
 Power-up order (S1)
 ~~~~~~~~~~~~~~~~~~~
 
-``make late-pa``: the trim with VDD_PA and VDD_PA_REF rising from 2 us to 2.5 us, after
-RST_N was released at 1.5 us. The first decisions read a comparator without input, and the
-search ends at a wrong code at ss_cold and ff_hot while DONE is high. With RST_N released
-after the rails (rows startup_vdd_pa_last and iq_trimmed_vdd_pa_last of the signoff run)
-every corner ends at the same code as the normal power-up.
+``make late-pa``: the trim with VDD_PA and VDD_PA_REF rising from 2 us to 2.5 us, after RST_N
+was released at 1.5 us. Every corner ends between 19.92 and 20.37 mA, at code 16 (17 at
+ss_cold), although the search starts before the comparator has an input. The first revision
+ended at wrong codes at ss_cold and ff_hot in this run. No row covers this order, so the
+power-up order of the datasheet stands, and the rows startup_vdd_pa_last and
+iq_trimmed_vdd_pa_last judge the order that it gives.
 
-.. list-table::
-   :header-rows: 1
+IREF stepped across one LSB (R5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Corner
-     - Code, RST_N early
-     - Current, RST_N early
-     - Code, RST_N after the rails
-     - Current, RST_N after the rails
-   * - tt
-     - 16
-     - 19.96 mA
-     - 16
-     - 19.95 mA
-   * - ss_cold
-     - 15
-     - 17.15 mA
-     - 21
-     - 19.03 mA
-   * - ss_hot
-     - 17
-     - 19.31 mA
-     - 17
-     - 19.31 mA
-   * - ff_cold
-     - 16
-     - 20.93 mA
-     - 15
-     - 20.26 mA
-   * - ff_hot
-     - 16
-     - 23.92 mA
-     - 7
-     - 20.22 mA
-
-Comparator trip point (R4)
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``make comparator-trip``: the comparator with the R_S and R_REF networks and their 5 pF
-capacitors, the replica current stepped by 1 mV at V_SENSE and then bisected. The trip
-point is the V_SENSE − V_REF at which DECISION changes, approached from decision 0; the
-bench does not approach it from decision 1.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Trip point
-     - Delay, rising and falling
-     - Kick on V_SENSE and V_REF
-   * - tt
-     - 0.002 mV
-     - 0.52 and 0.56 ns
-     - 2.74 and 2.87 mV
-   * - ss_cold
-     - 0.008 mV
-     - 0.99 and 1.05 ns
-     - 1.02 and 1.06 mV
-   * - ff_hot
-     - 0.031 mV
-     - 0.37 and 0.40 ns
-     - 4.89 and 5.14 mV
+``make iref-step``: the trim at tt with IREF from 100 uA to 101.94 uA in quarter-LSB steps.
+The code stays at 15, and the trimmed current goes from 19.78 to 20.16 mA, 1.1% under
+200 times IREF at every step, because the DAC and the reference copy both follow IREF.
 
 Crossings
 ~~~~~~~~~
 
-``make crossings``: the shortest benches at the process extremes with the opposite supply
-ends (ss_cold_high: ss, −40 C, VDD 1.32 V, VDD_PA 1.6 V; ff_hot_low: ff, 85 C, VDD 1.08 V,
+``make crossings``: the benches at the process extremes with the opposite supply ends
+(ss_cold_high: ss, −40 C, VDD 1.32 V, VDD_PA 1.6 V; ff_hot_low: ff, 85 C, VDD 1.08 V,
 VDD_PA 1.4 V), and large_signal at ss_hot_driver (ss, 85 C, VDD 1.32 V, VDD_PA 1.4 V), where
-the driver swings most against the lowest cascode gate. Every figure meets its row.
+the driver swings most against the lowest cascode gate. Every figure meets its row, and every
+stress peak is within its bound.
 
 .. list-table::
    :header-rows: 1
@@ -418,29 +334,54 @@ the driver swings most against the lowest cascode gate. Every figure meets its r
      - ff_hot_low
      - ss_hot_driver
    * - phase margin of the VG loop
-     - 73.6 deg
-     - 77.0 deg
+     - 69.1 deg
+     - 64.7 deg
      -
    * - current at codes 0, 16, 31
-     - 13.90, 19.34, 23.98 mA
-     - 14.90, 20.59, 25.74 mA
+     - 13.41, 19.71, 25.67 mA
+     - 13.64, 20.15, 26.37 mA
      -
-   * - comparator trip point
-     - 0.012 mV
-     - 0.030 mV
+   * - comparator trip point from decision 0 and 1 (1.1 V common mode)
+     - 0.007, 0.007 mV
+     - −0.008, −0.008 mV
      -
    * - trimmed current, code
-     - 20.00 mA, 18
-     - 19.91 mA, 14
+     - 19.91 mA, 16
+     - 19.95 mA, 15
      -
    * - psat, drain efficiency
-     - 23.27 dBm, 44.6%
-     - 19.76 dBm, 34.9%
-     - 19.15 dBm, 31.1%
+     - 22.86 dBm, 46.0%
+     - 20.39 dBm, 39.3%
+     - 20.01 dBm, 37.4%
+   * - core lv Vgs and Vgd peaks
+     - 1.57, 1.53 V
+     - 1.08, 1.14 V
+     - 1.41, 1.36 V
+   * - core hv Vds and Vdb peaks
+     - 2.68, 3.41 V
+     - 2.02, 2.70 V
+     - 2.03, 2.60 V
    * - driver lv drain peak
-     - 0.69 V
-     - 0.63 V
-     - 0.52 V
+     - 0.70 V
+     - 0.67 V
+     - 0.57 V
+
+Top drive and the lv gate bound
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+* Failure: the first ``make crossings`` of this revision drove large_signal up to 1.0 V EMF a
+  side. At ss_cold_high the core lv Vgs peaked at 1.617 V, over the kit card's 1.6 V, while
+  the five corners stayed at 1.44 V or less. At ss, −40 C the VG loop sets a higher gate bias,
+  and VDD at 1.32 V gives the driver more swing. The output at each level of that run was
+  22.59, 22.75, 22.84 and 22.92 dBm at 0.35, 0.5, 0.7 and 1.0 V, so the stage is saturated by
+  0.7 V. (Per-level figures read from the run's record with the functions of
+  measure/post_large_signal.py.)
+* Fix: the rated drive ends at 0.7 V. large_signal steps 0.35, 0.5, 0.6 and 0.7 V, and
+  compression ends at 0.7 V with levels at 0.45 and 0.55 V. The cost at the five corners is
+  about 0.1 dB of psat and 0.3 points of drain efficiency (tt 21.81 to 21.71 dBm, ss_hot 19.75
+  to 19.62 dBm, from the same per-level reads of the last signoff run). compression at ff_hot,
+  where the 1 dB compression input is highest, still finds it (ip1db 3.05 dBm against 3.9 dBm
+  available at 0.7 V; ``signoff sim signoff/eskel.toml compression --corner ff_hot``).
 
 Trim path
 ---------
@@ -555,12 +496,12 @@ error included, which is pessimistic for the sum of a cell.
   The steps stayed uniform but the spread before trim grew. Fix: an hv unit on the IREF gate
   above each cell's switch. I_B at code 16 is now 96.7 to 101.8 uA.
 * Failure: with 0.5 us per code, the first step of the held-code run read 0.89 of the mean
-  step at ss_hot. The core gates follow VG through their 5 kohm feeds, so the core current
-  was still moving. At 1 us per code the smallest step is 0.98 of the mean. The replica's
+  step at ss_hot. The core gates then followed VG through 5 kohm feeds (about 1.5 kohm
+  since "Settled RF figures"), so the core current was still moving. At 1 us per code the smallest step is 0.98 of the mean. The replica's
   gate sits on VG directly, so the trim's own decisions do not wait for this.
 
 ``make held-codes`` holds every code for 1 us from 3 us and reads the core current over the
-last 60% of each hold. Codes 0 to 31 span −31.8 to −32.3% and +30.0 to +30.8% around code 16.
+last 60% of each hold (this revision). Codes 0 to 31 span −31.9 to −32.3% and +30.0 to +30.8% around code 16.
 
 .. list-table::
    :header-rows: 1
@@ -576,35 +517,36 @@ last 60% of each hold. Codes 0 to 31 span −31.8 to −32.3% and +30.0 to +30.8
      - 19.98 mA
      - 26.06 mA
      - 1.010
-     - 0.982
+     - 0.988
    * - ss_cold
      - 13.18 mA
      - 19.34 mA
      - 25.14 mA
-     - 1.004
-     - 0.980
+     - 1.003
+     - 0.994
    * - ss_hot
      - 13.56 mA
-     - 19.96 mA
+     - 19.97 mA
      - 26.05 mA
      - 1.011
-     - 0.974
+     - 0.987
    * - ff_cold
      - 13.51 mA
      - 19.90 mA
      - 25.94 mA
      - 1.009
-     - 0.987
+     - 0.989
    * - ff_hot
      - 13.65 mA
      - 20.16 mA
      - 26.38 mA
      - 1.019
-     - 0.980
+     - 0.982
 
-``make held-codes-mismatch`` runs five mismatch samples at ss_cold. Code 16 falls between
-16.86 and 20.37 mA, the span stays between −31.4 and −33.0% and between +29.6 and +31.3%, and
-the largest step is 1.03 to 1.06 of the mean.
+``make held-codes-mismatch`` runs five mismatch samples at ss_cold. On the circuit of this
+revision (40-cell replica, faster gate feeds) code 16 falls between 17.57 and 20.17 mA, the
+span stays between −31.2 and −32.6% and between +29.6 and +31.2%, the largest step is 1.01 to
+1.05 of the mean and the smallest 0.82 to 0.98.
 
 DAC output and VG generator (L5)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -727,9 +669,10 @@ schematic.
 Mismatch of the trimmed current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/eskel.toml trim --corner C -j 2`` for each corner. Every row of the trim
-bench is met at the five corners. The ±4% goal is not met at every corner, and the cause is
-below.
+``signoff sim signoff/eskel.toml trim --corner C -j 2`` for each corner, with the replica of
+eight lv cells that the trim path was built with. Every row of the trim bench is met at the
+five corners. The ±4% goal is not met at every corner, and the cause is below. The replica
+was then split (see "Replica split for the mismatch goal").
 
 .. list-table::
    :header-rows: 1
@@ -841,18 +784,9 @@ Bench CPU time
 One trim run at tt takes 14.4 s of one core (``/usr/bin/time signoff sim
 signoff/eskel.toml trim --corner tt --samples 0 -j 1``, two runs in 28.8 s), against 11.6 s
 for the previous revision on the same machine and load. It has 5163 points against 4833.
-The mismatch row's 150 runs then take about 7 minutes more of CPU time. A held-code run takes
+The 150 trim runs of the two mismatch rows (30 samples at each corner) then take about
+7 minutes more of CPU time. A held-code run takes
 about 14 s, a replica-ratio run 3 s and a comparator-trip run about 100 s.
-
-Other runs on this revision
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-* ``make iref-step``: the code stays at 15 from 100 to 101.94 uA and the trimmed current
-  tracks 200 times IREF within −1.1% (19.78 to 20.16 mA).
-* ``make late-pa``: with RST_N released before VDD_PA and VDD_PA_REF, every corner now ends
-  between 19.92 and 20.37 mA, at codes 16 or 17. No row covers that order, so the power-up
-  order of the datasheet stands.
-* ``make crossings`` was not run on this revision.
 
 Package, decoupling and common mode
 -----------------------------------
@@ -1200,9 +1134,58 @@ Replica split for the mismatch goal
 The trim runs above left the worst samples at −5.6% (tt) and −5.5% (ss_cold), outside the
 ±4% goal, with the replica's eight lv cells as the largest contribution. The replica's lv
 device is now 40 cells of 12 um (ng 2), one for each core lv cell. ``signoff sim
-signoff/eskel.toml trim --corner tt,ss_cold -j 6`` then ends its 30 samples between 19.38 and
-20.45 mA at tt and between 19.32 and 20.46 mA at ss_cold (schematic), inside ±4%. The other
-corners are covered by the signoff run only.
+signoff/eskel.toml trim --corner C --samples 30 -j 7`` (schematic, this revision) then ends
+every sample inside the ±4% goal of 19.2 to 20.8 mA at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal, code
+     - 30 samples
+     - Sigma
+     - Before trim, 30 samples
+     - Codes
+   * - tt
+     - 19.78 mA, 15
+     - 19.38 to 20.45 mA
+     -
+     -
+     -
+   * - ss_cold
+     - 19.92 mA, 17
+     - 19.32 to 20.46 mA
+     - 1.5%
+     -
+     -
+   * - ss_hot
+     - 19.77 mA, 15
+     - 19.36 to 20.48 mA
+     - 1.4%
+     - 18.21 to 21.46 mA
+     - 12 to 21
+   * - ff_cold
+     - 20.10 mA, 16
+     - 19.31 to 20.74 mA
+     - 1.7%
+     - 18.05 to 21.30 mA
+     - 12 to 22
+   * - ff_hot
+     - 19.96 mA, 15
+     - 19.41 to 20.33 mA
+     - 1.3%
+     - 18.45 to 21.57 mA
+     - 11 to 20
+
+The tt and ss_cold rows come from the first run after the split; their sigma and spread
+before trim were not kept, and the final signoff run gives them again (README results).
+The spread before trim is also narrower than with eight replica cells (18.0 to 21.6 mA against
+17.3 to 22.1 mA). Its cause was not looked into: with more instances the fixed seeds give
+every device after the replica other draws.
+
+``signoff run`` draws the locked mismatch row's samples at tt only. The project's own row
+iq_trimmed_mismatch_corners draws the same 30 fixed-seed samples at the four extreme corners,
+so that CI judges them too.
 
 Settled RF figures
 ------------------
@@ -1215,13 +1198,15 @@ The RF benches now step their drive after DONE and read each level on its last t
   trim path the VG loop keeps 64.6 to 69.8 deg at tt, ss_cold and ff_hot (``signoff sim
   signoff/eskel.toml bias_loop --corner tt,ff_hot,ss_cold``).
 * large_signal holds 0.35 V of source EMF a side for 40 ns from the onset, then steps to 0.5,
-  0.7 and 1.0 V with 2 ns edges and 15 to 20 ns holds. psat is the largest output of these
-  settled levels, and drain efficiency and PAE are taken at that level. 1.0 V is the largest
-  drive that keeps the core lv gate within its bound at ff_cold.
+  0.6 and 0.7 V with 2 ns edges and 15 to 20 ns holds. psat is the largest output of these
+  settled levels, and drain efficiency and PAE are taken at that level. The sweep first ran
+  to 1.0 V; see "Top drive and the lv gate bound" for why it ends at 0.7 V.
 * compression steps through thirteen levels with 1 ns edges, holding 20 ns where the gain
   expands, because there the gain follows the core bias and the bond wires, which settle
   over 10 to 15 ns. It prints op1db against the small-signal gain and against the peak gain.
+  The gain expands by 5.8 to 7.3 dB over the five corners before it compresses (compression
+  in the last ``signoff run signoff/eskel.toml`` with the 1.0 V sweep), so the two op1db
+  figures differ by 1.1 to 1.5 dB.
 * XSPICE lowers trtol from 7 to 1 for the whole circuit when any code model is present,
   which doubled the RF steps. Both RF benches set xtrtol back to 7.
-* The window-length design run (``make window-length``, tt and ss_hot) was made in a scratch
-  copy and its figures were not recorded in this revision.
+* ``make window-length`` (tt and ss_hot) is recorded under "Settled window (L1)" above.

@@ -31,9 +31,9 @@ below is from the schematic, in the run or test named in the last column.
      - The driver's drain peaks near its breakdown at ff_cold with the drive that ss_hot
        needs.
      - serious
-     - The saturation drive is set once (0.35 V a side from 50 ohm). The driver is
-       cascoded by an hv device, so its lv drain peaks at 0.79 V at the fast corners,
-       and the hv drain takes the tank swing.
+     - The saturation drive is set once (a sweep ending at 0.7 V a side from 50 ohm since
+       L1). The driver is cascoded by an hv device, so its lv drain peaks under 0.9 V at
+       every corner, and the hv drain takes the tank swing.
      - large_signal prints ``driver_vds_peak_v`` at every corner; ``make crossings``
    * - R3
      - A VG diode at the wrong drain voltage made the spread before trim leave the DAC
@@ -127,11 +127,13 @@ core, and L10 and L15 with the model and the trim logic bench.
        of 0.35 V sat below saturation.
      - serious
      - The cascode bias feed is about 140 ohm (5 ns) and each core gate feed about 1.5 kohm.
-       large_signal steps its drive from 0.35 to 1.0 V after a 40 ns first level, reads
+       large_signal steps its drive from 0.35 to 0.7 V after a 40 ns first level, reads
        each level on its last ten periods, and takes psat as the largest settled output,
-       with efficiency and PAE at that drive.
+       with efficiency and PAE at that drive. 0.7 V is the largest drive that keeps the core
+       lv gate within its bound at every supply crossing.
      - psat, drain_efficiency and pae at every corner; compression prints op1db against
-       the small-signal and the peak gain; ``make window-length`` (not recorded yet)
+       the small-signal and the peak gain; ``make window-length`` at tt and ss_hot, recorded
+       in the design notes
    * - L2
      - The reference copy's cascode gate sat on VDD_PA_REF, so the trim target moved by
        about ±4% across corners before any mismatch.
@@ -140,8 +142,9 @@ core, and L10 and L15 with the model and the trim logic bench.
        copy and of every DAC cell, so their drains sit at the diode's voltage at every corner
        and supply end. The replica's drain offset is nulled by a copy of 103 units against
        104, a ratio that holds at every corner.
-     - ``make replica-ratio`` at every corner and both supply ends; iq_trimmed and
-       iq_trimmed_mismatch at every corner
+     - ``make replica-ratio`` at every corner and both supply ends; iq_trimmed at every
+       corner; iq_trimmed_mismatch at tt and the own row iq_trimmed_mismatch_corners at the
+       four extreme corners
    * - L3
      - The comparator's nmos preamplifier lost its gain at 1.23 V of input common mode, and
        offsets of 4 to 8 LSB put 29 of 120 mismatch samples outside the window.
@@ -150,20 +153,20 @@ core, and L10 and L15 with the model and the trim logic bench.
        stage of the same kind follows. The trip point stays within 0.01 mV at 0.95 and
        1.25 V of common mode at every corner, and the offset is 1.7 mV sigma at ff_hot.
      - ``make comparator-trip`` at both common-mode ends and every corner, from both
-       decisions; iq_trimmed_mismatch at every corner
+       decisions; iq_trimmed_mismatch and iq_trimmed_mismatch_corners
    * - L4
      - The DAC weights were scaled widths, and one step at ff_cold was 2.2 LSB.
      - serious
      - The IREF diode, the reference copy, every DAC weight, the base and the half-LSB cell
-       are one lv unit under one hv unit, in one family that the layout draws as one array.
-       bias takes NB from pa_core. The largest step is at most 1.02 of the mean step.
+       are one lv unit under one hv unit, in one family that the layout will draw as one
+       array. bias takes NB from pa_core. The largest step is at most 1.02 of the mean step.
      - ``make held-codes`` (all 32 codes at every corner) and ``make held-codes-mismatch``
    * - L5
      - The DAC output mirror had 0.29 V of headroom at ss_cold, and code 31 gave only
        +22.5% over code 16.
      - serious
      - A four-to-one pmos mirror of wide units in weak inversion, and a VG generator whose
-       hv drain hangs from a pmos diode, so codes 0 to 31 span −31.8 to +30.0% or more at
+       hv drain hangs from a pmos diode, so codes 0 to 31 span −31.9 to +30.0% or more at
        every corner.
      - ``make held-codes`` and ``make held-codes-mismatch`` (ss_cold)
    * - L6
@@ -200,5 +203,5 @@ core, and L10 and L15 with the model and the trim logic bench.
      - moderate
      - large_signal and compression print the core's hv Vds, Vdg, lv Vds and Vgs peaks,
        the tap peak and the driver's lv drain at every corner.
-     - large_signal and compression at every corner; the bounds in the datasheet are
-       not written yet
+     - large_signal and compression at every corner, ``make crossings``; the bounds and the
+       hv drain-to-bulk reasoning are in the datasheet

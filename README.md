@@ -30,9 +30,11 @@ IREF -> bias -> trim DAC -> I_B -> VG generator (1/100 lv/hv stack + follower)
 The table below is written by `python3 -m doc.results` from the last `signoff run
 signoff/eskel.toml` on the schematic netlists of the blocks (no block is drawn yet), with the
 trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
-supply, ground and RF pin of the RF benches. The mismatch row runs 30 fixed-seed samples at
-every corner. psat is the largest output of a settled drive sweep from 0.35 to 1.0 V of source
-EMF a side, and drain efficiency and PAE are read at that drive.
+supply, ground and RF pin of the RF benches. `signoff run` draws the 30 fixed-seed samples of
+the locked mismatch row at tt only, so the project's own row iq_trimmed_mismatch_corners draws
+the same samples at the four extreme corners. psat is the largest output of a settled drive
+sweep from 0.35 to 1.0 V of source EMF a side, and drain efficiency and PAE are read at that
+drive.
 
 <!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
@@ -73,6 +75,25 @@ The plots in doc/ are drawn by `make plots` (doc/plots.py) from the tt records o
 
 ![Saturated differential output voltage](doc/output_waveform.png)
 
+## Benches
+
+| Bench | Configuration | What it runs | Main figures |
+|---|---|---|---|
+| benches/trim.sp | sign-off | power-up and trim with the logic in Icarus, pads tied | iq_ma, trim_code, pq_mw, rail currents |
+| benches/large_signal.sp | sign-off | trim, then a stepped drive of 0.35 to 1.0 V EMF, package on every pin | psat_dbm, drain_eff_pct, pae_pct, stress peaks, VDD_PA pad swing |
+| benches/compression.sp | sign-off | trim, then thirteen drive steps from 5 mV to 1.0 V, package | op1db_dbm against small-signal and peak gain |
+| benches/bias_loop.sp | sign-off | loop gain of the VG loop by double injection at code 16 | phase margin, unity-gain frequency |
+| measure/transformer.py | sign-off | AC of both autotransformer forms against their closed forms | rin_error_pct, tap resistance, efficiency |
+| measure/bench_small_signal.py | sign-off | trim deck, then S-parameters with the code held, package | gain, K, mu, common-mode reflections |
+| benches/comparator_trip.sp | design | comparator with R_S and R_REF, trip point from both decisions | trip point, delay, kick |
+| benches/design/core_half.sp | design | one core side with ideal gate drive, VG loop closed | fundamental current, output power, peaks |
+| benches/design/held_codes.sp | design | every code held 1 us | current per code, largest and smallest step |
+| benches/design/replica_ratio.sp | design | code 16 held, replica and copy read | replica ratio, trim target error |
+| build/design/psat_window.sp, window_length.sp | design | large_signal with 2 ps steps, or one drive step held 600 ns (made by design/design.mk) | psat against step size and window length |
+
+The sign-off configuration is signoff/eskel.toml, and the design configuration is
+design/runs.toml, run by the targets of design/design.mk.
+
 ## Ports
 
 The datasheet (doc/datasheet.rst) gives the ports of eskel and of the trim logic, with the
@@ -97,6 +118,7 @@ flow and the drawn pa_core are built.
 
 ## Documents
 
-- doc/datasheet.rst: ports, operating conditions, power-up and trim
+- doc/datasheet.rst: ports, operating conditions, power-up and trim, RF drive, device stress,
+  package and decoupling, IREF pin
 - doc/design_review.rst: the findings of the plan's review and what covers each
 - doc/design_notes.rst: design failures with their causes and fixes, and the design runs
