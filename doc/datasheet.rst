@@ -5,7 +5,8 @@ Eskel is a 3 GHz class-AB power amplifier stage for a transceiver on IHP SG13G2.
 delivers at least 16 dBm into 50 ohm differential through a two-segment step-up
 autotransformer and trims its core quiescent current to 20 mA at power-up. The measured
 figures, each with the run that made it, are in the results table of the README. Every
-figure there is from the schematic, since no block is drawn yet.
+figure there is from the schematic, since no block is drawn yet. Below, "the CI run" is the
+``signoff run signoff/eskel.toml`` that .ci/run made on this revision, on the schematic.
 
 Operating conditions
 --------------------
@@ -142,22 +143,27 @@ the source EMF of one side; the other side is in antiphase.
 * large_signal holds 0.35 V for 40 ns from the onset, then steps to 0.5, 0.6 and 0.7 V with
   2 ns edges and holds of 15 to 20 ns. Each level is read on its last ten periods, after the
   bias has settled under drive. psat is the largest output of these four levels, and drain
-  efficiency and PAE are read at that level.
+  efficiency and PAE are read at that level. In the CI run the largest
+  output came at 0.7 V at every corner, with 3.77 to 3.86 dBm delivered into the terminations
+  and the driver.
 * 0.7 V EMF a side (3.9 dBm available from the two sources) is the largest rated drive. It
   keeps the core lv gate within its 1.6 V bound at the five corners and at the three supply
-  crossings of ``make crossings`` (see Device stress and the design notes). At 1.0 V the output rose by only 0.1 dB, and the core lv Vgs reached
-  1.62 V at ss, −40 °C with both rails at their maximum.
+  crossings of ``make crossings`` (see Device stress and the design notes). At 1.0 V the
+  output rose by only 0.1 dB, and the core lv Vgs reached 1.62 V at ss, −40 °C with both
+  rails at their maximum.
 * compression steps the EMF through thirteen levels from 5 mV to 0.7 V with 1 ns edges, and
   prints the output 1 dB compression point against the small-signal gain (the row op1db)
-  and against the peak gain. The gain expands by 6 to 7 dB before it compresses.
+  and against the peak gain. The gain expands by 5.8 to 7.3 dB before it compresses, so the
+  second figure is 1.1 to 1.5 dB lower (the CI run).
 
 Device stress
 -------------
 
 large_signal and compression print the peak terminal voltages of the core devices and the
-driver's lv drain under drive. The table gives the peaks at the top drive of large_signal
-(1.0 V EMF, last ``signoff run signoff/eskel.toml``, schematic, package in the bench) and
-the bounds used.
+driver's lv drain under drive. The table gives the peaks over the whole drive sweep of
+large_signal, up to 0.7 V EMF (the CI run, package in the bench), and the bounds used. compression
+reaches the same peaks within 3 mV. ``make crossings`` gives the highest lv Vgs, 1.57 V, at
+ss, −40 °C with both rails at their maximum (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -173,65 +179,65 @@ the bounds used.
    * - core lv Vgs
      - 1.6 V
      - kit model card
-     - 1.37 V
-     - 1.41 V
-     - 1.27 V
-     - 1.44 V
-     - 1.30 V
+     - 1.33 V
+     - 1.38 V
+     - 1.23 V
+     - 1.39 V
+     - 1.24 V
    * - core lv Vgd
      - 1.6 V
      - kit model card
-     - 1.32 V
-     - 1.37 V
-     - 1.22 V
-     - 1.46 V
-     - 1.54 V
+     - 1.28 V
+     - 1.34 V
+     - 1.18 V
+     - 1.43 V
+     - 1.49 V
    * - core lv Vds
      - 1.8 V
      - 90% of the lv BVDSS of at least 2.0 V (process specification)
      - 0.82 V
      - 0.65 V
      - 0.68 V
-     - 0.97 V
-     - 0.99 V
+     - 0.96 V
+     - 0.98 V
    * - core hv Vds
      - 3.0 V
      - kit model card
-     - 2.37 V
-     - 2.27 V
-     - 1.98 V
-     - 2.68 V
-     - 2.41 V
+     - 2.35 V
+     - 2.26 V
+     - 1.97 V
+     - 2.65 V
+     - 2.38 V
    * - core hv Vdg
      - 3.0 V
      - kit model card
-     - 1.62 V
-     - 1.45 V
-     - 1.19 V
-     - 1.97 V
-     - 1.72 V
+     - 1.59 V
+     - 1.43 V
+     - 1.17 V
+     - 1.94 V
+     - 1.69 V
    * - core hv Vdb
      - 5.3 V
      - hv BVDSS of at least 5.3 V (process specification); see below
-     - 3.08 V
-     - 2.82 V
-     - 2.55 V
-     - 3.53 V
-     - 3.28 V
+     - 3.05 V
+     - 2.80 V
+     - 2.53 V
+     - 3.50 V
+     - 3.24 V
    * - driver lv Vds
      - 1.8 V
      - as core lv Vds
-     - 0.71 V
-     - 0.56 V
-     - 0.60 V
+     - 0.69 V
+     - 0.54 V
+     - 0.58 V
+     - 0.81 V
      - 0.83 V
-     - 0.86 V
 
 The hv model card gives VDB_MAX 1.6 V beside VDS_MAX 3.0 V. With its source on the bulk, an hv
 device at its own VDS_MAX would already break that 1.6 V, so the card's value is not the bound
 of the hv drain junction. That junction is bounded by its breakdown, which the process
 specification's hv BVDSS of at least 5.3 V includes. The cascode's drain sits on the tap and
-its bulk on VSS, so its Vdb is the tap voltage: 3.53 V at ff_cold, 1.8 V under 5.3 V. The
+its bulk on VSS, so its Vdb is the tap voltage: 3.50 V at ff_cold, 1.8 V under 5.3 V. The
 hot-carrier stress of the device follows Vds, which stays within 3.0 V.
 
 Package and decoupling
@@ -264,7 +270,7 @@ Eskel carries its own decoupling, in 75 µm MIM units (about 8.44 pF each):
 The two tap tuning MIMs meet at one node with 10 ohm to VSS, which damps the tap common mode
 without touching the differential mode. The board must still decouple each rail at its pin.
 Under the top drive the VDD_PA pad swings 0.09 to 0.16 V peak to peak (large_signal,
-``vdd_pa_pad_pp_v``).
+``vdd_pa_pad_pp_v``, the CI run).
 
 The output common mode is stable with the floating 50 ohm load and any passive common-mode
 source at the input (rows stability_mu and common_mode_stability). It is not unconditionally

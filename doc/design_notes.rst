@@ -377,9 +377,10 @@ Top drive and the lv gate bound
   0.7 V. (Per-level figures read from the run's record with the functions of
   measure/post_large_signal.py.)
 * Fix: the rated drive ends at 0.7 V. large_signal steps 0.35, 0.5, 0.6 and 0.7 V, and
-  compression ends at 0.7 V with levels at 0.45 and 0.55 V. The cost at the five corners is
-  about 0.1 dB of psat and 0.3 points of drain efficiency (tt 21.81 to 21.71 dBm, ss_hot 19.75
-  to 19.62 dBm, from the same per-level reads of the last signoff run). compression at ff_hot,
+  compression ends at 0.7 V with levels at 0.45 and 0.55 V. In the CI run of this revision
+  (``signoff run signoff/eskel.toml`` from .ci/run, schematic) psat is 0.06 to 0.11 dB and
+  drain efficiency 0.25 to 0.34 points lower than with the 1.0 V sweep (tt 21.73 against 21.81
+  dBm, ss_hot 19.65 against 19.75 dBm). op1db moved by 0.03 dB or less. compression at ff_hot,
   where the 1 dB compression input is highest, still finds it (ip1db 3.05 dBm against 3.9 dBm
   available at 0.7 V; ``signoff sim signoff/eskel.toml compression --corner ff_hot``).
 
@@ -1126,7 +1127,10 @@ CPU time
 * large_signal: about 48 s a corner with the package and the decoupling, 240 s of CPU for
   the five corners. Before the decoupling it did not finish in 30 minutes.
 * compression at tt (``signoff sim signoff/eskel.toml compression --corner tt``): 284 s with
-  106,210 points, op1db 21.38 dBm. It was not run at the other corners.
+  106,210 points, op1db 21.38 dBm, on the circuit before the settled sweeps. With the 0.7 V
+  sweep it took 272 s at ff_hot (67,212 points, one core).
+* The whole .ci/run of this revision, from a fresh clone with an empty HOME, took 665 s on
+  this machine's 8 cores (83.6 minutes of CPU), with 150 mismatch trim runs.
 
 Replica split for the mismatch goal
 -----------------------------------
@@ -1205,8 +1209,8 @@ The RF benches now step their drive after DONE and read each level on its last t
   expands, because there the gain follows the core bias and the bond wires, which settle
   over 10 to 15 ns. It prints op1db against the small-signal gain and against the peak gain.
   The gain expands by 5.8 to 7.3 dB over the five corners before it compresses (compression
-  in the last ``signoff run signoff/eskel.toml`` with the 1.0 V sweep), so the two op1db
-  figures differ by 1.1 to 1.5 dB.
+  in the CI run of this revision, ``signoff run signoff/eskel.toml`` from .ci/run), so the
+  two op1db figures differ by 1.1 to 1.5 dB.
 * XSPICE lowers trtol from 7 to 1 for the whole circuit when any code model is present,
   which doubled the RF steps. Both RF benches set xtrtol back to 7.
 * ``make window-length`` (tt and ss_hot) is recorded under "Settled window (L1)" above.

@@ -33,17 +33,17 @@ trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.
 supply, ground and RF pin of the RF benches. `signoff run` draws the 30 fixed-seed samples of
 the locked mismatch row at tt only, so the project's own row iq_trimmed_mismatch_corners draws
 the same samples at the four extreme corners. psat is the largest output of a settled drive
-sweep from 0.35 to 1.0 V of source EMF a side, and drain efficiency and PAE are read at that
+sweep from 0.35 to 0.7 V of source EMF a side, and drain efficiency and PAE are read at that
 drive.
 
 <!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| psat | ≥ 16 dBm | 21.81 | 21.08 | 19.75 | 23.11 | 22.27 | met, schematic |
-| function_typical | ≥ 16 dBm | 21.81 |  |  |  |  | met, schematic |
-| drain_efficiency | ≥ 25 % | 43.31 | 43.9 | 37 | 46.06 | 41.67 | met, schematic |
-| pae (stretch) | ≥ 25 % | 37.51 | 38.25 | 31.54 | 39.91 | 35.77 | stretch, printed only |
-| op1db (stretch) | ≥ 14 dBm | 21.59 | 20.79 | 19.51 | 22.79 | 22.08 | stretch, printed only |
+| psat | ≥ 16 dBm | 21.73 | 21.02 | 19.65 | 23.04 | 22.16 | met, schematic |
+| function_typical | ≥ 16 dBm | 21.73 |  |  |  |  | met, schematic |
+| drain_efficiency | ≥ 25 % | 43.03 | 43.61 | 36.67 | 45.81 | 41.33 | met, schematic |
+| pae (stretch) | ≥ 25 % | 37.98 | 38.91 | 32.21 | 40.31 | 36.04 | stretch, printed only |
+| op1db (stretch) | ≥ 14 dBm | 21.59 | 20.79 | 19.54 | 22.8 | 22.1 | stretch, printed only |
 | gain | ≥ 14 dB | 21.44 | 23.43 | 18.13 | 24.2 | 19.73 | met, schematic |
 | stability | ≥ 1 | 194.8 | 162.6 | 300.2 | 135.8 | 232 | met, schematic |
 | startup | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
@@ -63,6 +63,7 @@ drive.
 | flow_violations | ≤ 0 |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
 | startup_vdd_pa_last | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
 | iq_trimmed_vdd_pa_last | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.96 | met, schematic |
+| iq_trimmed_mismatch_corners | 18.8 to 21.2 mA |  | 19.31 to 20.46 | 19.36 to 20.48 | 19.31 to 20.74 | 19.41 to 20.33 | met, schematic |
 | stability_mu | ≥ 1 | 1.028 | 1.027 | 1.027 | 1.028 | 1.028 | met, schematic |
 | common_mode_stability | ≤ 1 | 0.928 | 0.928 | 0.9261 | 0.93 | 0.9282 | met, schematic |
 
@@ -80,8 +81,8 @@ The plots in doc/ are drawn by `make plots` (doc/plots.py) from the tt records o
 | Bench | Configuration | What it runs | Main figures |
 |---|---|---|---|
 | benches/trim.sp | sign-off | power-up and trim with the logic in Icarus, pads tied | iq_ma, trim_code, pq_mw, rail currents |
-| benches/large_signal.sp | sign-off | trim, then a stepped drive of 0.35 to 1.0 V EMF, package on every pin | psat_dbm, drain_eff_pct, pae_pct, stress peaks, VDD_PA pad swing |
-| benches/compression.sp | sign-off | trim, then thirteen drive steps from 5 mV to 1.0 V, package | op1db_dbm against small-signal and peak gain |
+| benches/large_signal.sp | sign-off | trim, then a stepped drive of 0.35 to 0.7 V EMF, package on every pin | psat_dbm, drain_eff_pct, pae_pct, stress peaks, VDD_PA pad swing |
+| benches/compression.sp | sign-off | trim, then thirteen drive steps from 5 mV to 0.7 V, package | op1db_dbm against small-signal and peak gain |
 | benches/bias_loop.sp | sign-off | loop gain of the VG loop by double injection at code 16 | phase margin, unity-gain frequency |
 | measure/transformer.py | sign-off | AC of both autotransformer forms against their closed forms | rin_error_pct, tap resistance, efficiency |
 | measure/bench_small_signal.py | sign-off | trim deck, then S-parameters with the code held, package | gain, K, mu, common-mode reflections |
