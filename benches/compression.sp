@@ -10,9 +10,10 @@ Eskel gain compression at 3.0 GHz after its own trim
 * EMF a side, from t_rf after DONE, through thirteen levels, and the last ten periods of each
 * are measured. Every step takes 1 ns. The levels of the gain expansion hold 20 ns, because
 * there the gain follows the core bias and the supply and ground bond wires, which settle
-* over 10 to 15 ns after each step. The class-AB gain expands by 6 to 7 dB before it
-* compresses, so the sweep runs to the top drive of large_signal, 0.7 V, with its last
-* levels 0.1 to 0.15 V apart around the 1 dB compression input (0.5 to 0.65 V).
+* over 10 to 15 ns after each step. The class-AB gain expands before it compresses (the
+* figure is in the design notes), so the sweep runs to the top drive of large_signal, 0.7 V,
+* with its last levels 0.1 to 0.15 V apart around the 1 dB compression input (0.37 to 0.64 V
+* over the corners).
 Venv env 0 pwl(0 0 5u 0
 + 5.001u 0.005 5.011u 0.005 5.012u 0.01 5.022u 0.01 5.023u 0.03 5.038u 0.03
 + 5.039u 0.06 5.054u 0.06 5.055u 0.1 5.075u 0.1 5.076u 0.13 5.096u 0.13

@@ -240,6 +240,10 @@ specification's hv BVDSS of at least 5.3 V includes. The cascode's drain sits on
 its bulk on VSS, so its Vdb is the tap voltage: 3.50 V at ff_cold, 1.8 V under 5.3 V. The
 hot-carrier stress of the device follows Vds, which stays within 3.0 V.
 
+The kit's model libraries have a switch, SWSOA, that makes the models report a passed bound.
+It stays at its default, off, in every bench here. No row judges the stress: the peaks above
+were compared with the bounds in this table when this table was written.
+
 Package and decoupling
 ----------------------
 
