@@ -89,6 +89,7 @@ def spine_x(net):
 
 
 SPINE_END = spine_x(SPINES[-1]) + 0.3
+ARRAY_X0 = SPINE_END + 4.0
 
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
@@ -353,11 +354,188 @@ def draw_hv_array(drawer, x0, y0):
     return y
 
 
+
+class Channel:
+    """Metal2 tracks, each taken west to its spine; blocks drop onto them with Metal3 jumpers."""
+
+    def __init__(self, drawer, nets, y0, x_east):
+        self.drawer = drawer
+        self.track = {}
+        for index, net in enumerate(nets):
+            y = y0 + 0.7 + 1.4 * index
+            self.track[net] = y
+            drawer.spine_tap(net, y, x_east, width=0.6)
+        self.top = y0 + 1.4 * len(nets) + 0.5
+
+    def jumper(self, net, x, y_bus):
+        """Metal3 from a Metal2 bus at y_bus down to the net's track, with Via2 at both ends."""
+        y = self.track[net]
+        self.drawer.box(METAL3, x - 0.3, y - 0.3, x + 0.3, y_bus + 0.3)
+        self.drawer.cuts(VIA2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        self.drawer.cuts(VIA2, x - 0.3, y_bus - 0.3, x + 0.3, y_bus + 0.3)
+
+    def land(self, net, x1, x2):
+        """Stack from a Metal4 line down onto the net's track."""
+        y = self.track[net]
+        self.drawer.via(METAL2, METAL4, x1, y - 0.3, x2, y + 0.3)
+
+
+def finger_device(drawer, name, params, length, finger_width, fingers, x, y):
+    """Multi-finger PCell, sources up to a Metal2 bus, drains down to another, gate pad west.
+
+    Returns the source bus, drain bus and gate pad as (x1, y1, x2, y2).
+    """
+    drawer.place(name, params, x, y)
+    pitch = length + 0.38
+    strips = [x + 0.07 + index * pitch for index in range(fingers + 1)]
+    top = y + finger_width
+    for index, strip in enumerate(strips):
+        if index % 2 == 0:
+            drawer.box(METAL1, strip - 0.07, y, strip + 0.23, top + 1.3)
+            drawer.cuts(VIA1, strip - 0.07, top + 0.7, strip + 0.23, top + 1.3)
+        else:
+            drawer.box(METAL1, strip - 0.07, y - 1.9, strip + 0.23, top)
+            drawer.cuts(VIA1, strip - 0.07, y - 1.9, strip + 0.23, y - 1.3)
+    source = (strips[0] - 0.07, top + 0.7, strips[-1] + 0.23, top + 1.3)
+    drain = (strips[1] - 0.07, y - 1.9, strips[-2 if fingers > 1 else 1] + 0.23, y - 1.3)
+    drawer.box(METAL2, *source)
+    drawer.box(METAL2, *drain)
+
+    # gate fingers joined by a poly bar under the active area, contacted west of it
+    for index in range(fingers):
+        left = x + 0.34 + index * pitch
+        drawer.box(POLY, left, y - 1.0, left + length, y)
+    drawer.box(POLY, x - 1.2, y - 1.0, x + 0.34 + (fingers - 1) * pitch + length, y - 0.6)
+    pad = (x - 1.2, y - 1.2, x - 0.4, y - 0.4)
+    drawer.box(POLY, *pad)
+    drawer.cuts(CONT, *pad)
+    drawer.box(METAL1, *pad)
+    drawer.cuts(VIA1, *pad)
+    drawer.box(METAL2, *pad)
+    return source, drain, pad
+
+
+def mim(drawer, size, x, y, top_tab, bottom_tab):
+    """One cap_cmim unit with a top-plate tab (TopMetal1 down to Metal4) and a bottom-plate tab.
+
+    Tabs are (side, position along that side). Returns both Metal4 pads.
+    """
+    drawer.place("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
+    side, along = top_tab
+    if side == "N":
+        island = (along, y + size + 1.6, along + 6.0, y + size + 7.2)
+        drawer.box(TOPMETAL1, along, y + size - 1.0, along + 6.0, y + size + 7.2)
+    else:
+        island = (x - 7.2, along, x - 1.6, along + 6.0)
+        drawer.box(TOPMETAL1, x - 7.2, along, x + 1.0, along + 6.0)
+    drawer.box(METAL5, *island)
+    drawer.cuts(TOPVIA1, *island)
+    drawer.box(METAL4, *island)
+    drawer.cuts(VIA4, *island)
+
+    side, along = bottom_tab
+    if side == "S":
+        bottom = (along, y - 6.6, along + 6.0, y - 1.0)
+        drawer.box(METAL5, along, y - 6.6, along + 6.0, y)
+    else:
+        bottom = (x + size + 1.0, along, x + size + 6.6, along + 6.0)
+        drawer.box(METAL5, x + size, along, x + size + 6.6, along + 6.0)
+    drawer.box(METAL4, *bottom)
+    drawer.cuts(VIA4, *bottom)
+    return island, bottom
+
+
+# SENSE AND REFERENCE RESISTORS
+# R_S in the centre, each R_REF group with two units either side, dummies at both ends.
+# Current flows from the top terminal to the bottom one in every unit.
+RES_ORDER = list("DD5432154321SSSS1234512345DD")
+RES_TOP = {"S": "VDD_PA_REF", "1": "VDD_PA_REF", "2": "ref1", "3": "ref2", "4": "ref3", "5": "ref4", "D": "VSS"}
+RES_BOTTOM = {"S": "V_SENSE", "1": "ref1", "2": "ref2", "3": "ref3", "4": "ref4", "5": "V_REF", "D": "VSS"}
+RES_PITCH = 4.5
+RES_TRACKS_TOP = ["VDD_PA_REF", "ref1", "ref2", "ref3", "ref4"]
+RES_TRACKS_BOTTOM = ["ref1", "ref2", "ref3", "ref4", "V_REF", "VSS"]
+RES_TRACK = 3.0
+RES_TRACK_PITCH = 3.6
+R_CENTRE = 155.0
+
+
+def draw_resistors(drawer, y0):
+    """The resistor row from y0 upwards; returns the named points the rest of the block needs."""
+    x0 = R_CENTRE - RES_PITCH * len(RES_ORDER) / 2
+    x_end = x0 + RES_PITCH * len(RES_ORDER)
+    name, params, width, length = RES_UNIT
+    bottom_track = {}
+    for index, net in enumerate(reversed(RES_TRACKS_BOTTOM)):
+        bottom_track[net] = y0 + RES_TRACK / 2 + RES_TRACK_PITCH * index
+    zone_bottom = y0 + RES_TRACK_PITCH * len(RES_TRACKS_BOTTOM) + 0.6
+    row_y = zone_bottom + 4.43
+    zone_top = (row_y + 6.05, row_y + 10.35)
+    top_track = {net: zone_top[1] + 0.6 + RES_TRACK / 2 + RES_TRACK_PITCH * index
+                 for index, net in enumerate(RES_TRACKS_TOP)}
+
+    for tracks in (bottom_track, top_track):
+        for net, y in tracks.items():
+            drawer.box(METAL3, x0 - 3.0, y - RES_TRACK / 2, x_end, y + RES_TRACK / 2)
+
+    sense_slots = [index for index, group in enumerate(RES_ORDER) if group == "S"]
+    for index, group in enumerate(RES_ORDER):
+        x = x0 + index * RES_PITCH + 1.25
+        drawer.place(name, params, x, row_y)
+        pad_x = (x - 0.9, x + width + 0.9)
+        for zone in ((zone_bottom, row_y - 0.13), zone_top):
+            drawer.via(METAL1, METAL2, pad_x[0], zone[0], pad_x[1], zone[1])
+        if group == "D":
+            drawer.box(METAL2, pad_x[0], bottom_track["VSS"] - 1.5, pad_x[1], zone_top[1])
+            drawer.cuts(VIA2, pad_x[0], bottom_track["VSS"] - 1.5, pad_x[1], bottom_track["VSS"] + 1.5)
+            continue
+        if group != "S":
+            y = bottom_track[RES_BOTTOM[group]]
+            drawer.box(METAL2, pad_x[0], y - 1.5, pad_x[1], zone_bottom)
+            drawer.cuts(VIA2, pad_x[0], y - 1.5, pad_x[1], y + 1.5)
+        if group != "S" or index in (sense_slots[0], sense_slots[-1]):
+            y = top_track[RES_TOP[group]]
+            drawer.box(METAL2, pad_x[0], zone_top[1], pad_x[1], y + 1.5)
+            drawer.cuts(VIA2, pad_x[0], y - 1.5, pad_x[1], y + 1.5)
+
+    # R_S plates: the bottom one is V_SENSE, the top one joins R_S and the inner R_REF units
+    first = x0 + sense_slots[0] * RES_PITCH + 0.35
+    last = x0 + (sense_slots[-1] + 1) * RES_PITCH - 0.35
+    drawer.box(METAL2, first, zone_bottom, last, row_y - 0.13)
+    drawer.box(METAL2, first - RES_PITCH, zone_top[0], last + RES_PITCH, zone_top[1])
+
+    # Supply at the centre of the top plate, replica current and both taps at the bottom one
+    centre = R_CENTRE
+    drawer.via(METAL2, METAL4, centre - 1.5, zone_top[0], centre + 1.5, zone_top[1])
+    drawer.via(METAL2, METAL4, centre + 3.0, zone_bottom, centre + 6.0, row_y - 0.13)
+    drawer.via(METAL2, METAL4, centre - 1.5, zone_bottom, centre + 1.5, row_y - 0.13)
+    y = bottom_track["V_REF"]
+    drawer.cuts(VIA3, centre + 3.0, y - 1.5, centre + 6.0, y + 1.5)
+    drawer.box(METAL4, centre + 3.0, y - 1.5, centre + 6.0, y + 1.5)
+
+    # current into R_REF and the dummies' ground from the west ends of their tracks
+    for net, spine in (("V_REF", "V_REF_i"), ("VSS", "VSS")):
+        y = bottom_track[net]
+        drawer.cuts(VIA2, x0 - 3.0, y - 1.5, x0 - 0.5, y + 1.5)
+        drawer.box(METAL2, x0 - 3.0, y - 1.5, x0 - 0.5, y + 1.5)
+        drawer.spine_tap(spine, y, x0 - 3.0, width=1.0)
+
+    return {
+        "top": top_track[RES_TRACKS_TOP[-1]] + RES_TRACK / 2,
+        "supply": (zone_top[0], zone_top[1]),
+        "sense_tap": row_y - 0.13,
+        "sense_current": row_y - 0.13,
+        "ref_tap": y0,
+        "ref_tap_top": bottom_track["V_REF"] + 1.5,
+    }
+
+
 # PINS
 # Labelled Metal3 pins at the north and south edges, x of the pin centre in the cell's own um.
 # The two V_SENSE pins are one net: the north one carries the replica current into R_S, and
 # the south one is the comparator's tap, taken at the R_S terminals (Kelvin).
 NORTH_PINS = {
+    "VDD_PA_REF": R_CENTRE - 4.5,
+    "V_SENSE": R_CENTRE + 4.5,
     "VSS": spine_x("VSS"),
     "VDD": spine_x("VDD"),
     "nd": spine_x("nd"),
@@ -371,22 +549,135 @@ SOUTH_PINS = {
     "V_REF": spine_x("V_REF"),
     "V_SENSE": spine_x("V_SENSE"),
 }
-PIN_WIDTH = {"VSS": 2.0, "VDD": 2.0, "VDD_PA_REF": 2.0}
+PIN_WIDTH = {"VSS": 2.0, "VDD": 2.0, "VDD_PA_REF": 12.0, "V_SENSE": 3.0}
+
+
+def draw_generator(drawer, x0, y0, x_east):
+    """Generator return, follower and its bias over a channel of their own."""
+    channel = Channel(drawer, ["nd", "gen_c", "VSS", "gen", "VDD", "VG_OUT"], y0, x_east)
+    groups = ["dummy"] * 2 + ["sfb"] * 13 + ["dummy"] * 2
+    top = drawer.unit_row(LV_UNIT, x0, channel.top + 0.5, 2.6, groups, {},
+                          {"sfb": "VG_OUT", "dummy": "VSS"}, "NB", tie_bottom=True)
+
+    y = channel.top + 2.5
+    devices = [
+        (x0 + 52.0, ("nmos", {"w": "20u", "l": "2u", "ng": "2"}, 2.0), "VSS", "nd", "nd"),       # XMngd
+        (x0 + 62.0, ("nmos", {"w": "20u", "l": "2u", "ng": "2"}, 2.0), "VSS", "gen_c", "nd"),    # XMngo
+        (x0 + 72.0, ("nmos", {"w": "20u", "l": "0.13u", "ng": "2"}, 0.13), "VG_OUT", "VDD", "gen"),  # XMsf
+    ]
+    for x, (name, params, length), source_net, drain_net, gate_net in devices:
+        source, drain, pad = finger_device(drawer, name, params, length, 10.0, 2, x, y)
+        drawer.box(METAL2, source[2], source[1], source[2] + 1.5, source[3])
+        channel.jumper(source_net, source[2] + 1.0, (source[1] + source[3]) / 2)
+        channel.jumper(drain_net, (drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2)
+        channel.jumper(gate_net, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
+    drawer.substrate_tie(x0 + 50.0, x0 + 78.0, y + 12.5)
+    return channel, max(top, y + 13.1)
+
+
+def draw_compensation(drawer, channel, x, y0):
+    """Cvg, Ccomp1 and Ccomp2 stacked east of the arrays, taken north on Metal4."""
+    lines = {"VG_OUT": (x - 11.0, x - 8.0), "gen": (x - 7.2, x - 4.2), "VSS": (x + 77.0, x + 80.0)}
+    y = y0
+    reach = {}
+    for size, net in ((58.0, "VG_OUT"), (70.7, "gen"), (70.7, "gen")):
+        island, bottom = mim(drawer, size, x, y, ("W", y + size / 2 - 3.0), ("E", y + size / 2 - 3.0))
+        west, east = lines[net]
+        drawer.box(METAL4, west, island[1], island[2], island[3])
+        drawer.box(METAL4, bottom[0], bottom[1], lines["VSS"][1], bottom[3])
+        reach.setdefault(net, island[1])
+        reach.setdefault("VSS", bottom[1])
+        y += size + 6.0
+    for net, (west, east) in lines.items():
+        drawer.box(METAL4, west, reach[net], east, channel.track[net] + 0.3)
+        channel.land(net, west, east)
+
+
+def draw_mirror(drawer, channel, x0, y):
+    """XMpd, XMpd, XMpo, XMpd, XMpd in one row under a shared source bus."""
+    params = {"w": "160u", "l": "2u", "ng": "16"}
+    sources = []
+    for index, drain_net in enumerate(["isum", "isum", "gen", "isum", "isum"]):
+        x = x0 + 1.5 + 42.0 * index
+        source, drain, pad = finger_device(drawer, "pmos", params, 2.0, 10.0, 16, x, y)
+        sources.append(source)
+        channel.jumper(drain_net, (drain[0] + drain[2]) / 2, (drain[1] + drain[3]) / 2)
+        channel.jumper("isum", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
+    west, east = sources[0][0], sources[-1][2]
+    top = y + 10.0
+    drawer.box(METAL2, west, top + 0.7, east, top + 2.2)
+
+    # n-well tie along the source bus
+    drawer.box(ACTIV, west, top + 1.6, east, top + 2.2)
+    drawer.cuts(CONT, west, top + 1.6, east, top + 2.2)
+    drawer.box(METAL1, west, top + 1.6, east, top + 2.2)
+    drawer.cuts(VIA1, west, top + 1.6, east, top + 2.2)
+    drawer.box(NWELL, west - 1.0, y - 0.31, east + 1.0, top + 2.6)
+    return (west, top + 0.7, east, top + 2.2)
 
 
 def draw_trim(layout):
     cell = layout.create_cell("pa_core_trim")
     drawer = Drawer(layout, cell)
-    x0 = SPINE_END + 4.0
+    x0 = ARRAY_X0
 
     y = draw_lv_array(drawer, x0, 12.0)[0]
     y = draw_switches(drawer, x0, y + 1.0)
     y = draw_hv_array(drawer, x0, y + 1.0)
 
+    # generator return, follower and the east capacitors
+    x_mim = 226.0
+    channel, y = draw_generator(drawer, x0, y + 1.0, x_mim + 81.0)
+    draw_compensation(drawer, channel, x_mim, 12.0)
+
+    # kickback capacitors side by side under the mirror and the resistor row
+    bottom = y + 8.5
+    top = bottom + 58.0
+    sense_pad, ground_pad = mim(drawer, 58.0, R_CENTRE - 62.0, bottom, ("N", R_CENTRE - 10.0), ("S", R_CENTRE - 62.0))
+    ref_pad, _ = mim(drawer, 58.0, R_CENTRE + 4.0, bottom, ("N", R_CENTRE + 4.0), ("S", R_CENTRE + 52.0))
+    drawer.box(METAL5, R_CENTRE - 4.6, bottom + 5.0, R_CENTRE + 4.6, bottom + 11.0)
+    drawer.via(METAL2, METAL4, ground_pad[0], ground_pad[1], ground_pad[2], ground_pad[3])
+    drawer.spine_tap("VSS", (ground_pad[1] + ground_pad[3]) / 2, ground_pad[0], width=1.0)
+    drawer.via(METAL2, METAL4, sense_pad[0], top + 4.6, sense_pad[2], top + 7.2)
+    drawer.spine_tap("V_SENSE", top + 5.9, sense_pad[0], width=1.0)
+    drawer.via(METAL2, METAL4, ref_pad[0], top + 1.6, ref_pad[2], top + 3.0)
+    drawer.spine_tap("V_REF", top + 2.3, ref_pad[0], width=0.6)
+
+    # DAC output mirror
+    mirror_channel = Channel(drawer, ["isum", "gen"], top + 8.0, ARRAY_X0 + 215.0)
+    mirror_y = mirror_channel.top + 2.5
+    source_bus = draw_mirror(drawer, mirror_channel, ARRAY_X0, mirror_y)
+
+    # resistor row and the north edge
+    points = draw_resistors(drawer, source_bus[3] + 1.5)
+    y_top = points["top"] + 2.0
+    north = y_top - 2.0
+
+    # VDD_PA_REF from its pin to the top plate and to the mirror's source bus
+    pin_x = NORTH_PINS["VDD_PA_REF"]
+    drawer.box(METAL4, R_CENTRE - 1.5, points["supply"][0], R_CENTRE + 1.5, y_top)
+    drawer.box(METAL4, R_CENTRE - 10.5, source_bus[1], R_CENTRE - 7.5, y_top)
+    drawer.via(METAL2, METAL4, R_CENTRE - 10.5, source_bus[1], R_CENTRE - 7.5, source_bus[3])
+    drawer.box(METAL3, R_CENTRE - 10.5, north, R_CENTRE + 1.5, y_top)
+    drawer.cuts(VIA3, R_CENTRE - 10.5, north, R_CENTRE - 7.5, y_top)
+    drawer.cuts(VIA3, R_CENTRE - 1.5, north, R_CENTRE + 1.5, y_top)
+
+    # replica current in, comparator taps out to the kickback capacitors
+    drawer.box(METAL4, R_CENTRE + 3.0, points["sense_current"] - 4.3, R_CENTRE + 6.0, y_top)
+    drawer.box(METAL3, R_CENTRE + 3.0, north, R_CENTRE + 6.0, y_top)
+    drawer.cuts(VIA3, R_CENTRE + 3.0, north, R_CENTRE + 6.0, y_top)
+    drawer.box(METAL4, R_CENTRE - 1.5, sense_pad[1], R_CENTRE + 1.5, points["sense_tap"])
+    drawer.box(METAL4, sense_pad[0], sense_pad[1], R_CENTRE + 1.5, sense_pad[3])
+    drawer.box(METAL4, R_CENTRE + 3.0, ref_pad[1], R_CENTRE + 6.0, points["ref_tap_top"])
+
     for net in SOUTH_PINS:
         if net in SPINES:
             drawer.spine_extend(net, 0.0)
-            drawer.pin(net, SOUTH_PINS[net], 0.0, width=SPINE_WIDTH.get(net, 0.6))
+            drawer.pin(net, SOUTH_PINS[net], 0.0, width=PIN_WIDTH.get(net, 0.6))
+    for net in ("VSS", "VDD", "nd"):
+        drawer.spine_extend(net, y_top)
+    for net, x in NORTH_PINS.items():
+        drawer.pin(net, x, north, width=PIN_WIDTH.get(net, 0.6), height=2.0)
     drawer.draw_spines()
     return cell
 
