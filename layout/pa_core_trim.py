@@ -529,6 +529,59 @@ def draw_resistors(drawer, y0):
     }
 
 
+# DAC BUFFERS
+BUFFER_BITS = [("TC4", "c4"), ("TC3", "c3"), ("TC2", "c2"), ("TC1", "c1"), ("TC0", "c0"), ("ROUND", "cr")]
+BUFFER_X0 = ARRAY_X0 + 2.0
+BUFFER_PITCH = 6.0
+
+
+def inverter(drawer, x, y):
+    """nmos under pmos with a shared gate; returns the gate pad and the output strip."""
+    drawer.place("nmos", {"w": "1u", "l": "0.13u"}, x, y)
+    drawer.place("pmos", {"w": "2u", "l": "0.13u"}, x, y + 3.0)
+    drawer.box(POLY, x + 0.34, y + 1.0, x + 0.47, y + 3.0)
+    pad = (x - 0.9, y + 1.6, x - 0.1, y + 2.4)
+    drawer.box(POLY, pad[0], pad[1], x + 0.47, pad[3])
+    drawer.cuts(CONT, *pad)
+    drawer.box(METAL1, *pad)
+    drawer.box(METAL1, x + 0.51, y, x + 0.81, y + 5.0)                # output
+    drawer.box(METAL1, x + 0.0, y - 1.0, x + 0.3, y + 1.0)            # source to the ground rail
+    drawer.box(METAL1, x + 0.0, y + 3.0, x + 0.3, y + 6.2)            # source to the supply rail
+    return pad, (x + 0.51, x + 0.81)
+
+
+def draw_buffers(drawer, y):
+    """Two inverters a bit between the trim code pins and the switch gates."""
+    x_end = BUFFER_X0 + BUFFER_PITCH * len(BUFFER_BITS)
+    west = BUFFER_X0 - 1.5
+    drawer.substrate_tie(west, x_end, y - 0.7)
+
+    # supply rail on an n-well tie above the pmos row
+    drawer.box(ACTIV, west, y + 5.6, x_end, y + 6.2)
+    drawer.cuts(CONT, west, y + 5.6, x_end, y + 6.2)
+    drawer.box(METAL1, west, y + 5.6, x_end, y + 6.2)
+    drawer.box(NWELL, west - 0.5, y + 2.69, x_end + 0.5, y + 6.6)
+    drawer.cuts(VIA1, west, y + 5.6, west + 1.2, y + 6.2)
+    drawer.spine_tap("VDD", y + 5.9, west + 1.2, width=0.6)
+
+    for position, (pin, net) in enumerate(BUFFER_BITS):
+        x = BUFFER_X0 + BUFFER_PITCH * position
+        pad, output = inverter(drawer, x, y)
+        pad_b, output_b = inverter(drawer, x + 3.0, y)
+        drawer.box(METAL1, output[0], pad_b[1], pad_b[2], pad_b[3])
+
+        # input from the pin straight up on Metal3
+        drawer.via(METAL1, METAL3, *pad)
+        drawer.box(METAL3, pad[0] + 0.1, 0.0, pad[2] - 0.1, pad[3])
+
+        # output north on Metal2, then west to the spine; western bits turn lower
+        turn = y + 7.5 + 0.8 * position
+        drawer.cuts(VIA1, output_b[0] - 0.05, y + 1.7, output_b[1] + 0.05, y + 2.3)
+        drawer.box(METAL2, output_b[0] - 0.05, y + 1.7, output_b[1] + 0.05, turn + 0.3)
+        drawer.spine_tap(net, turn, output_b[1] + 0.05)
+    return y + 7.5 + 0.8 * len(BUFFER_BITS)
+
+
 # PINS
 # Labelled Metal3 pins at the north and south edges, x of the pin centre in the cell's own um.
 # The two V_SENSE pins are one net: the north one carries the replica current into R_S, and
@@ -548,6 +601,7 @@ SOUTH_PINS = {
     "VG_OUT": spine_x("VG_OUT"),
     "V_REF": spine_x("V_REF"),
     "V_SENSE": spine_x("V_SENSE"),
+    **{pin: BUFFER_X0 + BUFFER_PITCH * position - 0.5 for position, (pin, _) in enumerate(BUFFER_BITS)},
 }
 PIN_WIDTH = {"VSS": 2.0, "VDD": 2.0, "VDD_PA_REF": 12.0, "V_SENSE": 3.0}
 
@@ -621,7 +675,8 @@ def draw_trim(layout):
     drawer = Drawer(layout, cell)
     x0 = ARRAY_X0
 
-    y = draw_lv_array(drawer, x0, 12.0)[0]
+    y = draw_buffers(drawer, 2.5)
+    y = draw_lv_array(drawer, x0, y + 1.0)[0]
     y = draw_switches(drawer, x0, y + 1.0)
     y = draw_hv_array(drawer, x0, y + 1.0)
 
@@ -670,10 +725,10 @@ def draw_trim(layout):
     drawer.box(METAL4, sense_pad[0], sense_pad[1], R_CENTRE + 1.5, sense_pad[3])
     drawer.box(METAL4, R_CENTRE + 3.0, ref_pad[1], R_CENTRE + 6.0, points["ref_tap_top"])
 
-    for net in SOUTH_PINS:
+    for net, x in SOUTH_PINS.items():
         if net in SPINES:
             drawer.spine_extend(net, 0.0)
-            drawer.pin(net, SOUTH_PINS[net], 0.0, width=PIN_WIDTH.get(net, 0.6))
+        drawer.pin(net, x, 0.0, width=PIN_WIDTH.get(net, 0.6))
     for net in ("VSS", "VDD", "nd"):
         drawer.spine_extend(net, y_top)
     for net, x in NORTH_PINS.items():
