@@ -112,8 +112,23 @@ through four Metal4 and Metal5 links of about 40 um. The same worst-case count g
 in series with R_REF, 0.49% of its 1000 ohm. The ratio of R_REF to R_S therefore rises by
 about 0.33% at the worst case, which raises the trimmed current by the same fraction.
 
-Both resistances were computed, not simulated. A trim run at ss_cold with 0.31 ohm added to
-R_S and 4.85 ohm added to R_REF is still to be run.
+Both were then inserted in a trim run at ss_cold. A scratch copy of the project had
+0.313 ohm in series with the top of R_S and 4.85 ohm in series with the top of R_REF, as
+ideal resistors in circuits/pa_core.sp, and ran ``signoff sim signoff/eskel.toml trim
+--corner ss_cold`` beside an unchanged copy. Neither copy was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row at ss_cold
+     - Schematic
+     - With the wiring resistance
+   * - iq_trimmed
+     - 19.921 mA
+     - 19.921 mA (same code)
+   * - iq_trimmed_mismatch, 30 samples
+     - 19.315 to 20.459 mA
+     - 19.315 to 20.536 mA
 
 Pins
 ----
@@ -214,7 +229,6 @@ Dummies kept by LVS
 Not done
 --------
 
-* The trim run at ss_cold with the sense and reference resistances inserted (finding L8).
 * No layout-level simulation of the block. Its capacitance comes with the extraction of
   pa_core.
 * The block leaves room to be compacted, chiefly west of the kickback MIMs and east of the
