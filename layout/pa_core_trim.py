@@ -1,5 +1,3 @@
-"""Trim block of pa_core (cell pa_core_trim), drawn from the kit's PCells."""
-
 import os
 import sys
 
@@ -14,7 +12,6 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 ACTIV = (1, 0)
 POLY = (5, 0)
 CONT = (6, 0)
-NSD = (7, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 PSD = (14, 0)
@@ -63,6 +60,7 @@ SW_GROUPS = {"base": 72, "b4": 32, "b3": 16, "b2": 8, "b1": 4, "b0": 2, "br": 1}
 LV_DRAIN = {"in": "NB", "ref": "V_REF_cas", "base": "dbase", "b4": "d4", "b3": "d3", "b2": "d2",
             "b1": "d1", "b0": "d0", "br": "dr", "dummy": "VSS"}
 SW_GATE = {"base": "VDD", "b4": "c4", "b3": "c3", "b2": "c2", "b1": "c1", "b0": "c0", "br": "cr"}
+LV_DRAIN_SW = {group: LV_DRAIN[group] for group in SW_GROUPS}
 SW_DRAIN = {"base": "sbase", "b4": "s4", "b3": "s3", "b2": "s2", "b1": "s1", "b0": "s0", "br": "sr"}
 HV_SOURCE = dict(SW_DRAIN, **{"in": "NB", "ref": "V_REF_cas", "ngc": "gen_c", "dummy": "VSS"})
 HV_DRAIN = {"in": "IREF", "ref": "V_REF_i", "ngc": "gen", "dummy": "VSS",
@@ -142,7 +140,6 @@ class Drawer:
         self.layers = {}
         self.variants = {}
         self.spine_span = {}
-        self.spine_width = {}
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -231,12 +228,9 @@ class Drawer:
     # ROWS OF UNITS
 
     def unit_row(self, unit, x0, y0, pitch, groups, bottom, top, gate, tie_bottom=False):
-        """One row of turned units at pitch with its gate strip and two channels.
+        """Row of turned units with its gate strip and channels; returns the y above it.
 
-        groups lists a group name per slot, or ("tap", net) for a gate contact slot that
-        starts a new gate segment. bottom and top map groups to the nets of the bottom and
-        top terminals. gate is the net of the whole strip, or None where taps set it.
-        Returns the y of the row's top edge including its channel.
+        A slot holds a group, or ("tap", net) to start a new gate segment on that net.
         """
         name, params, width, height = unit
         poly_low, poly_high = (0.34, height - 0.34)
@@ -361,9 +355,6 @@ def draw_switches(drawer, x0, y0, per_row=48):
     return y
 
 
-LV_DRAIN_SW = {group: LV_DRAIN[group] for group in SW_GROUPS}
-
-
 def draw_hv_array(drawer, x0, y0):
     rows, columns = 10, 29
     grid = cc_assign(rows, columns, HV_GROUPS)
@@ -375,7 +366,6 @@ def draw_hv_array(drawer, x0, y0):
         drawer.substrate_tie(x0, x0 + 3.6 * len(row), y + 0.3)
         y += 1.2
     return y
-
 
 
 class Channel:
@@ -558,7 +548,6 @@ def draw_resistors(drawer, y0):
         "supply": (zone_top[0], zone_top[1]),
         "sense_tap": row_y - 0.13,
         "sense_current": row_y - 0.13,
-        "ref_tap": y0,
         "ref_tap_top": bottom_track["V_REF"] + 1.5,
     }
 
@@ -776,8 +765,9 @@ def main():
     layout = pya.Layout()
     layout.dbu = 0.001
     cell = draw_trim(layout)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/pa_core_trim.gds")
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
+    os.makedirs(folder, exist_ok=True)
+    layout.write(os.path.join(folder, "pa_core_trim.gds"))
     box = cell.dbbox()
     print(f"pa_core_trim {box.width():.2f} x {box.height():.2f} um")
 
