@@ -695,6 +695,9 @@ def draw_mirror(drawer, channel, x0, y):
 
 
 def draw_trim(layout):
+    # coordinates are turned into integers of 1 nm
+    if abs(layout.dbu - 0.001) > 1e-12:
+        raise ValueError("pa_core_trim needs a layout with a database unit of 1 nm")
     cell = layout.create_cell("pa_core_trim")
     drawer = Drawer(layout, cell)
     x0 = ARRAY_X0
