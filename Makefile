@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/eskel.toml
 BENCHES := transformer trim bias_loop small_signal large_signal compression
 
-.PHONY: all test benches pytest signoff pending plots clean
+.PHONY: all test benches pytest signoff pending plots clean layout layout-png
 
 all: logic benches
 
@@ -34,6 +34,17 @@ signoff: logic
 # Drawn from the tt records of the last signoff run.
 plots:
 	python3 -m doc.plots
+
+# PA_CORE LAYOUT
+PYTHON_EXE ?= python3
+
+layout: build/gds/pa_core.gds
+
+build/gds/pa_core.gds: layout/pa_core.py $(wildcard layout/pa_core_trim.py)
+	$(PYTHON_EXE) layout/pa_core.py $@
+
+layout-png: build/gds/pa_core.gds
+	$(PYTHON_EXE) layout/png.py $< doc/pa_core_layout.png
 
 pending:
 	@echo "Pending (signoff/pending):"
