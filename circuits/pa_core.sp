@@ -249,15 +249,5 @@ XMn_ra crn ROUND VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMp_rb cr crn VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMn_rb cr crn VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* WIRE ESTIMATE
-Cw_tap_p TAP_P VSS 150f
-Cw_tap_n TAP_N VSS 150f
-Cw_gate_p gate_p VSS 80f
-Cw_gate_n gate_n VSS 80f
-Cw_vcas vcas VSS 80f
-Cw_vg VG_IN VSS 60f
-Cw_sense V_SENSE VSS 30f
-Cw_ref V_REF VSS 30f
-Cw_nb NB VSS 60f
 .ends pa_core
 
