@@ -91,11 +91,13 @@ class Drawing:
         left, right = x1 + enclosure, x2 - enclosure
         bottom, top = y1 + enclosure, y2 - enclosure
         if grid:
-            col = int(-(-left // pitch))
+            # the x grid is symmetric about the centre line, so mirrored fills are equal
+            origin = (EAST - size) / 2
+            col = int(-(-(left - origin) // pitch))
             row0 = int(-(-bottom // pitch))
             xs = []
-            while col * pitch + size <= right + 1e-9:
-                xs.append(col * pitch)
+            while origin + col * pitch + size <= right + 1e-9:
+                xs.append(origin + col * pitch)
                 col += 1
             ys = []
             row = row0
@@ -153,10 +155,10 @@ class Drawing:
                         counts[(via, net)] = counts.get((via, net), 0) + n
         return regions, counts
 
-    def label(self, layer, net, x, y):
+    def label(self, layer, net, x, y, half=0.5):
         spec = LAYER[layer]
         pin = self.layout.layer(spec[0], 2)
-        self.cell.shapes(pin).insert(box(x - 0.5, y - 0.5, x + 0.5, y + 0.5))
+        self.cell.shapes(pin).insert(box(x - half, y - half, x + half, y + half))
         self.cell.shapes(pin).insert(pya.Text(net, pya.Trans(um(x), um(y))))
 
 
@@ -365,6 +367,9 @@ def draw_rows(d):
                    layer='TopMetal2', mirror=mirror)
     for net, (x1, x2) in (('TAP_P', p_span), ('TAP_N', n_span)):
         d.wire('TopMetal2', net, x1, NORTH_BAR[0] - 2.0, x2, NORTH_BAR[1] + 4.0)
+    d.label('TopMetal2', 'TAP_P', (p_span[0] + p_span[1]) / 2, NORTH_BAR[1] + 2.0)
+    d.label('TopMetal2', 'TAP_N', (n_span[0] + n_span[1]) / 2, NORTH_BAR[1] + 2.0)
+    d.label('TopMetal2', 'VSS', AXIS, lv_top / 2)
     return p_span, n_span
 
 
@@ -485,6 +490,59 @@ def draw_south(d, p_span, n_span):
     d.label('Metal3', 'VDD_PA_REF', xr + 1.0, -39.0)
 
 
+TRIM_TOP = -170.0  # north edge of the trim block, under the VSS foot
+
+
+def draw_trim_block(d):
+    """Places pa_core_trim under the core on the centre line and routes to its edge pins.
+
+    The jogs run on Metal4 in the channel above the trim block, each on its own level."""
+    import pa_core_trim
+    trim = pa_core_trim.draw_trim(d.layout)
+    bbox = trim.dbbox()
+    ox = AXIS - pa_core_trim.R_CENTRE
+    oy = TRIM_TOP - bbox.top
+    d.cell.insert(pya.CellInstArray(trim.cell_index(), pya.Trans(um(ox), um(oy))))
+    north = {net: ox + x for net, x in pya_items(pa_core_trim.NORTH_PINS)}
+    south = {net: ox + x for net, x in pya_items(pa_core_trim.SOUTH_PINS)}
+    y_pin = TRIM_TOP - 2.0
+
+    levels = {'V_SENSE': TRIM_TOP + 1.5, 'VDD_PA_REF': TRIM_TOP + 4.5, 'nd': TRIM_TOP + 7.5}
+    g = slot_x(SIDE_SLOTS + 1)
+    columns = {'V_SENSE': (slot_x(SIDE_SLOTS), slot_x(SIDE_SLOTS) + 5.0, -14.0),
+               'VDD_PA_REF': (g + 12.6, g + 14.6, -40.0),
+               'nd': (g + 9.2, g + 11.2, -40.0)}
+    widths = {'V_SENSE': 1.4, 'VDD_PA_REF': 4.0, 'nd': 0.6}
+    for net, level in levels.items():
+        x1, x2, top = columns[net]
+        d.wire('Metal3', net, x1, level, x2, top)
+        pin = north[net]
+        half = widths[net] / 2
+        d.wire('Metal3', net, pin - half, y_pin, pin + half, level + 1.5)
+        d.wire('Metal4', net, min(pin - half, x1), level, max(pin + half, x2), level + 1.5)
+
+    # VSS into the foot of the P side, VDD labelled at its pin
+    x = north['VSS']
+    d.wire('Metal3', 'VSS', x - 1.0, y_pin, x + 1.0, -152.0)
+    d.wire('Metal4', 'VSS', x - 1.0, TRIM_TOP + 0.5, x + 1.0, -152.0)
+    x = north['VDD']
+    d.wire('Metal3', 'VDD', x - 0.3, y_pin, x + 0.3, TRIM_TOP + 1.0)
+    d.label('Metal3', 'VDD', x, TRIM_TOP + 0.5, half=0.3)
+
+    # south pins brought out as the ports they serve
+    bottom = oy + bbox.bottom
+    for net, x in south.items():
+        half = 1.0 if net in ('VSS', 'VDD') else 0.3
+        d.wire('Metal3', net, x - half, bottom - 3.0, x + half, bottom + 1.0)
+        if net not in ('VSS', 'VDD', 'V_SENSE'):
+            d.label('Metal3', net, x, bottom - 2.0, half=0.3)
+    return trim
+
+
+def pya_items(table):
+    return sorted(table.items())
+
+
 def draw(layout):
     top = layout.create_cell('pa_core')
     d = Drawing(layout, top)
@@ -492,6 +550,9 @@ def draw(layout):
     d.index['ThickGateOx'] = layout.layer(44, 0)
     p_span, n_span = draw_rows(d)
     draw_south(d, p_span, n_span)
+    if os.path.exists(os.path.join(os.path.dirname(os.path.abspath(__file__)), 'pa_core_trim.py')):
+        sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+        draw_trim_block(d)
     regions, counts = d.finish()
     return top, d, counts
 
