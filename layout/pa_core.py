@@ -335,6 +335,8 @@ def draw_rows(d):
             for layer in ('Metal4', 'Metal5', 'TopMetal1'):
                 d.wire(layer, tap, t[0], hv_bottom + H / 2 + 0.2, t[1], hv_top + H - 0.2)
             stripe(d, x, slot, (7.6, 14.6), LV_ROWS[0] + H / 2 + 0.2, hv_top + H / 2 - 0.2, mirror=mirror)
+            for layer in ('Metal4', 'Metal5'):
+                stripe(d, x, slot, (7.6, 14.6), hv_bottom + 0.2, hv_top + H / 2 - 0.2, layer=layer, mirror=mirror)
             stripe(d, 'vcas', slot, (15.2, 16.8), hv_bottom + H + 0.3, NORTH_BAR[1], mirror=mirror)
             stripe(d, 'VSS', slot, (0.0, 7.0), TIE[0] + 0.05, lv_top + H / 2 - 0.2, mirror=mirror)
             stripe(d, gate, slot, (15.2, 16.8), GATE_BAR[0], lv_top + H + 0.9, mirror=mirror)
@@ -344,6 +346,9 @@ def draw_rows(d):
         stripe(d, 'vcas', slot, (11.2, 12.8), hv_bottom + H + 0.3, NORTH_BAR[1], mirror=mirror)
         stripe(d, 'VSS', slot, (11.2, 14.2), TIE[0] + 0.05, lv_top + H / 2 - 0.2, mirror=mirror)
         stripe(d, 'VG_IN', slot, (14.8, 16.4), -10.0, lv_top + H + 0.9, mirror=mirror)
+    # the two replica columns share x_rep
+    base = HV_ROWS[1]
+    d.wire('Metal4', 'x_rep', slot_x(SIDE_SLOTS) + 5.6, base + 0.2, mirror_x(slot_x(SIDE_SLOTS) + 5.6), base + 2.8)
     g = SIDE_SLOTS + 1
     stripe(d, 'gd', g, (0.0, 3.0), -30.0 + H / 2 + 2.2, hv_bottom + H - 0.2)
     stripe(d, 'x_gen', g, (3.6, 6.6), lv_top + H / 2 + 0.2, hv_bottom + H / 2 - 0.2)
