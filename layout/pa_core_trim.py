@@ -113,11 +113,12 @@ def cc_assign(rows, columns, counts):
         centre = min(left, key=lambda name: (left[name] % 2 == 0, left[name]))
         grid[half] = centre
         left[centre] -= 1
-    # Odd counts leave one unit each, paired with a dummy in the mirrored slot
+    # Odd counts leave one unit each. Two of them share a mirrored pair of slots, and a
+    # last one is paired with a dummy.
     singles = [group for group, count in left.items() if count % 2]
     pairs = {group: count // 2 for group, count in left.items() if count // 2}
     pairs["dummy"] = half - sum(pairs.values())
-    if pairs["dummy"] < len(singles):
+    if pairs["dummy"] < (len(singles) + 1) // 2:
         raise ValueError("array too small for its groups")
 
     # Spread every group evenly over the first half in row order
@@ -128,8 +129,9 @@ def cc_assign(rows, columns, counts):
         grid[slots - 1 - index] = group
         placed[group] += 1
     dummy_slots = [index for index in range(half) if grid[index] == "dummy"]
-    for group, index in zip(singles, dummy_slots[len(dummy_slots) // 2:]):
-        grid[index] = group
+    for number, group in enumerate(singles):
+        index = dummy_slots[len(dummy_slots) // 2 + number // 2]
+        grid[index if number % 2 == 0 else slots - 1 - index] = group
     return [grid[row * columns:(row + 1) * columns] for row in range(rows)]
 
 
@@ -241,9 +243,15 @@ class Drawer:
         is_hv = name == "nmosHV"
 
         bottom_nets = [] if tie_bottom else sorted({bottom[g] for g in groups if isinstance(g, str)})
-        top_nets = sorted({top[g] for g in groups if isinstance(g, str)})
-        tap_nets = sorted({g[1] for g in groups if not isinstance(g, str)})
-        below = bottom_nets + tap_nets
+        top_nets = {top[g] for g in groups if isinstance(g, str)}
+        tap_nets = {g[1] for g in groups if not isinstance(g, str)}
+        if tie_bottom:
+            # taps of a row on a ground rail go up to the drain channel, ground taps sit on the rail
+            top_nets = sorted(top_nets | (tap_nets - {"VSS"}))
+            below = []
+        else:
+            top_nets = sorted(top_nets)
+            below = sorted(set(bottom_nets) | tap_nets)
         row_y = y0 + (1.5 if tie_bottom else 0.6 + TRACK_PITCH * len(below))
         track_below = {net: row_y - 0.6 - TRACK_PITCH * (index + 0.5) for index, net in enumerate(below)}
         track_above = {net: row_y + height + 0.6 + TRACK_PITCH * (index + 0.5) for index, net in enumerate(top_nets)}
@@ -265,10 +273,18 @@ class Drawer:
                 segment_net = group[1]
                 # gate contact slot
                 self.box(POLY, x + 0.5, row_y - 0.1, x + 1.3, row_y + height + 0.1)
-                self.cuts(CONT, x + 0.5, row_y - 0.1, x + 1.3, row_y + height + 0.1)
-                self.box(METAL1, x + 0.55, row_y - 0.05, x + 1.25, row_y + height + 0.05)
-                y_track = track_below[group[1]]
-                self.box(METAL1, x + 0.75, y_track - 0.2, x + 1.05, row_y)
+                if tie_bottom and group[1] != "VSS":
+                    self.cuts(CONT, x + 0.5, row_y + 0.6, x + 1.3, row_y + height + 0.1)
+                    self.box(METAL1, x + 0.55, row_y + 0.6, x + 1.25, row_y + height + 0.05)
+                    y_track = track_above[group[1]]
+                    self.box(METAL1, x + 0.75, row_y + height, x + 1.05, y_track + 0.2)
+                else:
+                    self.cuts(CONT, x + 0.5, row_y - 0.1, x + 1.3, row_y + height + 0.1)
+                    self.box(METAL1, x + 0.55, row_y - 0.05, x + 1.25, row_y + height + 0.05)
+                    if tie_bottom:
+                        continue
+                    y_track = track_below[group[1]]
+                    self.box(METAL1, x + 0.75, y_track - 0.2, x + 1.05, row_y)
                 self.cuts(VIA1, x + 0.75, y_track - 0.15, x + 1.05, y_track + 0.15)
                 continue
             if segment_start is None:
@@ -308,15 +324,21 @@ class Drawer:
         return row_y + height + 0.6 + TRACK_PITCH * len(top_nets) + 0.3
 
 
+def framed(line, gate):
+    """Two dummies at each end of a row, their gates split off and grounded."""
+    return ["dummy", "dummy", ("tap", gate)] + line + [("tap", "VSS"), "dummy", "dummy"]
+
+
 def draw_lv_array(drawer, x0, y0):
     """Common-centroid array of lv units, dummy ring around it."""
-    rows, columns = 5, 55
+    rows, columns = 6, 44
     grid = cc_assign(rows, columns, LV_GROUPS)
-    dummies = ["dummy"] * (columns + 4)
+    lines = [framed(line, "NB") for line in grid]
+    dummies = ["dummy"] * len(lines[0])
     y = y0
-    for row in [dummies] + [["dummy", "dummy"] + line + ["dummy", "dummy"] for line in grid] + [dummies]:
-        y = drawer.unit_row(LV_UNIT, x0, y, 2.6, row, {}, LV_DRAIN, "NB", tie_bottom=True)
-    return y, x0 + 2.6 * (columns + 4)
+    for row in [dummies] + lines + [dummies]:
+        y = drawer.unit_row(LV_UNIT, x0, y, 2.6, row, {}, LV_DRAIN, "VSS", tie_bottom=True)
+    return y, x0 + 2.6 * len(dummies)
 
 
 def draw_switches(drawer, x0, y0, per_row=48):
@@ -343,13 +365,14 @@ LV_DRAIN_SW = {group: LV_DRAIN[group] for group in SW_GROUPS}
 
 
 def draw_hv_array(drawer, x0, y0):
-    rows, columns = 7, 43
+    rows, columns = 10, 29
     grid = cc_assign(rows, columns, HV_GROUPS)
-    dummies = ["dummy"] * (columns + 4)
+    lines = [framed(line, "IREF") for line in grid]
+    dummies = ["dummy"] * len(lines[0])
     y = y0
-    for row in [dummies] + [["dummy", "dummy"] + line + ["dummy", "dummy"] for line in grid] + [dummies]:
-        y = drawer.unit_row(HV_UNIT, x0, y, 3.6, row, HV_SOURCE, HV_DRAIN, "IREF")
-        drawer.substrate_tie(x0, x0 + 3.6 * (columns + 4), y + 0.3)
+    for row in [dummies] + lines + [dummies]:
+        y = drawer.unit_row(HV_UNIT, x0, y, 3.6, row, HV_SOURCE, HV_DRAIN, "VSS")
+        drawer.substrate_tie(x0, x0 + 3.6 * len(row), y + 0.3)
         y += 1.2
     return y
 
@@ -497,6 +520,17 @@ def draw_resistors(drawer, y0):
             drawer.box(METAL2, pad_x[0], zone_top[1], pad_x[1], y + 1.5)
             drawer.cuts(VIA2, pad_x[0], y - 1.5, pad_x[1], y + 1.5)
 
+        # Each series node joins its bottom and top tracks over the unit that it feeds, on
+        # Metal4 and Metal5 in parallel, so four links share the R_REF current.
+        if group in "2345":
+            net = RES_TOP[group]
+            low, high = bottom_track[net] - 1.5, top_track[net] + 1.5
+            for metal in (METAL4, METAL5):
+                drawer.box(metal, pad_x[0], low, pad_x[1], high)
+            for y in (bottom_track[net], top_track[net]):
+                drawer.cuts(VIA3, pad_x[0], y - 1.5, pad_x[1], y + 1.5)
+                drawer.cuts(VIA4, pad_x[0], y - 1.5, pad_x[1], y + 1.5)
+
     # R_S plates: the bottom one is V_SENSE, the top one joins R_S and the inner R_REF units
     first = x0 + sense_slots[0] * RES_PITCH + 0.35
     last = x0 + (sense_slots[-1] + 1) * RES_PITCH - 0.35
@@ -603,15 +637,16 @@ SOUTH_PINS = {
     "V_SENSE": spine_x("V_SENSE"),
     **{pin: BUFFER_X0 + BUFFER_PITCH * position - 0.5 for position, (pin, _) in enumerate(BUFFER_BITS)},
 }
-PIN_WIDTH = {"VSS": 2.0, "VDD": 2.0, "VDD_PA_REF": 12.0, "V_SENSE": 3.0}
+NORTH_PIN_WIDTH = {"VSS": 2.0, "VDD": 2.0, "VDD_PA_REF": 12.0, "V_SENSE": 3.0}
+SOUTH_PIN_WIDTH = {"VSS": 2.0, "VDD": 2.0}
 
 
 def draw_generator(drawer, x0, y0, x_east):
     """Generator return, follower and its bias over a channel of their own."""
     channel = Channel(drawer, ["nd", "gen_c", "VSS", "gen", "VDD", "VG_OUT"], y0, x_east)
-    groups = ["dummy"] * 2 + ["sfb"] * 13 + ["dummy"] * 2
+    groups = framed(["sfb"] * 13, "NB")
     top = drawer.unit_row(LV_UNIT, x0, channel.top + 0.5, 2.6, groups, {},
-                          {"sfb": "VG_OUT", "dummy": "VSS"}, "NB", tie_bottom=True)
+                          {"sfb": "VG_OUT", "dummy": "VSS"}, "VSS", tie_bottom=True)
 
     y = channel.top + 2.5
     devices = [
@@ -728,11 +763,11 @@ def draw_trim(layout):
     for net, x in SOUTH_PINS.items():
         if net in SPINES:
             drawer.spine_extend(net, 0.0)
-        drawer.pin(net, x, 0.0, width=PIN_WIDTH.get(net, 0.6))
+        drawer.pin(net, x, 0.0, width=SOUTH_PIN_WIDTH.get(net, 0.6))
     for net in ("VSS", "VDD", "nd"):
         drawer.spine_extend(net, y_top)
     for net, x in NORTH_PINS.items():
-        drawer.pin(net, x, north, width=PIN_WIDTH.get(net, 0.6), height=2.0)
+        drawer.pin(net, x, north, width=NORTH_PIN_WIDTH.get(net, 0.6), height=2.0)
     drawer.draw_spines()
     return cell
 
