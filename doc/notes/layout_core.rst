@@ -12,7 +12,7 @@ Floorplan
 The RF part is one array of device rows inside one substrate ring. Each row has its fingers
 vertical, its source strap in the lower half and its drain strap in the upper half on
 Metal2, and its poly gate strap above the fingers with a Metal2 gate line. The row pitch is
-9 um, and a substrate tie runs under every row, so no N+ Activ is more than about 8 um from a
+9 um, and a substrate tie runs under every row, so no N+ Activ is more than about 5 um from a
 tie (LU.b allows 20 um). The columns are 18 um slots: the P side takes slots 0 to 9, the
 centre 10 to 12 and the N side 13 to 22. The N side is the mirror image of the P side about
 the centre line, cell for cell and stripe for stripe, and the cut grid is symmetric about
