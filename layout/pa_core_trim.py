@@ -79,7 +79,7 @@ SPINE_SPACE = 0.6
 
 
 def spine_x(net):
-    x = 1.0
+    x = 0.0
     for name in SPINES:
         width = SPINE_WIDTH.get(name, 0.6)
         if name == net:

@@ -166,7 +166,7 @@ Results
      - Result
    * - DRC (kit's KLayout deck, one thread)
      - ``signoff run signoff/pa_core.toml --only drc``
-     - PASS, 0 errors, 47 s
+     - PASS, 0 errors, 50 s
    * - LVS (Magic and netgen)
      - ``signoff run signoff/pa_core.toml --only lvs``
      - PASS, 48 s
