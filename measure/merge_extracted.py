@@ -143,9 +143,13 @@ def merge(schematic, extracted):
         if is_mos(element):
             wanted[group_key(element)].append(element)
 
+    # Magic writes one device a finger and never ng, so an ng here is a netlist that was
+    # merged already, such as the project's own one that signoff extract copies back.
     fingers = defaultdict(list)
     for element in extracted.elements:
         if is_mos(element):
+            if mos_size(element, "ng", 1.0) != 1:
+                raise NetlistError(f"{element.name}: ng={element.params['ng']}, so the input is not one device a finger")
             fingers[group_key(element)].append(element)
 
     merged = []

@@ -179,3 +179,11 @@ def test_value_reads_suffixes():
     assert value("2.04p") == pytest.approx(2.04e-12)
     with pytest.raises(NetlistError):
         value("u12")
+
+
+def test_merged_netlist_is_refused_as_input(tmp_path, capsys):
+    _, output = run(tmp_path)
+    again = tmp_path / "again.sp"
+    status = merge_extracted.main([str(output), "--schematic", str(SCHEMATIC), "--cell", "amp", "-o", str(again)])
+    assert status == 1
+    assert "not one device a finger" in capsys.readouterr().err
