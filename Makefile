@@ -4,7 +4,7 @@ SIGNOFF := signoff
 CONFIG := signoff/eskel.toml
 BENCHES := transformer trim bias_loop small_signal large_signal compression
 
-.PHONY: all test benches pytest signoff pending plots clean layout layout-png
+.PHONY: all test benches pytest signoff pending plots clean layout layout-png extracted
 
 all: logic benches
 
@@ -19,9 +19,11 @@ benches: logic
 
 # CI
 # The pending list is printed whatever the verdict, and the verdict sets the exit status.
-test: logic
+test: logic extracted
 	python3 -m pytest
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	@status=0; \
+	    $(SIGNOFF) run signoff/pa_core.toml || status=$$?; \
+	    $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	    $(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
@@ -42,6 +44,19 @@ layout: build/gds/pa_core.gds
 
 build/gds/pa_core.gds: layout/pa_core.py $(wildcard layout/pa_core_trim.py)
 	$(PYTHON_EXE) layout/pa_core.py $@
+
+# EXTRACTED PA_CORE
+# signoff extract writes Magic's own netlist only while the extracted key is empty. Its
+# parallel fingers are then merged back into the schematic's devices.
+MERGED := build/merged/pa_core.spice
+
+extracted: $(MERGED)
+
+$(MERGED): build/gds/pa_core.gds circuits/pa_core.sp measure/merge_extracted.py
+	$(SIGNOFF) extract signoff/pa_core.toml -D merged=
+	@mkdir -p $(@D)
+	python3 -m measure.merge_extracted build/extracted/pa_core.spice \
+	    --schematic circuits/pa_core.sp --cell pa_core -o $@
 
 layout-png: build/gds/pa_core.gds
 	$(PYTHON_EXE) layout/png.py $< doc/pa_core_layout.png
