@@ -199,6 +199,11 @@ lv gates, each side) and ran ``signoff sim signoff/eskel.toml large_signal --cor
      - 18.77 dBm (-0.88 dB)
      - 33.12% (-3.55)
      - 28.51%
+   * - all four, with the cascode node at 119 mohm and the source return at its 50 mohm
+       budget (the repairs below)
+     - 19.08 dBm (-0.57 dB)
+     - 34.28% (-2.39)
+     - 29.70%
 
 The costs add up. With all four, ss_hot keeps 2.77 dB over the 16 dBm limit and 8.1 points
 over the 25% limit on the schematic, so the budget uses most of the 1 dB of layout margin
@@ -209,7 +214,8 @@ in the plan's output power target. Each run took about 175 s of one core.
   per ohm than the drain path (3.3 and 2.5 dB/ohm against 1.2 dB/ohm).
 * The cascode node can be shortened by placing the lv rows between the hv rows (five hv
   rows, one lv row, five hv rows, one lv row). By the same count its Metal4 term falls from
-  88 to 44 mohm at worst case. This was computed only, not simulated.
+  88 to 44 mohm at worst case and the path from 163 to 119 mohm. Only the resistance was
+  simulated (the last row above), not that floorplan's other changes.
 * The lv source and drain via stacks can be enlarged by running Via2 along the whole strip
   under a finger-wide Metal3 (Via2 falls from 18 to 8 mohm) and by spreading the lv cells
   at a wider pitch.
@@ -254,3 +260,9 @@ We inserted the resistance between VDD_PA_REF and the tops of R_S in a scratch c
      - 16
 
 The 3 ohm case moves the result by one code, 1.9%.
+
+The same run with the 30 fixed-seed mismatch samples (``--samples 30``, 279 s with -j 2 on
+the copy and 599 s with -j 1 on the unmodified circuits) gave 19.315 to 20.459 mA with the
+0.172 ohm route, the same range as without it. One sample of the 30 (sample 26) trims one
+code lower, 19.896 mA against 20.280 mA, because it sat next to a decision. The 0.4 ohm and
+3 ohm cases were not run with samples.
