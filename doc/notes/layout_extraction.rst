@@ -1,9 +1,10 @@
 Extraction and wiring resistance of the drawn core
 ==================================================
 
-pa_core is not drawn yet, so these notes come from a small test layout, from hand
-computations on the planned floorplan, and from scratch copies of the circuits with the
-computed resistances inserted. Those copies, the test layout and its configuration were kept
+These notes come from a small test layout, from the first drawn pa_core (the layout script
+and schematic of the RF layout branch at its revision "Trim block layout at its latest
+revision, DRC and LVS clean again"), from hand computations on two floorplans, and from
+scratch copies of the circuits with the computed resistances inserted. Those copies, the test layout and its configuration were kept
 in a scratch folder and are not in the project. Every simulation named here ran once on one
 core, with --samples 0 unless a sample count is given.
 
@@ -105,9 +106,42 @@ with the key emptied. We used a variable for the path and emptied it on the comm
    python3 -m measure.merge_extracted build/extracted/pa_core.spice \
        --schematic circuits/pa_core.sp --cell pa_core -o build/merged/pa_core.spice
 
-On pa_core the merge should give 97 MOS back from about 3,700 fingers. This was not run,
-because there is no layout yet, and neither was the timing of a trim or large_signal run on
-the extracted core.
+The drawn pa_core went the same way. ``signoff extract`` took 45 s, the merge 0.4 s, and
+the merged netlist passed the match as the ``extracted`` netlist (``signoff run CONFIG
+--only lvs,pex``: "186 devices and 19 ports match", 15.24 pF of wiring):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of pa_core
+     - MOS
+     - MIM
+     - Capacitors
+     - Capacitance
+   * - schematic of that revision
+     - 143
+     - 16
+     - 0
+     - 0
+   * - Magic
+     - 4594
+     - 16
+     - 648
+     - 15.24 pF
+   * - merged
+     - 145
+     - 16
+     - 648
+     - 15.24 pF
+
+The two MOS more than the schematic are the shorted dummies, 128 lv and 110 hv fingers tied
+to VSS, merged into one device each, which the match drops.
+
+With pa_core's layout and the merged netlist in a scratch copy of the eskel configuration,
+``signoff sim CONFIG trim --corner tt --samples 0`` trimmed to code 15 and 19.777 mA, as on
+the schematic, and each simulation took 19 s and 24 s (the two power-up orders, run side by
+side) against 14.4 s on the schematic. The command itself took 65 s, because it extracts
+and matches the layout first. MAGIC_TRIM_RESULT
 
 High-current paths
 ------------------
@@ -219,6 +253,56 @@ in the plan's output power target. Each run took about 175 s of one core.
 * The lv source and drain via stacks can be enlarged by running Via2 along the whole strip
   under a finger-wide Metal3 (Via2 falls from 18 to 8 mohm) and by spreading the lv cells
   at a wider pitch.
+
+The drawn floorplan
+~~~~~~~~~~~~~~~~~~~
+
+The first drawn pa_core places each side in 10 columns of 18 um (180 um), with 6 hv rows
+above 2 lv rows at a pitch of 9 um. Each column carries a 7 um drain stripe on Metal3 to
+TopMetal1 under a 12 um TopMetal2 finger joined by a 9 um TopMetal2 bar to the north, a 7 um
+cascode-node stripe on Metal3 (with Metal4 and Metal5 over the hv rows) running down to the
+lv drains, a 7 um VSS stripe on Metal3 over the lv rows and a 1.6 um gate stripe. The lv rows
+lie under a VSS plate of Metal4 to TopMetal2, 17.4 um tall, whose pin is on the centre line.
+The via counts are those that the layout script prints. With the same worst-case values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path, per side
+     - Largest terms
+     - Worst case, 85 C
+     - Budget
+   * - drain
+     - TopMetal2 bar fed at the TAP pin in its centre (30 mohm), Via1 (3600 cuts, 6.7 mohm),
+       Via2 (3920 cuts, 6.2 mohm)
+     - 58 mohm
+     - 0.1 ohm
+   * - cascode node
+     - Via1 and Via2 at the lv drains (1200 and 1330 cuts, 20 and 18 mohm), the stripes
+       (19 mohm)
+     - 83 mohm
+     - none in the plan
+   * - source return
+     - VSS plate to the pin on the centre line (45 mohm), Via1 (1320 cuts, 18 mohm), Via2
+       (1773 cuts, 14 mohm)
+     - 98 mohm
+     - 0.05 ohm
+   * - gate
+     - Via2 from the Metal2 gate straps to the gate stripes (65 cuts, 0.37 ohm), the stripes
+       (0.10 ohm)
+     - 0.62 ohm
+     - none in the plan
+
+The drain path meets its budget and the source return misses it by a factor of 2. The bar
+and plate terms assume that the current enters at the pin, so they fall by a factor of 2 to
+4 when the coil and ground connections at the level above land along the bar and the plate.
+The 65 gate Via2 cuts are the cheapest repair, and the lv rows hold only 6 Via1 cuts on
+each strip, which caps the cascode node and the source return.
+
+With these four values inserted in a scratch copy, ``signoff sim signoff/eskel.toml
+large_signal --corner ss_hot --samples 0`` gave 18.96 dBm (-0.68 dB), 33.89% drain
+efficiency (-2.78 points) and 29.25% PAE, against 19.65 dBm, 36.67% and 32.21% on the
+unmodified circuits (188 s).
 
 Sense-branch resistance
 -----------------------
