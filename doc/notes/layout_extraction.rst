@@ -4,9 +4,10 @@ Extraction and wiring resistance of the drawn core
 These notes come from a small test layout, from the first drawn pa_core (the layout script
 and schematic of the RF layout branch at its revision "Trim block layout at its latest
 revision, DRC and LVS clean again"), from hand computations on two floorplans, and from
-scratch copies of the circuits with the computed resistances inserted. Those copies, the test layout and its configuration were kept
-in a scratch folder and are not in the project. Every simulation named here ran once on one
-core, with --samples 0 unless a sample count is given.
+scratch copies of the circuits with the computed resistances inserted. Those copies, the
+test layout and its configuration were kept in a scratch folder and are not in the project.
+Every simulation named here ran on one core a run, with --samples 0 unless a sample count is
+given.
 
 One device per drawn PCell
 --------------------------
@@ -141,7 +142,10 @@ With pa_core's layout and the merged netlist in a scratch copy of the eskel conf
 ``signoff sim CONFIG trim --corner tt --samples 0`` trimmed to code 15 and 19.777 mA, as on
 the schematic, and each simulation took 19 s and 24 s (the two power-up orders, run side by
 side) against 14.4 s on the schematic. The command itself took 65 s, because it extracts
-and matches the layout first. MAGIC_TRIM_RESULT
+and matches the layout first. The same run on Magic's
+netlist of one device per finger (layout key alone, -j 1) trimmed to the same code and
+19.777 mA, and its first simulation took 666 s, 35 times the merged one. We stopped its
+second simulation, so CI must not simulate that netlist.
 
 High-current paths
 ------------------
