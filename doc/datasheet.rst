@@ -6,7 +6,8 @@ delivers at least 16 dBm into 50 ohm differential through a two-segment step-up
 autotransformer and trims its core quiescent current to 20 mA at power-up. The measured
 figures, each with the run that made it, are in the results table of the README. Every
 figure there is from the schematic, since no block is drawn yet. Below, "the CI run" is the
-``signoff run signoff/eskel.toml`` that .ci/run made on this revision, on the schematic.
+``signoff run signoff/eskel.toml`` that .ci/run made on commit 2cbc828, on the schematic with
+its wire-load estimates.
 
 Operating conditions
 --------------------
@@ -239,6 +240,11 @@ of the hv drain junction. That junction is bounded by its breakdown, which the p
 specification's hv BVDSS of at least 5.3 V includes. The cascode's drain sits on the tap and
 its bulk on VSS, so its Vdb is the tap voltage: 3.50 V at ff_cold, 1.8 V under 5.3 V. The
 hot-carrier stress of the device follows Vds, which stays within 3.0 V.
+
+On the extracted core (large_signal of ``signoff run signoff/pa_core.toml`` in .ci/run, the
+revision that adds the layout), the core lv Vgd reaches 1.62 V at ff_cold and 1.64 V at
+ff_hot, and the lv Vgs 1.58 V at ff_cold, at the 0.7 V drive. The gate bound is then missed
+by up to 40 mV, and the rated drive stands open until the drawn core meets it.
 
 The kit's model libraries have a switch, SWSOA, that makes the models report a passed bound.
 It stays at its default, off, in every bench here. No row judges the stress: the peaks above

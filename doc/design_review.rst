@@ -109,8 +109,8 @@ Second review
 
 The built schematic and the layout plan were reviewed a second time, by reading the
 netlists and by short runs on scratch copies, and the mismatch row was widened to every
-corner. The findings that the schematic handles are below. L7 to L9 come with the drawn
-core, and L10 and L15 with the model and the trim logic bench.
+corner. The findings that the schematic and the drawn core handle are below. L10 and L15
+come with the model and the trim logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,29 @@ core, and L10 and L15 with the model and the trim logic bench.
      - Four MIMs exceeded the largest MIM of the layout rules.
      - serious
      - Every MIM is made of equal units of at most 75 um square, repeated as instances.
-     - DRC of the drawn pa_core, which is not drawn yet and is listed as pending
+     - DRC of the drawn pa_core in ``signoff run signoff/pa_core.toml``
+   * - L7
+     - Magic extracts one device per finger, about 4,600 MOS against 143 in the schematic,
+       which would take CI to hours.
+     - serious
+     - measure/merge_extracted.py merges the fingers back into the schematic's devices and
+       keeps every capacitor. signoff's match accepts the merged netlist as the project's
+       extraction.
+     - pex and lvs of signoff/pa_core.toml; the merge's tests; psat_extracted at every
+       corner. The eskel rows do not use it yet (pending).
+   * - L8
+     - The sense branch had no resistance budget, and 3 ohm moved the trim by one code.
+     - moderate
+     - V_SENSE and V_REF are taken at the resistor terminals, and the tops of R_S and R_REF
+       join at one point. The branch is 0.17 to 0.31 ohm at worst case by hand.
+     - trim at ss_cold with 0.172 ohm inserted, 30 samples, recorded in the layout notes
+   * - L9
+     - The high-current paths had no resistance budget.
+     - serious
+     - The drain path is 29 to 58 mohm at worst case, within 0.1 ohm. The source return is
+       over its 50 mohm budget.
+     - large_signal at ss_hot with the drawn resistances inserted (−0.68 dB), recorded in
+       the layout notes; the source return is pending
    * - L11
      - K was large only because the cascodes isolate, mu was 1.13, and no bench had a
        package or judged the common mode.

@@ -28,7 +28,8 @@ IREF -> bias -> trim DAC -> I_B -> VG generator (1/100 lv/hv stack + follower)
 ## Results
 
 The table below is written by `python3 -m doc.results` from the last `signoff run
-signoff/eskel.toml` on the schematic netlists of the blocks (no block is drawn yet), with the
+signoff/eskel.toml`, the one of .ci/run on this revision, on the schematic netlists of the
+blocks (pa_core's extraction is judged under Layout below), with the
 trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
 supply, ground and RF pin of the RF benches. `signoff run` draws the 30 fixed-seed samples of
 the locked mismatch row at tt only, so the project's own row iq_trimmed_mismatch_corners draws
@@ -39,18 +40,18 @@ drive.
 <!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| psat | ≥ 16 dBm | 21.73 | 21.02 | 19.65 | 23.04 | 22.16 | met, schematic |
-| function_typical | ≥ 16 dBm | 21.73 |  |  |  |  | met, schematic |
-| drain_efficiency | ≥ 25 % | 43.03 | 43.61 | 36.67 | 45.81 | 41.33 | met, schematic |
-| pae (stretch) | ≥ 25 % | 37.98 | 38.91 | 32.21 | 40.31 | 36.04 | stretch, printed only |
-| op1db (stretch) | ≥ 14 dBm | 21.59 | 20.79 | 19.54 | 22.8 | 22.1 | stretch, printed only |
-| gain | ≥ 14 dB | 21.44 | 23.43 | 18.13 | 24.2 | 19.73 | met, schematic |
-| stability | ≥ 1 | 194.8 | 162.6 | 300.2 | 135.8 | 232 | met, schematic |
+| psat | ≥ 16 dBm | 21.75 | 21.02 | 19.62 | 23.07 | 22.18 | met, schematic |
+| function_typical | ≥ 16 dBm | 21.75 |  |  |  |  | met, schematic |
+| drain_efficiency | ≥ 25 % | 42.86 | 43.36 | 36.31 | 45.77 | 41.21 | met, schematic |
+| pae (stretch) | ≥ 25 % | 37.91 | 38.75 | 31.91 | 40.38 | 36.01 | stretch, printed only |
+| op1db (stretch) | ≥ 14 dBm | 21.63 | 20.8 | 19.52 | 22.87 | 22.15 | stretch, printed only |
+| gain | ≥ 14 dB | 21.14 | 23.26 | 17.82 | 23.94 | 19.4 | met, schematic |
+| stability | ≥ 1 | 187.4 | 156.5 | 286.3 | 129.6 | 223.1 | met, schematic |
 | startup | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
 | iq_trimmed | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.96 | met, schematic |
 | iq_trimmed_mismatch | 18.8 to 21.2 mA | 19.38 to 20.45 |  |  |  |  | met, schematic |
 | quiescent_power | ≤ 90 mW | 71.38 |  |  |  |  | met, schematic |
-| bias_loop_stability | ≥ 60 deg | 67.39 | 69.8 | 68.14 | 66.8 | 64.61 | met, schematic |
+| bias_loop_stability | ≥ 60 deg | 67.44 | 69.86 | 68.19 | 66.85 | 64.65 | met, schematic |
 | rin_closed_form | ≤ 3 % | 6.92e-08 |  |  |  |  | met, schematic |
 | model_agreement | ≤ 0.5 dB |  |  |  |  |  | pending: the real-number model is not built yet, so there is no model bench |
 | logic_bench | ≤ 0 |  |  |  |  |  | pending: the self-checking trim logic bench around the model is not built yet |
@@ -64,8 +65,8 @@ drive.
 | startup_vdd_pa_last | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
 | iq_trimmed_vdd_pa_last | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.96 | met, schematic |
 | iq_trimmed_mismatch_corners | 18.8 to 21.2 mA |  | 19.31 to 20.46 | 19.36 to 20.48 | 19.31 to 20.74 | 19.41 to 20.33 | met, schematic |
-| stability_mu | ≥ 1 | 1.028 | 1.027 | 1.027 | 1.028 | 1.028 | met, schematic |
-| common_mode_stability | ≤ 1 | 0.928 | 0.928 | 0.9261 | 0.93 | 0.9282 | met, schematic |
+| stability_mu | ≥ 1 | 1.028 | 1.027 | 1.027 | 1.029 | 1.029 | met, schematic |
+| common_mode_stability | ≤ 1 | 0.9246 | 0.9245 | 0.9225 | 0.9267 | 0.9249 | met, schematic |
 
 Verdict of that run: SIGNOFF OPEN.
 <!-- end of results -->
@@ -75,6 +76,30 @@ The plots in doc/ are drawn by `make plots` (doc/plots.py) from the tt records o
 ![Output power and gain against input power](doc/compression.png)
 
 ![Saturated differential output voltage](doc/output_waveform.png)
+
+## Layout
+
+pa_core (the core, the replica, the VG generator and the trim block) is drawn by
+layout/pa_core.py and layout/pa_core_trim.py from the kit's PCells (`make layout`, then
+`make layout-png` for the picture). It is 536.9 by 718.9 um. Magic's extraction is merged back
+into the schematic's devices by measure/merge_extracted.py (`make extracted`), and
+signoff/pa_core.toml judges the drawn cell. The figures below come from `signoff run
+signoff/pa_core.toml` in the same CI run as the table above, on the extracted core.
+
+| Check or row | Result |
+|---|---|
+| DRC, kit's KLayout deck | pass, 0 errors |
+| LVS, Magic and netgen | pass, 186 devices and 19 ports |
+| Extraction | 4,594 MOS fingers merged into 145 devices, 648 capacitors, 15.2 pF of wiring |
+| psat_extracted (at least 16 dBm) | tt 21.82, ss_cold 21.11, ss_hot 19.93, ff_cold 23.04, ff_hot 22.30 dBm |
+| Drain efficiency, extracted | 47.3, 48.6, 42.1, 48.9, 45.4% |
+
+The eskel rows in the table above still simulate the schematic of pa_core, which no longer
+carries wire-load estimates, and the extracted core is judged by psat_extracted alone. The
+layout notes (doc/layout_notes.rst) keep the floorplan, the resistance budgets and the open
+points.
+
+![pa_core layout](doc/pa_core_layout.png)
 
 ## Benches
 
@@ -110,12 +135,14 @@ d_cosim code model, Icarus Verilog 13, Python 3.11 and the IHP SG13G2 kit under
 | Command | What it does |
 |---|---|
 | `make` | builds the trim logic image and runs every bench at tt |
-| `make test` | the pytest tests, then `signoff run signoff/eskel.toml`, then prints signoff/pending (what CI runs) |
+| `make test` | the pytest tests, then `signoff run signoff/pa_core.toml` and `signoff run signoff/eskel.toml`, then prints signoff/pending (what CI runs) |
+| `make layout`, `make extracted` | draws pa_core and merges its extraction (needs the klayout Python module) |
 | `make design-runs` | the design review runs outside CI, recorded in doc/design_notes.rst |
 
-The sign-off verdict today is SIGNOFF OPEN: every item that fails is on the pending list,
-which `make test` prints. Eskel is not signed off until the model, the logic bench, the
-flow and the drawn pa_core are built.
+signoff/pa_core.toml gives SIGNOFF PASS. The verdict of signoff/eskel.toml is SIGNOFF OPEN:
+every item that fails is on the pending list, which `make test` prints. Eskel is not signed
+off until the model, the logic bench and the flow are built and every eskel row simulates the
+extracted pa_core.
 
 ## Documents
 
@@ -123,3 +150,4 @@ flow and the drawn pa_core are built.
   package and decoupling, IREF pin
 - doc/design_review.rst: the findings of the plan's review and what covers each
 - doc/design_notes.rst: design failures with their causes and fixes, and the design runs
+- doc/layout_notes.rst: layout of pa_core, extraction and wiring resistance
