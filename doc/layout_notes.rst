@@ -828,3 +828,40 @@ the copy and 599 s with -j 1 on the unmodified circuits) gave 19.315 to 20.459 m
 0.172 ohm route, the same range as without it. One sample of the 30 (sample 26) trims one
 code lower, 19.896 mA against 20.280 mA, because it sat next to a decision. The 0.4 ohm and
 3 ohm cases were not run with samples.
+
+Extracted core in the whole circuit
+-----------------------------------
+
+Every eskel row is still simulated on the schematic of pa_core. Before the eskel
+configuration gets pa_core's layout key, small_signal was run at tt on a scratch copy of it
+with the key set (``signoff sim CONFIG small_signal --corner tt -j 1``, 64 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted core
+     - Schematic (CI run)
+   * - gain at 3 GHz
+     - 20.93 dB
+     - 21.14 dB
+   * - K, lowest
+     - −25.0 at 2.8 GHz
+     - 194.8
+   * - mu, lowest
+     - −9.63 at 2.8 GHz
+     - 1.028
+   * - common-mode reflection, largest
+     - 0.942 at 11.7 GHz
+     - 0.928
+
+* Failure: the differential output reflection |S22dd| reaches 1.017 to 1.020 from 2.8 to
+  3.0 GHz, while S12dd stays under 0.0003, so the output port itself shows negative
+  resistance on the extracted core. The cause has not been found. The extraction is
+  capacitance only, so a coupling capacitance at the cascode (for example from the TopMetal2
+  drain combs to the vcas bar beneath them, or between the x stripes and the lv gate lines)
+  is the first suspect. psat_extracted is met at every corner, but the stability rows would
+  fail, so the eskel configuration stays on the schematic until this is understood and
+  fixed.
+* The trim at tt on the merged extraction ends at code 15 and 19.777 mA, as on the
+  schematic.

@@ -95,7 +95,10 @@ signoff/pa_core.toml` in the same CI run as the table above, on the extracted co
 | Drain efficiency, extracted | 47.3, 48.6, 42.1, 48.9, 45.4% |
 
 The eskel rows in the table above still simulate the schematic of pa_core, which no longer
-carries wire-load estimates, and the extracted core is judged by psat_extracted alone. The
+carries wire-load estimates, and the extracted core is judged by psat_extracted alone. A
+small-signal run at tt on the extracted core gives K −25 and |S22dd| 1.02 near 3 GHz, so the
+extracted core is not yet stable and the eskel rows stay on the schematic (layout notes,
+"Extracted core in the whole circuit"). The
 layout notes (doc/layout_notes.rst) keep the floorplan, the resistance budgets and the open
 points.
 
