@@ -863,5 +863,18 @@ with the key set (``signoff sim CONFIG small_signal --corner tt -j 1``, 64 s):
   is the first suspect. psat_extracted is met at every corner, but the stability rows would
   fail, so the eskel configuration stays on the schematic until this is understood and
   fixed.
+* The largest couplings of the extraction at the core are TAP_P to x_p and TAP_N to x_n,
+  1.04 pF each, TAP to vcas, 0.38 pF, and vcas to x, 0.29 pF. A capacitance across the hv
+  cascode feeds the drain current back through a device whose current lags its gate by
+  about 56 ps (design notes, "Core drive at 3 GHz"). By hand, that gives the drain a shunt
+  conductance of about −ω²·C·τ, −20 mS for 1 pF at 3 GHz, which is enough to push |S22dd|
+  over 1. This is an estimate and was not run.
+* Attempt 1: the TAP fingers on TopMetal2 narrowed from 12 um to 7 um, so they no longer
+  cover the x stripes, and the x stripes on Metal4 and Metal5 moved 2 um away from the drain
+  stack. DRC and LVS stayed clean, but TAP to x fell only from 1.04 to 0.98 pF, and K rose
+  from −25.0 to −10.5 (mu −7.90) in the same small_signal run. Most of the coupling is
+  therefore inside the device rows (the Metal1 and Metal2 of 1,200 hv fingers a side), not
+  in the stripes. The change was not kept. The next step is in the circuit: damping at the
+  taps or a faster cascode gate, checked on the extracted core.
 * The trim at tt on the merged extraction ends at code 15 and 19.777 mA, as on the
   schematic.
