@@ -874,7 +874,13 @@ with the key set (``signoff sim CONFIG small_signal --corner tt -j 1``, 64 s):
   stack. DRC and LVS stayed clean, but TAP to x fell only from 1.04 to 0.98 pF, and K rose
   from −25.0 to −10.5 (mu −7.90) in the same small_signal run. Most of the coupling is
   therefore inside the device rows (the Metal1 and Metal2 of 1,200 hv fingers a side), not
-  in the stripes. The change was not kept. The next step is in the circuit: damping at the
-  taps or a faster cascode gate, checked on the extracted core.
+  in the stripes. The change was not kept.
+* Two scratch copies of the merged netlist, run in the same small_signal bench at tt, confirm
+  the cause. With the two TAP to x capacitors deleted, K is 195.1 and mu 1.027 (gain 20.13
+  dB). With them kept and neutralized by 0.98 pF from each tap to the other side's x node
+  (TAP_N to x_p, TAP_P to x_n), K is 292.0 and mu 1.023 (gain 19.70 dB).
+* The fix is therefore that neutralization, drawn as cross-coupled MIMs in pa_core. It must
+  come together with the eskel configuration moving to the extracted core, because on the
+  schematic, which has no 1 pF across the cascode, the same MIMs would overcompensate.
 * The trim at tt on the merged extraction ends at code 15 and 19.777 mA, as on the
   schematic.
