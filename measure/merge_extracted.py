@@ -1,15 +1,14 @@
 import argparse
-import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from measure import spice
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 AREA_KEYS = ("ad", "as", "pd", "ps")
 SIZE_TOLERANCE = 0.01                        # the LVS size tolerance
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
 
 class NetlistError(ValueError):
@@ -33,10 +32,7 @@ class Subcircuit:
 
 
 def value(text):
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise NetlistError(f"not a number: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    return spice.number(text, NetlistError)
 
 
 def engineering(number):
@@ -46,21 +42,6 @@ def engineering(number):
         if abs(number) >= scale * 0.9999999:
             return f"{number / scale:.6g}{suffix}"
     return f"{number:.6g}"
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        stripped = re.split(r"\s\$", raw, maxsplit=1)[0].strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise NetlistError(f"continuation with nothing before it: {raw!r}")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
 
 
 def parse_instance(line):
@@ -95,7 +76,7 @@ def read_subcircuit(path, cell):
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error.strerror}") from error
     found = None
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text, NetlistError):
         lower = line.lower()
         if lower.startswith(".subckt"):
             words = line.split()

@@ -6,6 +6,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from measure import spice
+
 FREQUENCY = 3e9
 OMEGA = 2 * math.pi * FREQUENCY
 LOAD = 50.0
@@ -18,7 +20,6 @@ TIMEOUT_S = 120
 FORMS = {"autotransformer1": 1, "autotransformer2": 2}
 REQUIRED = {1: ("lm", "k", "q", "cc"), 2: ("lm", "k", "q", "cc", "kp")}
 ROOT = Path(__file__).resolve().parents[1]
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class TransformerError(Exception):
@@ -122,25 +123,12 @@ def largest_gap_pct(pairs):
 # NETLIST
 
 def spice_number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", word.strip().lower())
-    if not match:
-        raise TransformerError(f"{word!r} is not a plain SPICE number")
-    return float(match[1]) * SCALES[match[2]]
+    return spice.number(word, TransformerError)
 
 
 def subcircuit_defaults(text, name):
     """Parameter defaults of the first .subckt `name` in a netlist, which must have three ports."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.sub(r"(^|\s)\$.*|;.*", "", raw).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    for line in lines:
+    for line in spice.logical_lines(text, TransformerError):
         words = re.sub(r"\s*=\s*", "=", line).split()
         if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != name.lower():
             continue
