@@ -1214,3 +1214,17 @@ The RF benches now step their drive after DONE and read each level on its last t
 * XSPICE lowers trtol from 7 to 1 for the whole circuit when any code model is present,
   which doubled the RF steps. Both RF benches set xtrtol back to 7.
 * ``make window-length`` (tt and ss_hot) is recorded under "Settled window (L1)" above.
+
+Drawn core
+----------
+
+pa_core is now drawn, and its layout failures, with their causes and fixes, are kept in the
+layout notes. Two of them bear on the circuit.
+
+* The schematic's wire-load capacitors left pa_core, because LVS refuses ideal elements.
+  The eskel rows of the README table therefore simulate the schematic without them, and the
+  extraction holds 15.2 pF of wiring in their place.
+* On the extracted core the differential output reflection exceeds 1 near the carrier (K
+  −25 at tt), because about 1 pF of the drawn hv rows couples each tap to its cascode node.
+  Cross-coupled neutralization of 0.98 pF restored K to 292 in a scratch netlist. It is not
+  drawn yet (layout notes, "Extracted core in the whole circuit").

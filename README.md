@@ -28,7 +28,7 @@ IREF -> bias -> trim DAC -> I_B -> VG generator (1/100 lv/hv stack + follower)
 ## Results
 
 The table below is written by `python3 -m doc.results` from the last `signoff run
-signoff/eskel.toml`, the one of .ci/run on this revision, on the schematic netlists of the
+signoff/eskel.toml`, the one of .ci/run on commit 892e410, on the schematic netlists of the
 blocks (pa_core's extraction is judged under Layout below), with the
 trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
 supply, ground and RF pin of the RF benches. `signoff run` draws the 30 fixed-seed samples of
@@ -99,7 +99,7 @@ carries wire-load estimates, and the extracted core is judged by psat_extracted 
 small-signal run at tt on the extracted core gives K −25 and |S22dd| 1.02 near 3 GHz, so the
 extracted core is not yet stable and the eskel rows stay on the schematic (layout notes,
 "Extracted core in the whole circuit"). The
-layout notes (doc/layout_notes.rst) keep the floorplan, the resistance budgets and the open
+layout notes keep the floorplan, the resistance budgets and the open
 points.
 
 ![pa_core layout](doc/pa_core_layout.png)
