@@ -51,6 +51,16 @@ XMcs_n18 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
 XMcs_n19 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
 XMcs_n20 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
 
+* CASCODE NEUTRALIZATION
+* The drawn hv rows put about 1.0 pF between each tap and its own cascode node, in the Metal1
+* and Metal2 of 1,200 fingers a side. Across a cascode whose current lags its gate, that
+* capacitance gives the tap a negative conductance that lifts the output reflection above 1.
+* An equal MIM from each tap to the other side's cascode node cancels it for the
+* differential signal. The schematic has no such row coupling, and it stays stable with
+* these MIMs alone (layout notes, "Extracted core in the whole circuit").
+XCnt_p TAP_N x_p cap_cmim w=25.5u l=25.5u                      $ about 0.98 pF, the drawn coupling
+XCnt_n TAP_P x_n cap_cmim w=25.5u l=25.5u
+
 * LV GATE DRIVE AND BIAS
 * Each coupling MIM is three units of 66.4 um, about 20 pF against about 4 pF of gate.
 XCg_p1 DRV_P gate_p cap_cmim w=66.4u l=66.4u

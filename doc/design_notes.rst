@@ -1224,7 +1224,11 @@ layout notes. Two of them bear on the circuit.
 * The schematic's wire-load capacitors left pa_core, because LVS refuses ideal elements.
   The eskel rows of the README table therefore simulate the schematic without them, and the
   extraction holds 15.2 pF of wiring in their place.
-* On the extracted core the differential output reflection exceeds 1 near the carrier (K
-  −25 at tt), because about 1 pF of the drawn hv rows couples each tap to its cascode node.
-  Cross-coupled neutralization of 0.98 pF restored K to 292 in a scratch netlist. It is not
-  drawn yet (layout notes, "Extracted core in the whole circuit").
+* Failure: on the extracted core the differential output reflection exceeded 1 near the
+  carrier (K −25 at tt), because about 1 pF of the drawn hv rows couples each tap to its
+  own cascode node. Fix: two cross-coupled MIMs of about 0.98 pF, TAP_N to x_p and TAP_P to
+  x_n (XCnt_p and XCnt_n), in the schematic and drawn in pa_core. small_signal at tt on the
+  extracted core then gives K 281.4 and mu 1.023, and on the schematic with the MIMs K 306.2
+  and mu 1.028 (layout notes, "Extracted core in the whole circuit").
+* With that fix every eskel row simulates the extracted core. The README table gives the
+  figures of the CI run.

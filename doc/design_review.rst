@@ -181,8 +181,8 @@ come with the model and the trim logic bench.
      - measure/merge_extracted.py merges the fingers back into the schematic's devices and
        keeps every capacitor. signoff's match accepts the merged netlist as the project's
        extraction.
-     - pex and lvs of signoff/pa_core.toml; the merge's tests; psat_extracted at every
-       corner. The eskel rows do not use it yet (pending).
+     - pex and lvs of signoff/pa_core.toml; the merge's tests; psat_extracted and every
+       eskel row at every corner on the merged extraction
    * - L8
      - The sense branch had no resistance budget, and 3 ohm moved the trim by one code.
      - moderate

@@ -28,6 +28,12 @@ that line, so both sides have equal via counts.
 
 * North: TAP_P and TAP_N on TopMetal2 combs, one 12 um finger over each drain stripe, joined
   by a 6.6 um bar along the north edge. Under them the vcas bar on Metal3.
+* North of the bars, on the centre line: the two cascode neutralization MIMs (XCnt_p and
+  XCnt_n, 25.5 um square, mirror images). Every x stripe of a side runs on Metal4 and Metal5
+  past the north bar into a 7 um bus that forms the bottom plate of its MIM. TAP_N reaches
+  the west MIM (x_p) on TopMetal1 under its own bar, and TAP_P the east MIM (x_n) on a
+  TopMetal2 strap that rises from its bar and crosses over both MIMs, so the two crossings
+  lie on different metals.
 * Six hv rows: ten hv cells a side, two replica hv cells (slots 10 and 12) and the
   generator's hv device (slot 11, lowest hv row).
 * Two lv rows: ten lv cells a side, twenty replica lv cells in each of slots 10 and 12, and
@@ -178,14 +184,25 @@ Results
    * - LVS (Magic and netgen)
      - ``signoff run signoff/pa_core.toml --only lvs``
      - PASS, 48 s
-   * - extraction
-     - ``signoff extract signoff/pa_core.toml``
-     - 46 s; build/extracted/pa_core.spice holds 4,641 device lines and 648 capacitors
+   * - extraction and merge
+     - ``make extracted``
+     - 4,594 MOS fingers, 18 MIM and 652 capacitors (15.47 pF) from Magic; 145 MOS, 18 MIM
+       and the same 652 capacitors after the merge, against 143 MOS and 18 MIM in the
+       schematic
+   * - planted fault rref_unit_open
+     - ``signoff run signoff/pa_core.toml --only faults``
+     - caught by LVS (8 rppd in the layout against 5), 95 s
 
-The cell is 536.9 by 718.9 um (pa_core.area_um2 = 385,980 in the LVS run), of which the RF
-part takes 536.9 by 237 um (127,000 um2) and the trim block and its channel the rest.
-psat_extracted has not been run: the extracted netlist has one device per finger (L7), and
-its run time has not been measured.
+These figures are from the revision that draws the neutralization MIMs. The cell is 536.9
+by 757.9 um (pa_core.area_um2 = 406,920 in the LVS run), of which the RF part and the
+neutralization MIMs take the north 536.9 by 276 um and the trim block and its channel the
+rest. psat_extracted and every eskel row are judged on the merged extraction in CI; their
+figures are in the README.
+
+The planted fault (tests/faults/rref_unit_open.patch, applied by signoff to a copy) removes
+the Metal2 drop of one R_REF unit to its series track, so its group of four holds three.
+Such a miss changes R_REF and with it the trim target. LVS catches it by the device and
+net counts; no simulation of the faulty layout was run.
 
 Layout failures
 ~~~~~~~~~~~~~~~
@@ -832,9 +849,15 @@ code lower, 19.896 mA against 20.280 mA, because it sat next to a decision. The 
 Extracted core in the whole circuit
 -----------------------------------
 
-Every eskel row is still simulated on the schematic of pa_core. Before the eskel
-configuration gets pa_core's layout key, small_signal was run at tt on a scratch copy of it
-with the key set (``signoff sim CONFIG small_signal --corner tt -j 1``, 64 s):
+The eskel configuration carries pa_core's layout key, so every eskel row, the mismatch
+samples included, simulates the merged extraction of the drawn core (``make extracted``).
+It got the key only after the failure below was fixed.
+
+Failure: the extracted core was not stable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the key was set, small_signal was run at tt on a scratch copy of the eskel
+configuration with the key (``signoff sim CONFIG small_signal --corner tt -j 1``, 64 s):
 
 .. list-table::
    :header-rows: 1
@@ -855,14 +878,9 @@ with the key set (``signoff sim CONFIG small_signal --corner tt -j 1``, 64 s):
      - 0.942 at 11.7 GHz
      - 0.928
 
-* Failure: the differential output reflection |S22dd| reaches 1.017 to 1.020 from 2.8 to
-  3.0 GHz, while S12dd stays under 0.0003, so the output port itself shows negative
-  resistance on the extracted core. The cause has not been found. The extraction is
-  capacitance only, so a coupling capacitance at the cascode (for example from the TopMetal2
-  drain combs to the vcas bar beneath them, or between the x stripes and the lv gate lines)
-  is the first suspect. psat_extracted is met at every corner, but the stability rows would
-  fail, so the eskel configuration stays on the schematic until this is understood and
-  fixed.
+* The differential output reflection |S22dd| reached 1.017 to 1.020 from 2.8 to 3.0 GHz,
+  while S12dd stayed under 0.0003, so the output port itself showed negative resistance.
+  psat_extracted was met at every corner, but the stability rows would have failed.
 * The largest couplings of the extraction at the core are TAP_P to x_p and TAP_N to x_n,
   1.04 pF each, TAP to vcas, 0.38 pF, and vcas to x, 0.29 pF. A capacitance across the hv
   cascode feeds the drain current back through a device whose current lags its gate by
@@ -875,12 +893,71 @@ with the key set (``signoff sim CONFIG small_signal --corner tt -j 1``, 64 s):
   from −25.0 to −10.5 (mu −7.90) in the same small_signal run. Most of the coupling is
   therefore inside the device rows (the Metal1 and Metal2 of 1,200 hv fingers a side), not
   in the stripes. The change was not kept.
-* Two scratch copies of the merged netlist, run in the same small_signal bench at tt, confirm
-  the cause. With the two TAP to x capacitors deleted, K is 195.1 and mu 1.027 (gain 20.13
-  dB). With them kept and neutralized by 0.98 pF from each tap to the other side's x node
-  (TAP_N to x_p, TAP_P to x_n), K is 292.0 and mu 1.023 (gain 19.70 dB).
-* The fix is therefore that neutralization, drawn as cross-coupled MIMs in pa_core. It must
-  come together with the eskel configuration moving to the extracted core, because on the
-  schematic, which has no 1 pF across the cascode, the same MIMs would overcompensate.
-* The trim at tt on the merged extraction ends at code 15 and 19.777 mA, as on the
-  schematic.
+* Two scratch copies of the merged netlist, run in the same small_signal bench at tt,
+  confirmed the cause. With the two TAP to x capacitors deleted, K was 195.1 and mu 1.027
+  (gain 20.13 dB). With them kept and neutralized by 0.98 pF from each tap to the other
+  side's x node (TAP_N to x_p, TAP_P to x_n), K was 292.0 and mu 1.023 (gain 19.70 dB).
+* Fix: that neutralization, as two cross-coupled MIMs of 25.5 um (XCnt_p and XCnt_n in
+  circuits/pa_core.sp), drawn north of the tap bars ("Floorplan" above). DRC and LVS pass
+  (``signoff run signoff/pa_core.toml --only drc,lvs``, 80 s).
+
+Runs on the drawn neutralization
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run is ``signoff sim signoff/eskel.toml BENCH --corner CORNER`` on the eskel
+configuration with pa_core's layout key, so pa_core is the merged extraction and the other
+blocks are schematics. The schematic column is the same bench with ``--schematic``, which
+simulates pa_core's schematic with the two MIMs and no row coupling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Extracted core
+     - Schematic with the MIMs
+   * - small_signal, tt
+     - gain at 3 GHz
+     - 19.66 dB
+     - 20.25 dB
+   * - small_signal, tt
+     - K, lowest
+     - 281.4
+     - 306.2
+   * - small_signal, tt
+     - mu, lowest
+     - 1.023
+     - 1.028
+   * - small_signal, tt
+     - common-mode reflection, largest
+     - 0.947
+     - 0.938
+   * - large_signal, ss_hot
+     - psat, drain efficiency, PAE
+     - 19.40 dBm, 35.75%, 31.09%
+     - not run
+   * - large_signal, ff_cold
+     - psat; lv Vgs and Vgd peaks
+     - 22.74 dBm; 1.558 and 1.516 V
+     - not run
+   * - large_signal, ff_hot
+     - psat; lv Vgs and Vgd peaks
+     - 21.94 dBm; 1.385 and 1.488 V
+     - not run
+   * - trim, tt, 30 mismatch samples
+     - trimmed Iq
+     - 19.777 mA (code 15); samples 19.296 to 20.666 mA
+     - 19.777 mA (code 15), CI run before the MIMs
+
+* On the extracted core the differential gain peaks at 21.99 dB at 3.30 GHz, with its 3 dB
+  band from 3.0 to 3.6 GHz (Sdd21 of the tt small_signal run). Against the extraction
+  before the MIMs, the neutralized core has 1.3 dB less gain at 3 GHz (20.93 dB, unstable)
+  and 0.5 dB less psat at ss_hot (19.93 dBm in the CI run of that revision).
+* Without neutralization the lv Vgd peaked at 1.62 V (ff_cold) and 1.64 V (ff_hot) on the
+  extracted core, over the 1.6 V bound of the kit's card. With the MIMs the peaks at
+  ff_cold and ff_hot are under the bound (table above). Why the MIMs lower them was not
+  looked into.
+* Run time on one core a run: a trim run takes about 20 s on the merged extraction (32 runs
+  in 243 s with -j 3, beside a large_signal run) against 14.4 s on the schematic, and a
+  large_signal run about 294 s (ff_cold). The whole of CI with every eskel row on the
+  extracted core is timed in the README.

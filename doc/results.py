@@ -14,7 +14,7 @@ README = ROOT / "README.md"
 PENDING = ROOT / "signoff" / "pending"
 BEGIN = "<!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->"
 END = "<!-- end of results -->"
-STATUS = {"pass": "met, schematic", "fail": "missed, schematic"}
+STATUS = {"pass": "met", "fail": "missed"}
 
 
 def spec_rows(config=CONFIG):
@@ -26,6 +26,21 @@ def spec_rows(config=CONFIG):
     rows += text.get("spec", [])
     corners = [corner["name"] for corner in tomllib.loads((ROOT / text["include"]).read_text())["corner"]]
     return rows, corners
+
+
+def netlists(config=CONFIG):
+    """For each bench, the words that say which netlists its rows simulate: the drawn cells
+    (those with a layout key) that the bench includes are extracted, the rest are schematics."""
+    text = tomllib.loads(config.read_text())
+    library = text["library"]["cells"]
+    drawn = [cell["name"] for cell in text.get("cell", []) if "layout" in cell]
+    words = {}
+    for bench in text.get("bench", []):
+        cells = bench.get("cell", library)
+        cells = [cells] if isinstance(cells, str) else cells
+        extracted = [cell for cell in drawn if cell in cells]
+        words[bench["name"]] = f"{', '.join(extracted)} extracted" if extracted else "schematic"
+    return words
 
 
 def read_values(path):
@@ -76,7 +91,7 @@ def cell_text(values):
     return f"{min(values):.4g} to {max(values):.4g}"
 
 
-def table(rows, corners, values, items, pending):
+def table(rows, corners, values, items, pending, words):
     lines = ["| Row | Limit | " + " | ".join(corners) + " | Status |",
              "|---" * (len(corners) + 3) + "|"]
     for row in rows:
@@ -89,7 +104,10 @@ def table(rows, corners, values, items, pending):
         elif row.get("stretch"):
             status = "stretch, printed only"
         elif name in items:
-            status = STATUS.get(items[name], items[name])
+            bench = row["figure"].split(".")[0]
+            if bench not in words:
+                raise ValueError(f"row {name} reads bench {bench}, which the configuration lacks")
+            status = f"{STATUS.get(items[name], items[name])}, {words[bench]}"
         else:
             raise ValueError(f"row {name} is neither in the run's report nor pending")
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {status} |")
@@ -103,7 +121,8 @@ def main(run=RUN, readme=README):
         raise ValueError(f"{run / 'report.json'} has no spec check")
     items = {item["name"]: item["status"] for item in spec["items"]}
     rows, corners = spec_rows()
-    text = table(rows, corners, read_values(run / "spec" / "values.csv"), items, read_pending())
+    text = table(rows, corners, read_values(run / "spec" / "values.csv"), items, read_pending(),
+                 netlists())
     verdict = f"Verdict of that run: SIGNOFF {report['verdict']}."
 
     readme_text = readme.read_text()

@@ -44,6 +44,7 @@ R_GATE = ('rppd', {'w': '0.5u', 'l': '4u'})
 R_CAS = ('rppd', {'w': '2u', 'l': '0.8u'})
 C_GATE = ('cmim', {'w': '66.4u', 'l': '66.4u'})
 C_CAS = ('cmim', {'w': '71.6u', 'l': '71.6u'})
+C_NEUT = ('cmim', {'w': '25.5u', 'l': '25.5u'})
 
 
 def um(value):
@@ -378,6 +379,46 @@ def draw_rows(d):
     return p_span, n_span
 
 
+# CASCODE NEUTRALIZATION
+# Two MIMs north of the centre column, mirror images: the west one from x_p to TAP_N, the
+# east one from x_n to TAP_P. Each x node reaches its MIM on a Metal4 and Metal5 bus joined to
+# its ten x stripes. TAP_N crosses west on TopMetal1 under the tap bars' level, TAP_P crosses
+# east on TopMetal2 over the MIMs, so the two crossings sit on different metals.
+NEUT = 25.5
+NEUT_BUS = (NORTH_BAR[1] + 5.0, NORTH_BAR[1] + 12.0)  # x buses, 7 um for the 3 GHz current
+NEUT_Y = NEUT_BUS[1] - 1.0                           # lower edge of both MIMs
+
+
+def draw_neutralization(d, p_span, n_span):
+    west_x = AXIS - 1.5 - NEUT
+    east_x = mirror_x(west_x + NEUT)
+    d.place(C_NEUT, west_x, NEUT_Y)
+    d.place(C_NEUT, east_x, NEUT_Y)
+    hv_bottom, hv_top = HV_ROWS[0], HV_ROWS[-1]
+    for side in range(2):
+        mirror = side == 1
+        mx = mirror_x if mirror else (lambda v: v)
+        x = 'x_p' if side == 0 else 'x_n'
+        for i in range(SIDE_SLOTS):
+            slot = i if side == 0 else SIDE_SLOTS + CENTRE + i
+            for layer in ('Metal4', 'Metal5'):
+                stripe(d, x, slot, (7.6, 14.6), hv_top + H / 2 - 1.0, NEUT_BUS[1], layer=layer,
+                       mirror=mirror)
+        for layer in ('Metal4', 'Metal5'):
+            d.wire(layer, x, mx(7.6), NEUT_BUS[0], mx(west_x + 1.0), NEUT_BUS[1])
+
+    # TAP_N: from under its tap bar on TopMetal1, west to the top plate of the west MIM
+    bar = (NORTH_BAR[0], NORTH_BAR[1] + 4.0)
+    d.wire('TopMetal1', 'TAP_N', west_x + 0.44, bar[0], n_span[0] + 16.0, bar[1])
+    d.wire('TopMetal1', 'TAP_N', west_x + 0.44, bar[0], west_x + NEUT - 0.44, NEUT_Y + NEUT - 0.44)
+    # TAP_P: north from its tap bar on TopMetal2, east over both MIMs, down onto the east one
+    d.wire('TopMetal1', 'TAP_P', east_x + 0.44, NEUT_Y + 0.44, east_x + NEUT - 0.44, NEUT_Y + NEUT - 0.44)
+    top = NEUT_Y + NEUT + 2.5
+    d.wire('TopMetal2', 'TAP_P', p_span[1] - 12.0, bar[0] - 2.0, p_span[1], top + 4.0)
+    d.wire('TopMetal2', 'TAP_P', p_span[1] - 12.0, top, east_x + NEUT - 1.0, top + 4.0)
+    d.wire('TopMetal2', 'TAP_P', east_x + 1.0, NEUT_Y + 1.0, east_x + NEUT - 1.0, top + 4.0)
+
+
 VCAS_EDGE = (-50.0, -46.0)
 VSS_EDGE = (-62.0, -55.0)
 C_GATE_Y = -70.5   # lower edge of the gate coupling MIMs
@@ -554,6 +595,7 @@ def draw(layout):
     LAYER['ThickGateOx'] = (44, 0)
     d.index['ThickGateOx'] = layout.layer(44, 0)
     p_span, n_span = draw_rows(d)
+    draw_neutralization(d, p_span, n_span)
     draw_south(d, p_span, n_span)
     if os.path.exists(os.path.join(os.path.dirname(os.path.abspath(__file__)), 'pa_core_trim.py')):
         sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))

@@ -28,8 +28,8 @@ IREF -> bias -> trim DAC -> I_B -> VG generator (1/100 lv/hv stack + follower)
 ## Results
 
 The table below is written by `python3 -m doc.results` from the last `signoff run
-signoff/eskel.toml`, the one of .ci/run on commit 892e410, on the schematic netlists of the
-blocks (pa_core's extraction is judged under Layout below), with the
+signoff/eskel.toml`, the one of .ci/run on commit CI_COMMIT, with pa_core simulated as its merged
+extraction (the extracted core; see Layout below) and the other blocks as schematics, with the
 trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
 supply, ground and RF pin of the RF benches. `signoff run` draws the 30 fixed-seed samples of
 the locked mismatch row at tt only, so the project's own row iq_trimmed_mismatch_corners draws
@@ -94,13 +94,13 @@ signoff/pa_core.toml` in the same CI run as the table above, on the extracted co
 | psat_extracted (at least 16 dBm) | tt 21.82, ss_cold 21.11, ss_hot 19.93, ff_cold 23.04, ff_hot 22.30 dBm |
 | Drain efficiency, extracted | 47.3, 48.6, 42.1, 48.9, 45.4% |
 
-The eskel rows in the table above still simulate the schematic of pa_core, which no longer
-carries wire-load estimates, and the extracted core is judged by psat_extracted alone. A
-small-signal run at tt on the extracted core gives K −25 and |S22dd| 1.02 near 3 GHz, so the
-extracted core is not yet stable and the eskel rows stay on the schematic (layout notes,
-"Extracted core in the whole circuit"). The
-layout notes keep the floorplan, the resistance budgets and the open
-points.
+Every eskel row in the table above simulates the extracted core. The drawn hv rows couple
+each tap to its own cascode node by about 1 pF, which made the extracted core unstable
+(K −25 at tt); two cross-coupled MIMs in pa_core neutralize it (layout notes, "Extracted
+core in the whole circuit"). The layout notes keep the floorplan, the resistance budgets and
+the open points. A planted layout fault, one R_REF unit left unconnected
+(tests/faults/rref_unit_open.patch), is run by `signoff run signoff/pa_core.toml` and must
+be caught by LVS.
 
 ![pa_core layout](doc/pa_core_layout.png)
 
@@ -144,8 +144,7 @@ d_cosim code model, Icarus Verilog 13, Python 3.11 and the IHP SG13G2 kit under
 
 signoff/pa_core.toml gives SIGNOFF PASS. The verdict of signoff/eskel.toml is SIGNOFF OPEN:
 every item that fails is on the pending list, which `make test` prints. Eskel is not signed
-off until the model, the logic bench and the flow are built and every eskel row simulates the
-extracted pa_core.
+off until the model, the logic bench and the flow are built.
 
 ## Documents
 
