@@ -4,10 +4,10 @@ Eskel datasheet
 Eskel is a 3 GHz class-AB power amplifier stage for a transceiver on IHP SG13G2. It
 delivers at least 16 dBm into 50 ohm differential through a two-segment step-up
 autotransformer and trims its core quiescent current to 20 mA at power-up. The measured
-figures, each with the run that made it, are in the results table of the README. Every
-figure there is from the schematic, since no block is drawn yet. Below, "the CI run" is the
-``signoff run signoff/eskel.toml`` that .ci/run made on commit 2cbc828, on the schematic with
-its wire-load estimates.
+figures, each with the run that made it, are in the results table of the README. pa_core is
+drawn, and every figure there is from its merged extraction (the extracted core), with the
+other blocks as schematics. Below, "the CI run" is the ``signoff run signoff/eskel.toml`` that
+.ci/run made on commit eb2712d, on the extracted core.
 
 Operating conditions
 --------------------
@@ -148,23 +148,27 @@ the source EMF of one side; the other side is in antiphase.
   output came at 0.7 V at every corner, with 3.77 to 3.86 dBm delivered into the terminations
   and the driver.
 * 0.7 V EMF a side (3.9 dBm available from the two sources) is the largest rated drive. It
-  keeps the core lv gate within its 1.6 V bound at the five corners and at the three supply
-  crossings of ``make crossings`` (see Device stress and the design notes). At 1.0 V the
-  output rose by only 0.1 dB, and the core lv Vgs reached 1.62 V at ss, −40 °C with both
-  rails at their maximum.
+  keeps the core lv gate within its 1.6 V bound at the five corners (the CI run, extracted
+  core) and at the three supply crossings of ``make crossings`` (schematic; see Device
+  stress and the design notes). At 1.0 V the output rose by only 0.1 dB, and the core lv Vgs
+  reached 1.62 V at ss, −40 °C with both rails at their maximum (schematic).
 * compression steps the EMF through thirteen levels from 5 mV to 0.7 V with 1 ns edges, and
   prints the output 1 dB compression point against the small-signal gain (the row op1db)
-  and against the peak gain. The gain expands by 5.8 to 7.3 dB before it compresses, so the
-  second figure is 1.1 to 1.5 dB lower (the CI run).
+  and against the peak gain. At tt, ss_cold and ff_cold the gain expands by 5.7 to 7.2 dB
+  before it compresses, and the second figure is 1.0 to 1.2 dB lower (the CI run). At ss_hot
+  and ff_hot the sweep compresses by at most 0.94 and 0.47 dB below the small-signal gain,
+  so the bench prints no 1 dB point there; the row op1db is a stretch row and stays on the
+  pending list.
 
 Device stress
 -------------
 
 large_signal and compression print the peak terminal voltages of the core devices and the
 driver's lv drain under drive. The table gives the peaks over the whole drive sweep of
-large_signal, up to 0.7 V EMF (the CI run, package in the bench), and the bounds used. compression
-reaches the same peaks within 3 mV. ``make crossings`` gives the highest lv Vgs, 1.57 V, at
-ss, −40 °C with both rails at their maximum (design notes).
+large_signal, up to 0.7 V EMF (the CI run, extracted core, package in the bench), and the
+bounds used. compression reaches the same peaks within 3 mV at tt, ss_cold and ff_cold, and
+prints none at ss_hot and ff_hot (see "RF drive and reading"). ``make crossings`` gives the highest lv Vgs,
+1.57 V, at ss, −40 °C with both rails at their maximum (design notes, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -180,57 +184,57 @@ ss, −40 °C with both rails at their maximum (design notes).
    * - core lv Vgs
      - 1.6 V
      - kit model card
-     - 1.33 V
+     - 1.46 V
+     - 1.50 V
+     - 1.31 V
+     - 1.56 V
      - 1.38 V
-     - 1.23 V
-     - 1.39 V
-     - 1.24 V
    * - core lv Vgd
      - 1.6 V
      - kit model card
-     - 1.28 V
-     - 1.34 V
-     - 1.18 V
-     - 1.43 V
+     - 1.42 V
+     - 1.47 V
+     - 1.25 V
+     - 1.52 V
      - 1.49 V
    * - core lv Vds
      - 1.8 V
      - 90% of the lv BVDSS of at least 2.0 V (process specification)
-     - 0.82 V
-     - 0.65 V
-     - 0.68 V
-     - 0.96 V
+     - 0.80 V
+     - 0.62 V
+     - 0.64 V
+     - 0.98 V
      - 0.98 V
    * - core hv Vds
      - 3.0 V
      - kit model card
-     - 2.35 V
-     - 2.26 V
-     - 1.97 V
-     - 2.65 V
-     - 2.38 V
+     - 2.03 V
+     - 1.96 V
+     - 1.76 V
+     - 2.28 V
+     - 2.05 V
    * - core hv Vdg
      - 3.0 V
      - kit model card
-     - 1.59 V
+     - 1.32 V
+     - 1.24 V
+     - 1.14 V
+     - 1.65 V
      - 1.43 V
-     - 1.17 V
-     - 1.94 V
-     - 1.69 V
    * - core hv Vdb
      - 5.3 V
      - hv BVDSS of at least 5.3 V (process specification); see below
-     - 3.05 V
-     - 2.80 V
+     - 2.78 V
      - 2.53 V
-     - 3.50 V
-     - 3.24 V
+     - 2.34 V
+     - 3.17 V
+     - 2.98 V
    * - driver lv Vds
      - 1.8 V
      - as core lv Vds
      - 0.69 V
      - 0.54 V
-     - 0.58 V
+     - 0.57 V
      - 0.81 V
      - 0.83 V
 
@@ -238,13 +242,13 @@ The hv model card gives VDB_MAX 1.6 V beside VDS_MAX 3.0 V. With its source on t
 device at its own VDS_MAX would already break that 1.6 V, so the card's value is not the bound
 of the hv drain junction. That junction is bounded by its breakdown, which the process
 specification's hv BVDSS of at least 5.3 V includes. The cascode's drain sits on the tap and
-its bulk on VSS, so its Vdb is the tap voltage: 3.50 V at ff_cold, 1.8 V under 5.3 V. The
+its bulk on VSS, so its Vdb is the tap voltage: 3.17 V at ff_cold, 2.1 V under 5.3 V. The
 hot-carrier stress of the device follows Vds, which stays within 3.0 V.
 
-On the extracted core (large_signal of ``signoff run signoff/pa_core.toml`` in .ci/run, the
-revision that adds the layout), the core lv Vgd reaches 1.62 V at ff_cold and 1.64 V at
-ff_hot, and the lv Vgs 1.58 V at ff_cold, at the 0.7 V drive. The gate bound is then missed
-by up to 40 mV, and the rated drive stands open until the drawn core meets it.
+Before the cascode neutralization was drawn, the extracted core reached an lv Vgd of 1.62 V
+at ff_cold and 1.64 V at ff_hot at the 0.7 V drive (large_signal of ``signoff run
+signoff/pa_core.toml`` in .ci/run on the revision that added the layout). With it, the peaks
+in the table are within every bound at the five corners.
 
 The kit's model libraries have a switch, SWSOA, that makes the models report a passed bound.
 It stays at its default, off, in every bench here. No row judges the stress: the peaks above
@@ -279,7 +283,7 @@ Eskel carries its own decoupling, in 75 µm MIM units (about 8.44 pF each):
 
 The two tap tuning MIMs meet at one node with 10 ohm to VSS, which damps the tap common mode
 without touching the differential mode. The board must still decouple each rail at its pin.
-Under the top drive the VDD_PA pad swings 0.09 to 0.16 V peak to peak (large_signal,
+Under the top drive the VDD_PA pad swings 0.08 to 0.14 V peak to peak (large_signal,
 ``vdd_pa_pad_pp_v``, the CI run).
 
 The output common mode is stable with the floating 50 ohm load and any passive common-mode

@@ -1029,7 +1029,7 @@ with the package in the deck. Every row is met.
      - 0.404 at 3.24 GHz
 
 * mu and mu' are lowest at 12 GHz at every corner, where the output bond wires make
-  |S22dd| about 0.97. Without the package mu was 1.13 at 2.2 GHz (tt). The margin is thin
+  \|S22dd\| about 0.97. Without the package mu was 1.13 at 2.2 GHz (tt). The margin is thin
   but set by a reactive reflection, not by gain.
 * The gain is 0.9 to 1.4 dB higher with the package, because the input bond wires improve
   the input match (S11dd from -12.2 to -19.3 dB at tt).
@@ -1231,4 +1231,13 @@ layout notes. Two of them bear on the circuit.
   extracted core then gives K 281.4 and mu 1.023, and on the schematic with the MIMs K 306.2
   and mu 1.028 (layout notes, "Extracted core in the whole circuit").
 * With that fix every eskel row simulates the extracted core. The README table gives the
-  figures of the CI run.
+  figures of the CI run (.ci/run on commit eb2712d).
+* Unmet: the stretch row op1db has no figure at ss_hot and ff_hot on the extracted core. The
+  compression sweep up to the rated 0.7 V drive compresses by at most 0.944 and 0.467 dB
+  below the small-signal gain there, so the bench finds no 1 dB point; at the other corners
+  it gives 21.37 (tt), 20.50 (ss_cold) and 22.63 dBm (ff_cold). With the schematic before
+  the neutralization it found the point at all five corners (19.52 dBm at ss_hot). The
+  neutralized core has less small-signal gain at the hot corners (15.98 dB at ss_hot against
+  17.82 dB), so its large-signal gain stays within 1 dB of it up to the rated drive. No
+  attempt has been made; the drive is not raised past 0.7 V because of the lv gate bound.
+  The row stays on the pending list.

@@ -166,8 +166,8 @@ strap or stripe is counted at one third of the run.
 Via1 dominates the lv paths: one Via1 column fits on each 0.51 um lv strip, and five fit
 in each half of the 6 um finger, so the 20 lv cells of a side have 1,100 source cuts
 (18 mohm) and 1,000 drain cuts (20 mohm). Where the eskel level ties the VSS plate to its
-pad also decides the last row of the table. The large_signal run at ss_hot with these
-resistances inserted (L9) has not been run.
+pad also decides the last row of the table. The large_signal run at ss_hot with the drawn
+floorplan's resistances inserted (L9) is under "The drawn floorplan" below: −0.68 dB.
 
 Results
 ~~~~~~~
@@ -878,14 +878,14 @@ configuration with the key (``signoff sim CONFIG small_signal --corner tt -j 1``
      - 0.942 at 11.7 GHz
      - 0.928
 
-* The differential output reflection |S22dd| reached 1.017 to 1.020 from 2.8 to 3.0 GHz,
+* The differential output reflection \|S22dd\| reached 1.017 to 1.020 from 2.8 to 3.0 GHz,
   while S12dd stayed under 0.0003, so the output port itself showed negative resistance.
   psat_extracted was met at every corner, but the stability rows would have failed.
 * The largest couplings of the extraction at the core are TAP_P to x_p and TAP_N to x_n,
   1.04 pF each, TAP to vcas, 0.38 pF, and vcas to x, 0.29 pF. A capacitance across the hv
   cascode feeds the drain current back through a device whose current lags its gate by
   about 56 ps (design notes, "Core drive at 3 GHz"). By hand, that gives the drain a shunt
-  conductance of about −ω²·C·τ, −20 mS for 1 pF at 3 GHz, which is enough to push |S22dd|
+  conductance of about −ω²·C·τ, −20 mS for 1 pF at 3 GHz, which is enough to push \|S22dd\|
   over 1. This is an estimate and was not run.
 * Attempt 1: the TAP fingers on TopMetal2 narrowed from 12 um to 7 um, so they no longer
   cover the x stripes, and the x stripes on Metal4 and Metal5 moved 2 um away from the drain

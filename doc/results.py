@@ -103,6 +103,12 @@ def table(rows, corners, values, items, pending, words):
             status = f"pending: {reason}"
         elif row.get("stretch"):
             status = "stretch, printed only"
+            judged = row.get("corners", corners)
+            missing = [corner for corner, cell in zip(corners, cells) if corner in judged and not cell]
+            if len(missing) == len(judged):
+                status += "; not measured"
+            elif missing:
+                status += "; no figure at " + ", ".join(missing)
         elif name in items:
             bench = row["figure"].split(".")[0]
             if bench not in words:

@@ -28,7 +28,7 @@ IREF -> bias -> trim DAC -> I_B -> VG generator (1/100 lv/hv stack + follower)
 ## Results
 
 The table below is written by `python3 -m doc.results` from the last `signoff run
-signoff/eskel.toml`, the one of .ci/run on commit CI_COMMIT, with pa_core simulated as its merged
+signoff/eskel.toml`, the one of .ci/run on commit eb2712d, with pa_core simulated as its merged
 extraction (the extracted core; see Layout below) and the other blocks as schematics, with the
 trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
 supply, ground and RF pin of the RF benches. `signoff run` draws the 30 fixed-seed samples of
@@ -40,18 +40,18 @@ drive.
 <!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| psat | ≥ 16 dBm | 21.75 | 21.02 | 19.62 | 23.07 | 22.18 | met, schematic |
-| function_typical | ≥ 16 dBm | 21.75 |  |  |  |  | met, schematic |
-| drain_efficiency | ≥ 25 % | 42.86 | 43.36 | 36.31 | 45.77 | 41.21 | met, schematic |
-| pae (stretch) | ≥ 25 % | 37.91 | 38.75 | 31.91 | 40.38 | 36.01 | stretch, printed only |
-| op1db (stretch) | ≥ 14 dBm | 21.63 | 20.8 | 19.52 | 22.87 | 22.15 | stretch, printed only |
-| gain | ≥ 14 dB | 21.14 | 23.26 | 17.82 | 23.94 | 19.4 | met, schematic |
-| stability | ≥ 1 | 187.4 | 156.5 | 286.3 | 129.6 | 223.1 | met, schematic |
-| startup | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
-| iq_trimmed | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.96 | met, schematic |
-| iq_trimmed_mismatch | 18.8 to 21.2 mA | 19.38 to 20.45 |  |  |  |  | met, schematic |
-| quiescent_power | ≤ 90 mW | 71.38 |  |  |  |  | met, schematic |
-| bias_loop_stability | ≥ 60 deg | 67.44 | 69.86 | 68.19 | 66.85 | 64.65 | met, schematic |
+| psat | ≥ 16 dBm | 21.42 | 20.64 | 19.4 | 22.74 | 21.94 | met, pa_core extracted |
+| function_typical | ≥ 16 dBm | 21.42 |  |  |  |  | met, pa_core extracted |
+| drain_efficiency | ≥ 25 % | 40.82 | 41.41 | 35.75 | 42.78 | 39.51 | met, pa_core extracted |
+| pae (stretch) | ≥ 25 % | 36 | 36.72 | 31.09 | 37.89 | 34.55 | stretch, printed only |
+| op1db (stretch) | ≥ 14 dBm |  |  |  |  |  | stretch, printed only; not measured |
+| gain | ≥ 14 dB | 19.66 | 21.64 | 15.98 | 22.83 | 18.22 | met, pa_core extracted |
+| stability | ≥ 1 | 281.4 | 301.9 | 575.6 | 152.6 | 259.6 | met, pa_core extracted |
+| startup | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, pa_core extracted |
+| iq_trimmed | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.95 | met, pa_core extracted |
+| iq_trimmed_mismatch | 18.8 to 21.2 mA | 19.3 to 20.67 |  |  |  |  | met, pa_core extracted |
+| quiescent_power | ≤ 90 mW | 71.38 |  |  |  |  | met, pa_core extracted |
+| bias_loop_stability | ≥ 60 deg | 66.6 | 69.2 | 67.33 | 66.06 | 63.62 | met, pa_core extracted |
 | rin_closed_form | ≤ 3 % | 6.92e-08 |  |  |  |  | met, schematic |
 | model_agreement | ≤ 0.5 dB |  |  |  |  |  | pending: the real-number model is not built yet, so there is no model bench |
 | logic_bench | ≤ 0 |  |  |  |  |  | pending: the self-checking trim logic bench around the model is not built yet |
@@ -62,14 +62,19 @@ drive.
 | flow_hold_fast | ≥ 0 ns |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
 | flow_derate | ≥ 5 % |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
 | flow_violations | ≤ 0 |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
-| startup_vdd_pa_last | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, schematic |
-| iq_trimmed_vdd_pa_last | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.96 | met, schematic |
-| iq_trimmed_mismatch_corners | 18.8 to 21.2 mA |  | 19.31 to 20.46 | 19.36 to 20.48 | 19.31 to 20.74 | 19.41 to 20.33 | met, schematic |
-| stability_mu | ≥ 1 | 1.028 | 1.027 | 1.027 | 1.029 | 1.029 | met, schematic |
-| common_mode_stability | ≤ 1 | 0.9246 | 0.9245 | 0.9225 | 0.9267 | 0.9249 | met, schematic |
+| startup_vdd_pa_last | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, pa_core extracted |
+| iq_trimmed_vdd_pa_last | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.95 | met, pa_core extracted |
+| iq_trimmed_mismatch_corners | 18.8 to 21.2 mA |  | 19.47 to 20.62 | 19.44 to 20.47 | 19.47 to 20.49 | 19.44 to 20.56 | met, pa_core extracted |
+| stability_mu | ≥ 1 | 1.023 | 1.023 | 1.023 | 1.023 | 1.023 | met, pa_core extracted |
+| common_mode_stability | ≤ 1 | 0.9467 | 0.9476 | 0.9462 | 0.9473 | 0.9461 | met, pa_core extracted |
 
 Verdict of that run: SIGNOFF OPEN.
 <!-- end of results -->
+
+The stretch row op1db has no figure in that run: at ss_hot and ff_hot the compression sweep
+up to the rated 0.7 V drive compresses by at most 0.944 and 0.467 dB below the small-signal
+gain, so signoff records the row as not measured. At the other corners the compression bench
+printed 21.37 (tt), 20.50 (ss_cold) and 22.63 dBm (ff_cold). It stays on the pending list.
 
 The plots in doc/ are drawn by `make plots` (doc/plots.py) from the tt records of the same run:
 
@@ -81,7 +86,7 @@ The plots in doc/ are drawn by `make plots` (doc/plots.py) from the tt records o
 
 pa_core (the core, the replica, the VG generator and the trim block) is drawn by
 layout/pa_core.py and layout/pa_core_trim.py from the kit's PCells (`make layout`, then
-`make layout-png` for the picture). It is 536.9 by 718.9 um. Magic's extraction is merged back
+`make layout-png` for the picture). It is 536.9 by 757.9 um. Magic's extraction is merged back
 into the schematic's devices by measure/merge_extracted.py (`make extracted`), and
 signoff/pa_core.toml judges the drawn cell. The figures below come from `signoff run
 signoff/pa_core.toml` in the same CI run as the table above, on the extracted core.
@@ -89,10 +94,11 @@ signoff/pa_core.toml` in the same CI run as the table above, on the extracted co
 | Check or row | Result |
 |---|---|
 | DRC, kit's KLayout deck | pass, 0 errors |
-| LVS, Magic and netgen | pass, 186 devices and 19 ports |
-| Extraction | 4,594 MOS fingers merged into 145 devices, 648 capacitors, 15.2 pF of wiring |
-| psat_extracted (at least 16 dBm) | tt 21.82, ss_cold 21.11, ss_hot 19.93, ff_cold 23.04, ff_hot 22.30 dBm |
-| Drain efficiency, extracted | 47.3, 48.6, 42.1, 48.9, 45.4% |
+| LVS, Magic and netgen | pass, 188 devices and 19 ports |
+| Extraction | 4,594 MOS fingers merged into 145 devices, 652 capacitors, 15.5 pF of wiring |
+| psat_extracted (at least 16 dBm) | tt 21.42, ss_cold 20.64, ss_hot 19.40, ff_cold 22.74, ff_hot 21.94 dBm |
+| Drain efficiency, extracted core | 40.8, 41.4, 35.8, 42.8, 39.5% |
+| Planted fault rref_unit_open | caught by LVS |
 
 Every eskel row in the table above simulates the extracted core. The drawn hv rows couple
 each tap to its own cascode node by about 1 pF, which made the extracted core unstable
@@ -141,6 +147,9 @@ d_cosim code model, Icarus Verilog 13, Python 3.11 and the IHP SG13G2 kit under
 | `make test` | the pytest tests, then `signoff run signoff/pa_core.toml` and `signoff run signoff/eskel.toml`, then prints signoff/pending (what CI runs) |
 | `make layout`, `make extracted` | draws pa_core and merges its extraction (needs the klayout Python module) |
 | `make design-runs` | the design review runs outside CI, recorded in doc/design_notes.rst |
+
+.ci/run installs the Python packages and runs `make test`. On commit eb2712d it took 1,554 s
+on 8 cores, both configurations included, with every eskel row on the extracted core.
 
 signoff/pa_core.toml gives SIGNOFF PASS. The verdict of signoff/eskel.toml is SIGNOFF OPEN:
 every item that fails is on the pending list, which `make test` prints. Eskel is not signed
