@@ -166,8 +166,9 @@ Device stress
 large_signal and compression print the peak terminal voltages of the core devices and the
 driver's lv drain under drive. The table gives the peaks over the whole drive sweep of
 large_signal, up to 0.7 V EMF (the CI run, extracted core, package in the bench), and the
-bounds used. compression reaches the same peaks within 3 mV at tt, ss_cold and ff_cold, and
-prints none at ss_hot and ff_hot (see "RF drive and reading"). ``make crossings`` gives the highest lv Vgs,
+bounds used. At tt, ss_cold and ff_cold compression's peaks are within 2 mV of these for the
+lv devices, the hv Vdb and the driver, and up to 61 mV lower for the hv Vds and Vdg (ff_cold);
+it prints none at ss_hot and ff_hot (see "RF drive and reading"). ``make crossings`` gives the highest lv Vgs,
 1.57 V, at ss, −40 °C with both rails at their maximum (design notes, schematic).
 
 .. list-table::

@@ -251,6 +251,7 @@ HV_ROWS = [2 * ROW_PITCH + k * ROW_PITCH for k in range(6)]
 H = 6.0  # finger width of every core, replica and generator cell
 TOP_TIE = HV_ROWS[-1] + ROW_PITCH + TIE[0]
 NORTH_BAR = (TOP_TIE + 1.6, TOP_TIE + 4.6)
+TAP_BAR = (NORTH_BAR[0] - 2.0, NORTH_BAR[1] + 4.0)  # TopMetal2 tap bars over the vcas bar
 GATE_BAR = (-6.0, -3.0)
 RING = (-1.6, EAST + 1.0)
 
@@ -369,10 +370,10 @@ def draw_rows(d):
     # wider than 30 um would need slits.
     for i in range(SIDE_SLOTS):
         for slot, mirror, net in ((i, False, 'TAP_P'), (SIDE_SLOTS + CENTRE + i, True, 'TAP_N')):
-            stripe(d, net, slot, (0.0, 12.0), hv_bottom + H / 2 + 0.2, NORTH_BAR[1] + 4.0,
+            stripe(d, net, slot, (0.0, 12.0), hv_bottom + H / 2 + 0.2, TAP_BAR[1],
                    layer='TopMetal2', mirror=mirror)
     for net, (x1, x2) in (('TAP_P', p_span), ('TAP_N', n_span)):
-        d.wire('TopMetal2', net, x1, NORTH_BAR[0] - 2.0, x2, NORTH_BAR[1] + 4.0)
+        d.wire('TopMetal2', net, x1, TAP_BAR[0], x2, TAP_BAR[1])
     d.label('TopMetal2', 'TAP_P', (p_span[0] + p_span[1]) / 2, NORTH_BAR[1] + 2.0)
     d.label('TopMetal2', 'TAP_N', (n_span[0] + n_span[1]) / 2, NORTH_BAR[1] + 2.0)
     d.label('TopMetal2', 'VSS', AXIS, lv_top / 2)
@@ -385,7 +386,7 @@ def draw_rows(d):
 # its ten x stripes. TAP_N crosses west on TopMetal1 under the tap bars' level, TAP_P crosses
 # east on TopMetal2 over the MIMs, so the two crossings sit on different metals.
 NEUT = 25.5
-NEUT_BUS = (NORTH_BAR[1] + 5.0, NORTH_BAR[1] + 12.0)  # x buses, 7 um for the 3 GHz current
+NEUT_BUS = (TAP_BAR[1] + 1.0, TAP_BAR[1] + 8.0)  # x buses, 7 um for the 3 GHz current
 NEUT_Y = NEUT_BUS[1] - 1.0                           # lower edge of both MIMs
 
 
@@ -408,13 +409,12 @@ def draw_neutralization(d, p_span, n_span):
             d.wire(layer, x, mx(7.6), NEUT_BUS[0], mx(west_x + 1.0), NEUT_BUS[1])
 
     # TAP_N: from under its tap bar on TopMetal1, west to the top plate of the west MIM
-    bar = (NORTH_BAR[0], NORTH_BAR[1] + 4.0)
-    d.wire('TopMetal1', 'TAP_N', west_x + 0.44, bar[0], n_span[0] + 16.0, bar[1])
-    d.wire('TopMetal1', 'TAP_N', west_x + 0.44, bar[0], west_x + NEUT - 0.44, NEUT_Y + NEUT - 0.44)
+    d.wire('TopMetal1', 'TAP_N', west_x + 0.44, NORTH_BAR[0], n_span[0] + 16.0, TAP_BAR[1])
+    d.wire('TopMetal1', 'TAP_N', west_x + 0.44, NORTH_BAR[0], west_x + NEUT - 0.44, NEUT_Y + NEUT - 0.44)
     # TAP_P: north from its tap bar on TopMetal2, east over both MIMs, down onto the east one
     d.wire('TopMetal1', 'TAP_P', east_x + 0.44, NEUT_Y + 0.44, east_x + NEUT - 0.44, NEUT_Y + NEUT - 0.44)
     top = NEUT_Y + NEUT + 2.5
-    d.wire('TopMetal2', 'TAP_P', p_span[1] - 12.0, bar[0] - 2.0, p_span[1], top + 4.0)
+    d.wire('TopMetal2', 'TAP_P', p_span[1] - 12.0, TAP_BAR[0], p_span[1], top + 4.0)
     d.wire('TopMetal2', 'TAP_P', p_span[1] - 12.0, top, east_x + NEUT - 1.0, top + 4.0)
     d.wire('TopMetal2', 'TAP_P', east_x + 1.0, NEUT_Y + 1.0, east_x + NEUT - 1.0, top + 4.0)
 
