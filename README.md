@@ -149,7 +149,8 @@ d_cosim code model, Icarus Verilog 13, Python 3.11 and the IHP SG13G2 kit under
 | `make design-runs` | the design review runs outside CI, recorded in doc/design_notes.rst |
 
 .ci/run installs the Python packages and runs `make test`. On commit eb2712d it took 1,554 s
-on 8 cores, both configurations included, with every eskel row on the extracted core.
+on 8 cores, both configurations included, with every eskel row on the extracted core. On
+commit 6c621b2, which draws the same geometry, it took 1,522 s and gave the same figures.
 
 signoff/pa_core.toml gives SIGNOFF PASS. The verdict of signoff/eskel.toml is SIGNOFF OPEN:
 every item that fails is on the pending list, which `make test` prints. Eskel is not signed
