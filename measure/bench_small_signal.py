@@ -1,54 +1,12 @@
 import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 from measure import cli, sparam
+from measure.decks import ROOT, bench_deck, run_deck
 
-ROOT = Path(__file__).resolve().parent.parent
+TRIM_BENCH = "benches/trim.sp"
 TRIM_PATTERN = re.compile(r"^trim_code = (\d+)\s*$", re.MULTILINE)
-
-# TRIM DECK
-# The trim bench itself, with the corner's header and netlist and its includes made absolute.
-# ngspice lowercases the deck, the d_cosim image path too, so the image is linked into the
-# run folder and the trim logic include is copied there with a relative image path.
-TRIM_BENCH = ROOT / "benches" / "trim.sp"
-INCLUDE = re.compile(r"^\.include\s+(?!/)(\S+)\s*$")
-TRIM_LOGIC = "benches/lib/trim_logic.inc"
-COSIM_INCLUDE = ROOT / "build" / "logic" / "trim_sar_cosim.inc"
-COSIM_IMAGE = ROOT / "build" / "logic" / "trim_sar.vvp"
-COSIM_LINK = "trim_sar.vvp"
-SIM_ARGS = re.compile(r'sim_args=\["[^"]*"\]')
-
-
-def local_trim_logic(directory):
-    if not COSIM_IMAGE.exists() or not COSIM_INCLUDE.exists():
-        raise ValueError(f"{COSIM_IMAGE} is not built (make logic)")
-    link = directory / COSIM_LINK
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(COSIM_IMAGE)
-
-    model, count = SIM_ARGS.subn(f'sim_args=["./{COSIM_LINK}"]', COSIM_INCLUDE.read_text())
-    text = (ROOT / TRIM_LOGIC).read_text()
-    cosim_line = re.compile(r"^\.include\s+\S*trim_sar_cosim\.inc\s*$", re.MULTILINE)
-    text, lines = cosim_line.subn(model.strip().replace("\\", "\\\\"), text)
-    if count != 1 or lines != 1:
-        raise ValueError(f"{TRIM_LOGIC} or {COSIM_INCLUDE} has no single d_cosim model line")
-    local = directory / "trim_logic.inc"
-    local.write_text(text)
-    return local
-
-
-def trim_deck(header, netlist, directory):
-    def resolve(path):
-        return local_trim_logic(directory) if path == TRIM_LOGIC else ROOT / path
-
-    lines = TRIM_BENCH.read_text().splitlines()
-    body = [f".include {resolve(match.group(1))}" if (match := INCLUDE.match(line)) else line
-            for line in lines[1:]]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
 # S-PARAMETER DECK
@@ -96,23 +54,12 @@ wrdata small_signal_cm.txt {vectors}
 """
 
 
-def run_deck(directory, name, text):
-    deck = directory / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
-                            capture_output=True, text=True)
-    (directory / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
-        raise ValueError(f"ngspice failed on {deck}")
-    return result.stdout
-
-
 def figures(directory):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    trim_log = run_deck(directory, "trim", trim_deck(header, netlist, directory))
+    trim_log = run_deck(directory, "trim", bench_deck(TRIM_BENCH, header, netlist, directory))
     match = TRIM_PATTERN.search(trim_log)
     if not match or "trim_done = 1" not in trim_log:
         raise ValueError("the trim did not finish, so there is no code to hold")

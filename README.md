@@ -31,9 +31,9 @@ The table below is written by `python3 -m doc.results` from the last `signoff ru
 signoff/eskel.toml`, the one of .ci/run on commit eb2712d, with pa_core simulated as its merged
 extraction (the extracted core; see Layout below) and the other blocks as schematics, with the
 trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
-supply, ground and RF pin of the RF benches. `signoff run` draws the 30 fixed-seed samples of
-the locked mismatch row at tt only, so the project's own row iq_trimmed_mismatch_corners draws
-the same samples at the four extreme corners. psat is the largest output of a settled drive
+supply, ground and RF pin of the RF benches. The locked mismatch row draws its 30 fixed-seed
+samples at every corner, and the stretch row iq_pretrim_mismatch prints the current of the same
+samples before trim (code 16) beside it. psat is the largest output of a settled drive
 sweep from 0.35 to 0.7 V of source EMF a side, and drain efficiency and PAE are read at that
 drive.
 
