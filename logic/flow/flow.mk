@@ -1,0 +1,3 @@
+.PHONY: flow
+flow:
+	logic/flow/run_flow.sh build/flow
