@@ -1,6 +1,7 @@
 current_design trim_sar
 
 # CLOCK
+# The platform reads the synthesis period from this line by name.
 set clk_period 100
 create_clock -name clk -period $clk_period [get_ports CLK]
 
@@ -36,7 +37,7 @@ set_input_delay -clock clk -min 0 [concat $tester_inputs $reset]
 set_false_path -hold -from [concat $tester_inputs $reset]
 
 # OUTPUTS
-# TRIM_CODE and ROUND settle the DAC for four cycles before STROBE, and STROBE drives the
-# comparator's own buffer.
+# TRIM_CODE and ROUND have four cycles to settle the DAC before STROBE, and STROBE only
+# drives the comparator's own buffer, so a fifth of the period is left outside.
 set_output_delay -clock clk -max [expr {$clk_period * 0.2}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
