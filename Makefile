@@ -10,6 +10,8 @@ all: logic benches
 
 include logic/logic.mk
 -include design/design.mk
+include model/model.mk
+include logic/flow/flow.mk
 
 # TYPICAL-CORNER BENCHES
 benches: logic

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import subprocess
@@ -12,6 +13,7 @@ from measure.model_fit import (AM_AM_NAMES, R_IN_OHM, R_LOAD_OHM, amplitude, fit
                                fit_code_current)
 
 SWEEP_BENCH = "benches/large_signal.sp"
+PARAMETERS_FILE = "model_parameters.json"
 CODES_BENCH = "benches/held_codes.sp"
 MODEL_SOURCE = ROOT / "model" / "eskel_model.sv"
 CODES = 32
@@ -26,7 +28,8 @@ PARAMETER_NAMES = {
     "expansion_order": "EXPANSION_ORDER",
     "v_saturation": "V_SATURATION",
     "smoothness": "SMOOTHNESS",
-    "phase_shift_deg": "PHASE_SHIFT_DEG",
+    "phase_per_expansion": "PHASE_PER_EXPANSION",
+    "phase_per_compression": "PHASE_PER_COMPRESSION",
     "iq_code0_ma": "IQ_CODE0_MA",
     "iq_lsb_ma": "IQ_LSB_MA",
 }
@@ -97,7 +100,7 @@ def figures(directory):
     sweep_log = run_deck(directory, "sweep", bench_deck(SWEEP_BENCH, header, netlist, directory))
     if printed(sweep_log, "trim_done") != 1:
         raise ValueError("the trim before the drive sweep did not finish")
-    levels = stepped.levels(directory / stepped.RECORD)
+    levels = stepped.levels(directory / stepped.FILE)
     pin = np.array([level.pin_w for level in levels])
     pout = np.array([level.pout_w for level in levels])
     phase = np.array([level.phase_deg for level in levels])
@@ -106,7 +109,8 @@ def figures(directory):
 
     # FIT
     parameters, am_am_rms = fit_am_am(pin, pout)
-    parameters["phase_shift_deg"], am_pm_rms = fit_am_pm(pin, phase, parameters)
+    parameters["phase_per_expansion"], parameters["phase_per_compression"], am_pm_rms = \
+        fit_am_pm(pin, phase, parameters)
     code0, lsb, deviation = fit_code_current(currents)
     parameters["iq_code0_ma"], parameters["iq_lsb_ma"] = code0, lsb
 
@@ -114,7 +118,8 @@ def figures(directory):
     pin_dbm = np.array([rf.dbm(power) for power in pin])
     pout_dbm = np.array([rf.dbm(power) for power in pout])
     sweep_inputs = list(amplitude(pin, R_IN_OHM))
-    values = {name: parameters[name] for name in (*AM_AM_NAMES, "phase_shift_deg", "iq_code0_ma", "iq_lsb_ma")}
+    values = {name: parameters[name] for name in (*AM_AM_NAMES, "phase_per_expansion", "phase_per_compression",
+                                                   "iq_code0_ma", "iq_lsb_ma")}
     values.update({"am_am_rms_db": am_am_rms, "am_pm_rms_deg": am_pm_rms, "code_deviation_lsb": deviation,
                    "levels": len(levels)})
 
@@ -135,6 +140,13 @@ def figures(directory):
         values.update({"ip1db_dbm": points["ip1db_dbm"], "op1db_dbm": points["op1db_dbm"],
                        "model_op1db_dbm": float(model_dbm[-1]),
                        "p1db_error_db": float(abs(model_dbm[-1] - points["op1db_dbm"]))})
+
+    # RECORD
+    # The fitted parameters and the sweep they came from, for the datasheet and the model records.
+    record = {"parameters": parameters, "figures": values,
+              "sweep": {"pin_w": pin.tolist(), "pout_w": pout.tolist(), "phase_deg": phase.tolist()},
+              "code_currents_ma": currents}
+    (directory / PARAMETERS_FILE).write_text(json.dumps(record, indent=1) + "\n")
     return values
 
 

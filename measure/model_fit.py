@@ -30,11 +30,19 @@ def am_am(v_in, gain_ss_db, expansion_db, v_expansion, expansion_order, v_satura
     return u / (1.0 + (u / v_saturation) ** (2.0 * smoothness)) ** (1.0 / (2.0 * smoothness))
 
 
-def am_pm_shape(v_in, parameters):
-    """Shape r^2 / (1 + r^2) of the phase change, with r the unlimited output over v_sat."""
+def expansion_and_compression_db(v_in, parameters):
+    """Gain expansion and compression in dB at each input amplitude, the variables of AM-PM."""
+    v_in = np.asarray(v_in, dtype=float)
+    gain_ss = 10.0 ** (parameters["gain_ss_db"] / 20.0) * np.sqrt(R_LOAD_OHM / R_IN_OHM)
     u = linear_output(v_in, *(parameters[name] for name in AM_AM_NAMES[:4]))
-    ratio = (u / parameters["v_saturation"]) ** 2
-    return ratio / (1.0 + ratio)
+    v_out = am_am(v_in, *(parameters[name] for name in AM_AM_NAMES))
+    return 20.0 * np.log10(u / (gain_ss * v_in)), 20.0 * np.log10(u / v_out)
+
+
+def am_pm(v_in, parameters, phase_per_expansion, phase_per_compression):
+    """Output phase against small signal: phi = k_x E + k_c C, with E and C in dB."""
+    expansion, compression = expansion_and_compression_db(v_in, parameters)
+    return phase_per_expansion * expansion + phase_per_compression * compression
 
 
 # AM-AM FIT
@@ -84,20 +92,24 @@ def fit_am_am(pin_w, pout_w):
 
 
 def fit_am_pm(pin_w, phase_deg, parameters):
-    """Phase change from small signal to saturation, from each level's phase against the smallest."""
+    """Phase per dB of expansion and per dB of compression, by least squares on each level's
+    phase against the smallest level's, and the rms error in degrees."""
     pin = np.asarray(pin_w, dtype=float)
     phase = np.asarray(phase_deg, dtype=float)
-    if pin.shape != phase.shape or pin.size < 2:
+    if pin.shape != phase.shape or pin.size < 3:
         raise ValueError("phase list does not match the sweep")
+    if not np.all(np.isfinite(phase)):
+        raise ValueError("phase list holds a value that is not finite")
     order = np.argsort(pin)
     pin, phase = pin[order], np.unwrap(np.radians(phase[order]))
     change = np.degrees(phase - phase[0])
-    shape = am_pm_shape(amplitude(pin, R_IN_OHM), parameters) - am_pm_shape(amplitude(pin[:1], R_IN_OHM), parameters)
-    if not np.any(shape > 0):
-        raise ValueError("sweep never approaches saturation, so the phase change is undefined")
-    shift = float(np.dot(shape, change) / np.dot(shape, shape))
-    rms = float(np.sqrt(np.mean((shift * shape - change) ** 2)))
-    return shift, rms
+    expansion, compression = expansion_and_compression_db(amplitude(pin, R_IN_OHM), parameters)
+    columns = np.column_stack([expansion - expansion[0], compression - compression[0]])
+    if np.linalg.matrix_rank(columns) < 2:
+        raise ValueError("sweep does not both expand and compress, so AM-PM is undefined")
+    (per_expansion, per_compression), *_ = np.linalg.lstsq(columns, change, rcond=None)
+    rms = float(np.sqrt(np.mean((columns @ (per_expansion, per_compression) - change) ** 2)))
+    return float(per_expansion), float(per_compression), rms
 
 
 # CODE TO CURRENT

@@ -15,7 +15,8 @@ module eskel_model #(
     parameter real SMOOTHNESS = 2.0,           // Rapp p
 
     // AM-PM
-    parameter real PHASE_SHIFT_DEG = 0.0,      // phase change from small signal to saturation
+    parameter real PHASE_PER_EXPANSION = 0.0,  // deg per dB of gain expansion
+    parameter real PHASE_PER_COMPRESSION = 0.0,  // deg per dB of compression
 
     // TRIM
     parameter real IQ_CODE0_MA = 15.5,         // core current at code 0, ROUND low
@@ -50,11 +51,10 @@ module eskel_model #(
     endfunction
 
     // AM-PM
-    // phi = phi_sat r^2 / (1 + r^2),  r = u / v_sat
-    function automatic real phase_of(input real u);
-        real r2;
-        r2 = (u / V_SATURATION) ** 2;
-        return PHASE_SHIFT_DEG * r2 / (1.0 + r2);
+    // phi = k_x 20 log(u / (G_ss v)) + k_c 20 log(u / v_out)
+    function automatic real phase_of(input real v, input real u, input real v_out);
+        return PHASE_PER_EXPANSION * 20.0 * $log10(u / (GAIN_SS * v))
+            + PHASE_PER_COMPRESSION * 20.0 * $log10(u / v_out);
     endfunction
 
     // CODE TO CURRENT
@@ -71,7 +71,7 @@ module eskel_model #(
         gain_db = amplitude_in > 0.0
             ? 20.0 * $log10(amplitude_out / amplitude_in) + 10.0 * $log10(R_IN_OHM / R_LOAD_OHM)
             : GAIN_SS_DB;
-        phase_deg = phase_of(linear_out);
+        phase_deg = amplitude_in > 0.0 ? phase_of(amplitude_in, linear_out, amplitude_out) : 0.0;
         iq_ma = core_current(trim_code, round, die_scale);
     end
 

@@ -59,14 +59,23 @@ def test_fit_refuses_short_garbled_or_negative_sweeps():
         model_fit.fit_am_am(pin, garbled)
 
 
-def test_am_pm_recovers_a_known_shift_with_its_sign():
+def test_am_pm_recovers_known_slopes_with_their_signs():
     pin, _ = known_sweep()
-    shape = model_fit.am_pm_shape(np.sqrt(2 * model_fit.R_IN_OHM * pin), KNOWN)
-    for shift in (-12.0, 7.0):
-        phase = 33.0 + shift * (shape - shape[0])
-        fitted, rms = model_fit.fit_am_pm(pin, phase, KNOWN)
-        assert fitted == pytest.approx(shift, abs=1e-6)
+    for slopes in ((4.7, -4.9), (-2.0, 3.0)):
+        phase = 33.0 + model_fit.am_pm(np.sqrt(2 * model_fit.R_IN_OHM * pin), KNOWN, *slopes)
+        *fitted, rms = model_fit.fit_am_pm(pin, phase, KNOWN)
+        assert fitted == pytest.approx(slopes, abs=1e-6)
         assert rms < 1e-6
+
+
+def test_am_pm_refuses_a_garbled_phase_list():
+    pin, _ = known_sweep()
+    with pytest.raises(ValueError):
+        model_fit.fit_am_pm(pin, np.zeros(pin.size - 1), KNOWN)
+    phase = np.zeros(pin.size)
+    phase[2] = np.inf
+    with pytest.raises(ValueError):
+        model_fit.fit_am_pm(pin, phase, KNOWN)
 
 
 def test_code_current_fit_known_line_and_worst_step_in_either_place():
@@ -89,12 +98,12 @@ def test_code_current_fit_refuses_short_or_falling_tables():
 
 
 def test_model_in_icarus_follows_its_equations(tmp_path):
-    parameters = dict(KNOWN, phase_shift_deg=-10.0, iq_code0_ma=15.0, iq_lsb_ma=0.3)
+    parameters = dict(KNOWN, phase_per_expansion=4.7, phase_per_compression=-4.9, iq_code0_ma=15.0,
+                      iq_lsb_ma=0.3)
     outputs, phases, iq_ma = model_bench.run_model(tmp_path, parameters, list(DRIVES))
     expected = model_fit.am_am(DRIVES, *(KNOWN[name] for name in model_fit.AM_AM_NAMES))
     assert outputs == pytest.approx(expected, rel=1e-6)
-    shape = model_fit.am_pm_shape(DRIVES, KNOWN)
-    assert phases == pytest.approx(-10.0 * shape, abs=1e-6)
+    assert phases == pytest.approx(model_fit.am_pm(DRIVES, KNOWN, 4.7, -4.9), abs=1e-6)
     assert iq_ma == pytest.approx(15.0 + 0.3 * 16.5)
 
 
