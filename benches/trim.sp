@@ -13,7 +13,7 @@ Rload rfout_p rfout_n 50
 
 .option method=gear reltol=1e-4
 .control
-save i(vvdd) i(vvdd_pa) i(vvdd_pa_ref) v(vdd) v(vdd_pa) v(vdd_pa_ref) v(done) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(round)
+save i(vvdd) i(vvdd_pa) i(vvdd_pa_ref) v(vdd) v(vdd_pa) v(vdd_pa_ref) v(done) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(round) v(out_of_range)
 * WINDOWS
 * The search takes 3.2 us from the release, and the idle figures are read 1 us after it.
 let t_stop = t_release + 4.5u
@@ -36,6 +36,7 @@ meas tran b2 find v(tc2) at=$&t_stop
 meas tran b1 find v(tc1) at=$&t_stop
 meas tran b0 find v(tc0) at=$&t_stop
 meas tran v_round find v(round) at=$&t_stop
+meas tran v_out_of_range find v(out_of_range) at=$&t_stop
 meas tran v_dd find v(vdd) at=$&t_stop
 meas tran v_pa find v(vdd_pa) at=$&t_stop
 meas tran v_ref find v(vdd_pa_ref) at=$&t_stop
@@ -48,12 +49,14 @@ let pq_mw = -1000*(i_pa*v_pa + i_ref*v_ref + i_dd*v_dd)
 let trim_done = v_done gt v_dd/2
 let trim_code = 16*(b4 gt v_dd/2) + 8*(b3 gt v_dd/2) + 4*(b2 gt v_dd/2) + 2*(b1 gt v_dd/2) + (b0 gt v_dd/2)
 let round_on = v_round gt v_dd/2
+let out_of_range = v_out_of_range gt v_dd/2
 echo "iq_ma = $&iq_ma"
 echo "iq_pretrim_ma = $&iq_pretrim_ma"
 echo "pq_mw = $&pq_mw"
 echo "trim_done = $&trim_done"
 echo "trim_code = $&trim_code"
 echo "round_on = $&round_on"
+echo "out_of_range = $&out_of_range"
 echo "vdd_pa_ma = $&vdd_pa_ma"
 echo "vdd_pa_ref_ma = $&vdd_pa_ref_ma"
 echo "vdd_ma = $&vdd_ma"

@@ -109,30 +109,65 @@ Ports of the trim logic
    * - OVERRIDE_EN, OVERRIDE_CODE[4:0]
      - input
      - tester override of the trim code
+   * - OVERRIDE_ROUND
+     - input
+     - half-LSB cell while the override is in force
    * - TRIM_CODE[4:0], ROUND, STROBE
      - output
      - to eskel
    * - DONE
      - output
      - high once the code holds
+   * - OUT_OF_RANGE
+     - output
+     - high with DONE when all five decisions agreed, that is when the search ended at
+       code 0 or 31
+
+In the benches the logic is co-simulated in Icarus through d_cosim, as the subcircuit
+trim_logic (benches/lib/trim_logic.inc) with the pins CLK RST_N DECISION OVERRIDE_EN
+OVERRIDE_ROUND OC4 OC3 OC2 OC1 OC0 TC4 TC3 TC2 TC1 TC0 ROUND STROBE DONE OUT_OF_RANGE VDD
+VSS, in that order.
 
 Power-up and trim
 -----------------
 
-While RST_N is low the code is 16, and DONE and ROUND are low. After its release the trim
-logic searches the code from the MSB. Each bit is set, the bias settles for four clock
-cycles, STROBE is high for one cycle and DECISION is sampled a cycle later. A high
-DECISION clears the bit. After bit 0, ROUND and DONE rise and the code holds. A trim takes
-3.2 µs at 10 MHz, including the two-flop reset synchroniser.
+While RST_N is low the code is 16, and DONE, ROUND and OUT_OF_RANGE are low. After its
+release the trim logic searches the code from the MSB. Each bit is set, the bias settles
+for four clock cycles, STROBE is high for one cycle and DECISION is sampled a cycle later.
+A high DECISION clears the bit. After bit 0, ROUND and DONE rise and the code holds. A trim
+takes 3.2 µs at 10 MHz, including the two-flop reset synchroniser.
+
+OUT_OF_RANGE rises with DONE when all five decisions agreed, which leaves code 0 (every
+decision high) or code 31 (every decision low). The die may then lie beyond the range of
+the DAC, and the trimmed current can be more than half an LSB from 20 mA. Because the
+search never compares code 0 or 31 itself, a die whose correct code is 0 or 31 is flagged
+as well. OUT_OF_RANGE is cleared by reset, by the override and by every new search.
 
 The comparator reads the replica and the reference copy, which both run from VDD_PA_REF. A
 trim that runs while VDD_PA_REF is still down sees no input, ends at code 0 or 31, and
-still raises DONE. This is why RST_N must be held until every rail has settled. The design
-notes record the run that shows it.
+still raises DONE, with OUT_OF_RANGE. This is why RST_N must be held until every rail has
+settled. The design notes record the run that shows it.
 
-OVERRIDE_EN passes a two-flop synchroniser. While it is high, TRIM_CODE follows
-OVERRIDE_CODE, ROUND is low and STROBE stays low. Its release loads code 16, lowers DONE
-and restarts the search.
+Tester override
+---------------
+
+OVERRIDE_EN passes a two-flop synchroniser, so the override takes effect on the third
+rising CLK edge after OVERRIDE_EN rises. Until then the logic carries on. A search that
+ends in those cycles raises DONE for at most two cycles before the override lowers it, so
+a tester should read the outputs only after the third edge.
+
+While the override is in force, every rising CLK edge loads OVERRIDE_CODE into TRIM_CODE
+and OVERRIDE_ROUND into ROUND. STROBE, DONE and OUT_OF_RANGE are low. OVERRIDE_CODE and
+OVERRIDE_ROUND are not synchronised, so they must be stable around the rising CLK edges
+while OVERRIDE_EN is high. A tester that writes back a trimmed code with OVERRIDE_ROUND
+high gets exactly the trimmed current. With OVERRIDE_ROUND low it gets half an LSB less.
+
+The release also passes the synchroniser. On the third rising edge after OVERRIDE_EN
+falls, the code is loaded with 16 and ROUND goes low, so nothing that the tester wrote is
+kept. The search then runs from the MSB as after reset, and DONE rises on the 33rd rising
+edge after OVERRIDE_EN falls (3.3 µs). DONE stays low from the edge on which the override
+takes effect until that search ends. RST_N takes precedence over the override at any
+time.
 
 RF drive and reading
 --------------------

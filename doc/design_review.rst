@@ -66,7 +66,8 @@ below is from the schematic, in the run or test named in the last column.
      - serious
      - OVERRIDE_EN passes a two-flop synchroniser, and its release loads code 16, holds
        DONE low and restarts the search.
-     - the logic's self-checking bench, which is not built yet and is listed as pending
+     - row logic_bench: the override at each of the 30 search cycles with codes 0 and 31,
+       released; planted fault override_release_keeps_code
    * - R8
      - Without TMAX the RF benches ran for hours.
      - serious
@@ -109,8 +110,8 @@ Second review
 
 The built schematic and the layout plan were reviewed a second time, by reading the
 netlists and by short runs on scratch copies, and the mismatch row was widened to every
-corner. The findings that the schematic and the drawn core handle are below. L10 and L15
-come with the model and the trim logic bench.
+corner. The findings that the schematic, the drawn core and the trim logic handle are
+below. L10 comes with the model.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +228,10 @@ come with the model and the trim logic bench.
        the tap peak and the driver's lv drain at every corner.
      - large_signal and compression at every corner, ``make crossings``; the bounds and the
        hv drain-to-bulk reasoning are in the datasheet
+   * - L15
+     - DONE fell when the override took effect, not at its release as the datasheet said,
+       and ROUND stayed low under override, so a written-back code gave half an LSB less.
+     - moderate
+     - OVERRIDE_ROUND sets ROUND under override, and the datasheet states when DONE falls
+       and rises.
+     - row logic_bench: write-back of every trimmed code with OVERRIDE_ROUND high and low

@@ -9,13 +9,16 @@ module trim_sar (
     input  logic       DECISION,        // 1 when the replica current is above its target
     input  logic       OVERRIDE_EN,
     input  logic [4:0] OVERRIDE_CODE,
+    input  logic       OVERRIDE_ROUND,  // ROUND while the override is in force
     output logic [4:0] TRIM_CODE,
     output logic       ROUND,           // half-LSB cell on
     output logic       STROBE,          // comparator clock
-    output logic       DONE
+    output logic       DONE,
+    output logic       OUT_OF_RANGE     // all five decisions agreed, code 0 or 31
 );
 
     localparam logic [4:0] START_CODE = 5'b10000;
+    localparam logic [4:0] LAST_CODE = 5'b11111;
     localparam logic [2:0] STROBE_PHASE = 3'd4;
     localparam logic [2:0] LAST_PHASE = 3'd5;
 
@@ -25,6 +28,7 @@ module trim_sar (
     logic       override;
     logic       overridden;
     logic [4:0] code;
+    logic [4:0] next_code;
     logic [4:0] mask;
     logic [2:0] phase;
 
@@ -49,6 +53,10 @@ module trim_sar (
     // SEARCH
     // Each bit takes six cycles: phases 0 to 3 let the bias settle, STROBE is high in
     // phase 4, and DECISION is sampled on the edge that ends phase 5.
+    // The final code is 0 only if every decision was high and 31 only if every decision was
+    // low, so OUT_OF_RANGE is taken from the code that ends the search.
+    assign next_code = (DECISION ? code & ~mask : code) | (mask >> 1);
+
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             code <= START_CODE;
@@ -58,27 +66,31 @@ module trim_sar (
             STROBE <= 1'b0;
             ROUND <= 1'b0;
             DONE <= 1'b0;
+            OUT_OF_RANGE <= 1'b0;
         end else if (override) begin
             code <= OVERRIDE_CODE;
             mask <= START_CODE;
             phase <= 3'd0;
             overridden <= 1'b1;
             STROBE <= 1'b0;
-            ROUND <= 1'b0;
+            ROUND <= OVERRIDE_ROUND;
             DONE <= 1'b0;
+            OUT_OF_RANGE <= 1'b0;
         end else if (overridden) begin
             // release: start over from the MSB so no override bit survives
             code <= START_CODE;
             overridden <= 1'b0;
+            ROUND <= 1'b0;
         end else if (!DONE) begin
             STROBE <= phase == STROBE_PHASE - 3'd1;
             if (phase == LAST_PHASE) begin
                 phase <= 3'd0;
-                code <= (DECISION ? code & ~mask : code) | (mask >> 1);
+                code <= next_code;
                 mask <= mask >> 1;
                 if (mask[0]) begin
                     ROUND <= 1'b1;
                     DONE <= 1'b1;
+                    OUT_OF_RANGE <= next_code == 5'b00000 || next_code == LAST_CODE;
                 end
             end else begin
                 phase <= phase + 3'd1;

@@ -120,6 +120,7 @@ be caught by LVS.
 | benches/bias_loop.sp | sign-off | loop gain of the VG loop by double injection at code 16 | phase margin, unity-gain frequency |
 | measure/transformer.py | sign-off | AC of both autotransformer forms against their closed forms | rin_error_pct, tap resistance, efficiency |
 | measure/bench_small_signal.py | sign-off | trim deck, then S-parameters with the code held, package | gain, K, mu, common-mode reflections |
+| measure/logic_bench.py | sign-off | trim_sar around the real-number model's code to current, and its reset test, in Icarus | failures, known_misses, unknown_outputs |
 | benches/comparator_trip.sp | design | comparator with R_S and R_REF, trip point from both decisions | trip point, delay, kick |
 | benches/design/core_half.sp | design | one core side with ideal gate drive, VG loop closed | fundamental current, output power, peaks |
 | benches/design/held_codes.sp | design | every code held 1 us | current per code, largest and smallest step |
