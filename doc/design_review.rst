@@ -110,8 +110,7 @@ Second review
 
 The built schematic and the layout plan were reviewed a second time, by reading the
 netlists and by short runs on scratch copies, and the mismatch row was widened to every
-corner. The findings that the schematic, the drawn core and the trim logic handle are
-below. L10 comes with the model.
+corner. Every finding is below with what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +196,14 @@ below. L10 comes with the model.
        over its 50 mohm budget.
      - large_signal at ss_hot with the drawn resistances inserted (−0.68 dB), recorded in
        the layout notes; the source return is pending
+   * - L10
+     - A planted circuit fault that only refits the model cannot fail model_agreement,
+       because the model is fitted to the faulty circuit too.
+     - moderate
+     - The circuit fault is aimed at the model's fitted small-signal gain, which the own
+       row model_gain holds to the specification's 14 dB.
+     - fault driver_tank_in_microhenry (the driver tank entered in microhenry) must fail
+       row model_gain
    * - L11
      - K was large only because the cascodes isolate, mu was 1.13, and no bench had a
        package or judged the common mode.
@@ -235,3 +242,110 @@ below. L10 comes with the model.
      - OVERRIDE_ROUND sets ROUND under override, and the datasheet states when DONE falls
        and rises.
      - row logic_bench: write-back of every trimmed code with OVERRIDE_ROUND high and low
+
+Third review
+------------
+
+The drawn and extracted core was reviewed a third time, after a clean-clone CI run, by
+reading the configuration, the netlists and the logic and by runs on scratch copies. The
+findings that the layout revision takes are marked "not built yet" and stay on the pending
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - The locked mismatch row had no corners list, so its samples ran at tt only, and a
+       pending row blamed the tool for it.
+     - serious
+     - The locked row now lists the five corners. The own row for the extreme corners and
+       the pending row went.
+     - row iq_trimmed_mismatch, 30 samples at every corner
+   * - X2
+     - The spread before trim was printed by the trim bench but shown nowhere.
+     - serious
+     - The locked stretch row iq_pretrim_mismatch prints the same samples' current at code
+       16 before the search, beside the trimmed row. The datasheet table is not built yet.
+     - row iq_pretrim_mismatch at every corner; datasheet not built yet
+   * - X3
+     - The stability rows were set by the bond wires at 12 GHz, not by the core.
+     - serious
+     - Not built yet: an own row on the lower of mu and mu' from 2.5 to 3.5 GHz, and a
+       planted neutralization fault.
+     - not built yet (pending)
+   * - X4
+     - The small-signal gain peaks about 10% above the carrier on the extracted core.
+     - moderate
+     - Not built yet: the tuning re-centred and band-edge gain rows.
+     - not built yet (pending)
+   * - X5
+     - Device voltages are printed but not judged.
+     - moderate
+     - Not built yet: own rows on the large_signal peaks at every corner.
+     - not built yet (pending)
+   * - X6
+     - The trim block returns its current through one 2 um Metal3 strap.
+     - moderate
+     - Not built yet: the strap widened and doubled, the south stub joined.
+     - not built yet (pending)
+   * - X7
+     - The replica's lv devices are not drawn as the core's cell.
+     - moderate
+     - Not built yet.
+     - not built yet (pending)
+   * - X8
+     - The lv source return has two untried remedies.
+     - moderate
+     - Not built yet: the third recorded attempt.
+     - pending row source-return-resistance
+   * - X9
+     - Nothing keeps chip fill off the RF core.
+     - low
+     - Not built yet: the kit's no-fill layers.
+     - not built yet (pending)
+   * - X10
+     - Antennas are not checked by signoff.
+     - low
+     - Not built yet: an own command bench with the kit's antenna deck.
+     - not built yet (pending)
+   * - X11
+     - The coil model is about 1.1 dB less lossy than the reference paper's measured coil.
+     - moderate
+     - Q 10 stays the specification's. Not built yet: the datasheet comparison and a design
+       run at ss_hot with Q 5 and Q 3.
+     - not built yet (pending)
+   * - X12
+     - ``make`` failed on a fresh clone and was silent for minutes on a built tree.
+     - serious
+     - Not built yet: the benches depend on the extraction, mismatch off by default, progress
+       and a summary.
+     - not built yet (pending)
+   * - X13
+     - A trim that ran out of range still raised DONE, an unknown DECISION went unreported,
+       and the override could not set ROUND.
+     - moderate
+     - OUT_OF_RANGE is set with DONE when all five decisions agree, OVERRIDE_ROUND sets ROUND
+       under override, DONE is low under override and until the restarted search ends, and
+       the logic bench counts an unknown DECISION at a sampling edge or an unknown
+       OVERRIDE_EN as a failure. A die whose right code is exactly 0 or 31 is also flagged,
+       because the search never compares those codes. The bench keeps those two cases as
+       listed misses.
+     - rows logic_bench and logic_reset; fault override_release_keeps_code; a pytest test
+       runs the bench with unknown inputs driven and expects its two failures
+   * - X14
+     - Plot titles and notes did not match the run they named.
+     - moderate
+     - Not built yet: plot titles from the run, notes rewritten.
+     - not built yet (pending)
+   * - X15
+     - large_signal and compression simulated the same sweep.
+     - low
+     - One stepped large_signal bench from 5 mV to 0.7 V prints psat, efficiency, PAE, OP1dB
+       and the stress peaks. compression and its post are gone.
+     - CI time before and after, in the README; row op1db reads large_signal
