@@ -2,7 +2,7 @@
 
 SIGNOFF := signoff
 CONFIG := signoff/eskel.toml
-BENCHES := transformer trim bias_loop small_signal large_signal compression
+BENCHES := transformer trim bias_loop small_signal large_signal
 
 .PHONY: all test benches pytest signoff pending plots clean layout layout-png extracted
 

@@ -1,4 +1,4 @@
-Eskel saturated output power at 3.0 GHz after its own trim
+Eskel output power and gain compression at 3.0 GHz after its own trim
 .include circuits/eskel.sp
 .include benches/lib/trim_logic.inc
 .param iref=100u t_pa=0 t_release=1.5u t_rf=5u
@@ -7,16 +7,21 @@ Eskel saturated output power at 3.0 GHz after its own trim
 .include benches/lib/rf_ports.inc
 
 * DRIVE SWEEP
-* EMF a side, from t_rf after DONE, each level read on its last ten periods. The first level
-* holds 40 ns, because the bias moves most at the onset, and each later step takes 2 ns. The
-* top level of 0.7 V is the largest drive that keeps the core lv gate within its 1.6 V bound
-* at every corner and supply crossing: 1.57 V at ss, -40 C with both rails high, where 1.0 V
-* gave 1.62 V for 0.1 dB more output.
+* EMF a side, from t_rf after DONE, through thirteen levels from small signal to the rated
+* drive, and each level is read on its last ten periods. Every step takes 1 ns. The levels of
+* the gain expansion hold 20 ns, because there the gain follows the core bias and the supply
+* and ground bond wires, which settle over 10 to 15 ns after each step. The class-AB gain
+* expands before it compresses, so the last levels are 0.1 to 0.15 V apart around the 1 dB
+* compression input (0.37 to 0.64 V over the corners). The top level of 0.7 V is the largest
+* drive that keeps the core lv gate within its 1.6 V bound at every corner and supply
+* crossing: 1.57 V at ss, -40 C with both rails high, where 1.0 V gave 1.62 V for 0.1 dB more
+* output.
 Venv env 0 pwl(0 0 5u 0
-+ 5.002u 0.35 5.042u 0.35
-+ 5.044u 0.5 5.059u 0.5
-+ 5.061u 0.6 5.076u 0.6
-+ 5.078u 0.7 5.098u 0.7)
++ 5.001u 0.005 5.011u 0.005 5.012u 0.01 5.022u 0.01 5.023u 0.03 5.038u 0.03
++ 5.039u 0.06 5.054u 0.06 5.055u 0.1 5.075u 0.1 5.076u 0.13 5.096u 0.13
++ 5.097u 0.16 5.117u 0.16 5.118u 0.2 5.132u 0.2 5.133u 0.25 5.147u 0.25
++ 5.148u 0.35 5.162u 0.35 5.163u 0.45 5.177u 0.45 5.178u 0.55 5.192u 0.55
++ 5.193u 0.7 5.207u 0.7)
 
 .option method=gear reltol=1e-4
 .control
@@ -27,7 +32,7 @@ save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n) v(vdd_pa) i
 + v(done) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0) v(env) v(vdd_pa_pad) v(vss_pad)
 + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.vcas)
 + v(xdut.tap_p) v(xdut.tap_n) v(xdut.xdriver.mid_p) v(xdut.xdriver.mid_n) v(xdut.drv_p) v(xdut.drv_n)
-tran 5n 5.098u 0 5n
+tran 5n 5.207u 0 5n
 let points = length(time)
 echo "points = $&points"
 meas tran v_done find v(done) at=4.99u

@@ -30,18 +30,20 @@ endef
 design-runs: $(DESIGN_TARGETS)
 
 # FINE-STEP DECK
-# The large_signal deck with a bench-only flat PWL source whose time points, every 2 ps over
-# the RF window, are breakpoints that bound each step there to 2 ps. ngspice cannot change
-# TMAX within a run, and TMAX 2 ps from the start would take millions of steps over the trim.
-# With the package this run stops at a "Timestep too small" (design notes, R8).
+# The large_signal deck with a bench-only flat PWL source whose time points, every 2 ps from
+# 5 us to the end of the transient, are breakpoints that bound each step there to 2 ps. ngspice
+# cannot change TMAX within a run, and TMAX 2 ps from the start would take millions of steps
+# over the trim. The first pass reads the stop time of the deck's tran line in us. With the
+# package this run stops at a "Timestep too small" (design notes, R8).
 build/design/psat_window.sp: benches/large_signal.sp
 	@mkdir -p $(@D)
 	grep -q '^\.control$$' $<
-	awk 'BEGIN { print "Eskel saturated output power at 3.0 GHz, 2 ps steps over the RF window" } \
-	    NR == 1 { next } \
+	grep -q '^tran [^ ]* [0-9.]*u ' $<
+	awk 'NR == FNR { if ($$1 == "tran") { stop = $$3; sub(/u$$/, "", stop) } next } \
+	    FNR == 1 { print "Eskel output power at 3.0 GHz, 2 ps steps over the RF window"; next } \
 	    /^\.control$$/ { printf "Vgrid grid 0 pwl(0 0 4.999u 0"; \
-	        for (k = 0; k <= 64000; k++) printf "\n+ %.6fn 0", 5000 + 0.002 * k; \
-	        print ")\nRgrid grid 0 1k" } { print }' $< > $@
+	        for (k = 0; k <= int((stop - 5) * 500000 + 0.5); k++) printf "\n+ %.6fn 0", 5000 + 0.002 * k; \
+	        print ")\nRgrid grid 0 1k" } { print }' $< $< > $@
 
 # WINDOW-LENGTH DECK
 # The large_signal deck with its sweep replaced by one step to the top drive, held 600 ns.

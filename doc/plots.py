@@ -8,8 +8,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from measure import rf, stepped
 from measure.compression import compression_points
-from measure.post_compression import stepped_powers
 from measure.waveform import read_wrdata
 
 RUNS = Path("build/signoff/eskel/spec")
@@ -18,18 +18,19 @@ WINDOW = 2e-9                                   # last six periods of the satura
 
 
 def compression(record, target):
-    levels = stepped_powers(record)
-    pin = np.array([level[0] for level in levels])
-    pout = np.array([level[1] for level in levels])
+    levels = stepped.levels(record)
+    pin = np.array([rf.dbm(level.pin_w) for level in levels])
+    pout = np.array([rf.dbm(level.pout_w) for level in levels])
     points = compression_points(pin, pout)
 
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     axes.plot(pin, pout, "o-", label="output power")
     axes.plot(pin, pout - pin, "s--", label="gain")
-    axes.axhline(points["op1db_dbm"], color="grey", linewidth=0.8, label="output 1 dB compression")
+    if "op1db_dbm" in points:
+        axes.axhline(points["op1db_dbm"], color="grey", linewidth=0.8, label="output 1 dB compression")
     axes.set_xlabel("input power (dBm)")
     axes.set_ylabel("dBm, dB")
-    axes.set_title("Eskel at 3.0 GHz, tt, schematic")
+    axes.set_title("Eskel at 3.0 GHz, tt, extracted core")
     axes.grid(True, linewidth=0.4)
     axes.legend()
     figure.tight_layout()
@@ -46,15 +47,16 @@ def waveform(record, target):
     axes.plot(1e9 * (time[keep] - time[keep][0]), differential)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("RFOUT_P - RFOUT_N (V)")
-    axes.set_title("Saturated output into 50 ohm, tt, schematic")
+    axes.set_title("Saturated output into 50 ohm, tt, extracted core")
     axes.grid(True, linewidth=0.4)
     figure.tight_layout()
     figure.savefig(target)
 
 
 def main():
-    compression(RUNS / "compression/tt/compression_steps.txt", OUT / "compression.png")
-    waveform(RUNS / "large_signal/tt/large_signal.txt", OUT / "output_waveform.png")
+    record = RUNS / "large_signal/tt" / stepped.FILE
+    compression(record, OUT / "compression.png")
+    waveform(record, OUT / "output_waveform.png")
     return 0
 
 

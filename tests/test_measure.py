@@ -169,51 +169,6 @@ def test_bad_records_raise():
         rf.supply_power(time, signal, signal[:-1], FREQUENCY, 10)
 
 
-@pytest.mark.parametrize("levels", [(0.5, 1.0), (1.0, 0.5)])
-def test_large_signal_network_in_ngspice(tmp_path, levels):
-    deck = (CASES / "large_signal_network.sp").read_text()
-    deck = deck.replace("first_level=0.5 second_level=1.0", f"first_level={levels[0]} second_level={levels[1]}")
-    (tmp_path / "large_signal_network.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "large_signal_network.sp"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    result = post("post_large_signal", tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = printed(result.stdout)
-
-    # 1 V sources behind 50 ohm, 25 ohm arms, 50 ohm load, 30 mW and 12 mW supplies, read at
-    # the 1 V level in either order
-    assert figures["psat_dbm"] == pytest.approx(10 * math.log10(2.5), abs=0.01)
-    assert figures["pin_dbm"] == pytest.approx(10 * math.log10(5.0), abs=0.01)
-    assert figures["drain_eff_pct"] == pytest.approx(100 * 2.5 / 30, abs=0.02)
-    assert figures["pae_pct"] == pytest.approx(100 * (2.5 - 5.0) / 42, abs=0.02)
-    assert figures["drive_v"] == 1.0
-    assert figures["levels"] == 2
-    assert abs(figures["settling_db"]) < 1e-3
-
-    # Each node is a multiple of an input pin, whose amplitude is 0.5 V at the 1 V level
-    expected = {
-        "core_lv_vgs_peak_v": 1.0, "core_lv_vgd_peak_v": 0.9, "core_lv_vds_peak_v": 0.4,
-        "core_hv_vds_peak_v": 2.4, "core_hv_vdg_peak_v": 1.3, "core_hv_vdb_peak_v": 2.7,
-        "driver_vds_peak_v": 0.8, "driver_tank_peak_v": 1.9,
-        "vdd_pa_pad_min_v": 1.45, "vdd_pa_pad_max_v": 1.55, "vdd_pa_pad_pp_v": 0.1,
-    }
-    for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, abs=1e-3), name
-
-
-def test_large_signal_post_fails_on_bad_input(tmp_path):
-    result = post("post_large_signal", None)
-    assert result.returncode != 0 and result.stdout == ""
-
-    result = post("post_large_signal", tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-    shutil.copy(CASES / "wrdata_transient.txt", tmp_path / "large_signal.txt")
-    result = post("post_large_signal", tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-
 # STEPPED DRIVE
 
 def stepped_envelope(plateaus, transition=1e-9, step=2e-12):
@@ -515,8 +470,6 @@ def test_compression_of_rapp_sweep(order):
 
 def test_compression_rejects_bad_sweeps():
     pin, pout = rapp_table()
-    with pytest.raises(ValueError, match="compresses"):
-        compression_points(pin[:20], pout[:20])
     with pytest.raises(ValueError, match="levels"):
         compression_points(pin[-3:], pout[-3:])
     with pytest.raises(ValueError, match="repeats"):
@@ -549,130 +502,29 @@ def test_compression_against_both_gains(order):
     assert points["op1db_dbm"] == pytest.approx(27.0)
     assert points["ip1db_peak_dbm"] == pytest.approx(-8.0)
     assert points["op1db_peak_dbm"] == pytest.approx(19.0)
+    assert points["compression_max_db"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_compression_leaves_out_points_not_reached(order):
+    pin, pout = rapp_table()
+    keep = pin <= -10
+    pin, pout = pin[keep], pout[keep]
+    if order == "falling":
+        pin, pout = pin[::-1], pout[::-1]
+    points = compression_points(pin, pout)
+
+    # Rapp compression of the 10 dBm linear output against the 18 dBm saturation, p of 2
+    assert points["compression_max_db"] == pytest.approx(5 * math.log10(1 + 10 ** (-1.6)), abs=2e-3)
+    assert points["gain_ss_db"] == pytest.approx(20.0, abs=1e-3)
+    for name in ("ip1db_dbm", "op1db_dbm", "ip1db_peak_dbm", "op1db_peak_dbm"):
+        assert name not in points
 
 
 def test_compression_against_peak_needs_a_fall():
     pin, pout = expanding_sweep()
     keep = pin <= -9
-    with pytest.raises(ValueError, match="compresses"):
-        compression_points(pin[keep], pout[keep])
-
-
-def write_record(path, amplitude_in, amplitude_out, seed):
-    time = uneven_time(12, seed)
-    carrier = np.cos(2 * np.pi * FREQUENCY * time)
-    columns = [time, amplitude_out / 2 * carrier, -amplitude_out / 2 * carrier,
-               amplitude_in * carrier, -amplitude_in * carrier,
-               -amplitude_in / 50 * carrier, amplitude_in / 50 * carrier]
-    header = "time v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n)"
-    np.savetxt(path, np.column_stack(columns), fmt="%.10e", header=header, comments="")
-
-
-def test_compression_post_from_records_and_table(tmp_path):
-    pin, pout = rapp_table()
-    for index, (p_in, p_out) in enumerate(zip(pin, pout)):
-        # Pin over both 50 ohm pins is a^2/50, Pout into 50 ohm differential is b^2/100
-        amplitude_in = math.sqrt(50 * 1e-3 * 10 ** (p_in / 10))
-        amplitude_out = math.sqrt(100 * 1e-3 * 10 ** (p_out / 10))
-        write_record(tmp_path / f"compression_{index}.txt", amplitude_in, amplitude_out, index)
-    from_records = post("post_compression", tmp_path)
-    assert from_records.returncode == 0, from_records.stderr
-
-    table = tmp_path / "table"
-    table.mkdir()
-    shutil.copy(CASES / "compression_rapp.txt", table / "compression.txt")
-    from_table = post("post_compression", table)
-    assert from_table.returncode == 0, from_table.stderr
-
-    ip1db, op1db = rapp_1db(20.0, 18.0, 2.0)
-    for figures in (printed(from_records.stdout), printed(from_table.stdout)):
-        assert figures["op1db_dbm"] == pytest.approx(op1db, abs=0.03)
-        assert figures["ip1db_dbm"] == pytest.approx(ip1db, abs=0.03)
-        assert figures["gain_ss_db"] == pytest.approx(20.0, abs=0.01)
-
-
-def test_compression_post_fails_on_bad_input(tmp_path):
-    result = post("post_compression", tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-    shutil.copy(CASES / "compression_linear.txt", tmp_path / "compression.txt")
-    result = post("post_compression", tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-    shutil.copy(CASES / "compression_rapp.txt", tmp_path / "compression.txt")
-    shutil.copy(CASES / "wrdata_transient.txt", tmp_path / "compression_0.txt")
-    result = post("post_compression", tmp_path)
-    assert result.returncode != 0 and "more than one form" in result.stderr
-
-
-def stepped_record(path, pin, pout, dwell=20e-9, start=5.0e-6, transition=1e-9, seed=7):
-    """A stepped compression record with the drive envelope and every stress node.
-
-    Each level ramps in over the transition and holds for dwell. The envelope is the
-    EMF a side, and the stress nodes are fixed multiples of the carrier.
-    """
-    from measure import post_compression as stepped
-
-    rng = np.random.default_rng(seed)
-    span = len(pin) * (transition + dwell)
-    steps = np.sort(rng.uniform(0, span, int(span * FREQUENCY * 150)))
-    breaks = start + np.arange(len(pin) + 1) * (transition + dwell)
-    corners = np.concatenate([[b, b + transition] for b in breaks[:-1]] + [[breaks[-1]]])
-    time = np.unique(np.concatenate(([0.0, start / 2], start + steps, corners)))
-    level = np.clip(np.searchsorted(breaks, time, side="right") - 1, 0, len(pin) - 1)
-    held = time >= breaks[level] + transition
-
-    amplitude_in = np.sqrt(50 * 1e-3 * 10 ** (pin[level] / 10))
-    amplitude_out = np.sqrt(100 * 1e-3 * 10 ** (pout[level] / 10))
-    emf = 2 * np.sqrt(50 * 1e-3 * 10 ** (pin / 10))
-    envelope_level = emf[level]
-    previous = np.where(level > 0, emf[np.maximum(level - 1, 0)], 0.0)
-    fraction = np.clip((time - breaks[level]) / transition, 0, 1)
-    envelope = np.where(held, envelope_level, previous + fraction * (envelope_level - previous))
-    envelope[time < start] = 0.0
-    carrier = np.cos(2 * np.pi * FREQUENCY * time) * (time >= start)
-
-    columns = {
-        "time": time,
-        "v(rfout_p)": amplitude_out / 2 * carrier, "v(rfout_n)": -amplitude_out / 2 * carrier,
-        "v(rfin_p)": amplitude_in * carrier, "v(rfin_n)": -amplitude_in * carrier,
-        "i(vrfin_p)": -amplitude_in / 50 * carrier, "i(vrfin_n)": amplitude_in / 50 * carrier,
-        stepped.ENVELOPE: envelope,
-    }
-    for index, vector in enumerate(rf.STRESS_VECTORS):
-        columns[vector] = 0.01 * (index + 1) * carrier
-    names = list(columns)
-    np.savetxt(path, np.column_stack([columns[name] for name in names]), fmt="%.12e",
-               header=" ".join(names), comments="")
-    return columns
-
-
-def test_compression_post_from_stepped_record(tmp_path):
-    from measure import post_compression as stepped
-
-    pin, pout = rapp_table()
-    pick = np.arange(0, len(pin), max(1, len(pin) // 12))
-    pin, pout = pin[pick], pout[pick]
-    stepped_record(tmp_path / stepped.STEPPED, pin, pout)
-
-    levels = stepped.stepped_powers(tmp_path / stepped.STEPPED)
-    assert [p for p, _ in levels] == pytest.approx(list(pin), abs=0.02)
-    assert [p for _, p in levels] == pytest.approx(list(pout), abs=0.02)
-
-    result = post("post_compression", tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = printed(result.stdout)
-    ip1db, op1db = rapp_1db(20.0, 18.0, 2.0)
-    assert figures["levels"] == len(pin)
-    assert abs(figures["settling_db"]) < 0.01
-    assert figures["gain_ss_db"] == pytest.approx(20.0, abs=0.01)
-
-    # Stress node k carries 0.01 (k + 1) V of carrier
-    def weight(vector):
-        return 0.01 * (rf.STRESS_VECTORS.index(vector) + 1)
-    tap = max(weight(f"v(xdut.tap_{side})") for side in "pn")
-    assert figures["core_hv_vdb_peak_v"] == pytest.approx(abs(tap - weight("v(vss_pad)")), rel=1e-3)
-
-    shutil.copy(CASES / "compression_rapp.txt", tmp_path / "compression.txt")
-    result = post("post_compression", tmp_path)
-    assert result.returncode != 0 and "more than one form" in result.stderr
+    points = compression_points(pin[keep], pout[keep])
+    assert points["gain_expansion_db"] == pytest.approx(8.0)
+    assert points["compression_max_db"] == pytest.approx(0.0)
+    assert "op1db_peak_dbm" not in points and "op1db_dbm" not in points

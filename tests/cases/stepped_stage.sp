@@ -1,20 +1,31 @@
-Resistive stand-in for the amplifier with the large-signal file convention
+Behavioural stage with Rapp compression and a phase step, in the large-signal record convention
 
-.param vdd=1.2 vdd_pa=1.5 first_level=0.5 second_level=1.0
+.param vdd=1.2 vdd_pa=1.5
+.param gain=5 asat=2 smooth=2 phase=-60 phase_step=0 phase_from=0.45
+.param l1=0.01 l2=0.02 l3=0.05 l4=0.1 l5=0.2 l6=0.3 l7=0.34 l8=0.37 l9=0.45 l10=0.7 l11=1.0
 
 * STEPPED DRIVE
-* Two plateaus of 8 ns, each after a 0.5 ns transition, as the benches step their drive.
-venv env 0 pwl(0 0 1n 0 1.5n {first_level} 9.5n {first_level} 10n {second_level} 18n {second_level})
+* Eleven plateaus of 7.5 ns, each after a 0.5 ns transition, as the bench steps its drive.
+venv env 0 pwl(0 0 1n 0
++ 1.5n {l1} 9n {l1} 9.5n {l2} 17n {l2} 17.5n {l3} 25n {l3} 25.5n {l4} 33n {l4}
++ 33.5n {l5} 41n {l5} 41.5n {l6} 49n {l6} 49.5n {l7} 57n {l7} 57.5n {l8} 65n {l8}
++ 65.5n {l9} 73n {l9} 73.5n {l10} 81n {l10} 81.5n {l11} 89n {l11})
 bsig_p sig_p 0 v = v(env)*sin(6.283185307179586*3e9*(time-1n))
 bsig_n sig_n 0 v = -v(env)*sin(6.283185307179586*3e9*(time-1n))
 vrfin_p src_p sig_p 0
 rsrc_p src_p rfin_p 50
 vrfin_n src_n sig_n 0
 rsrc_n src_n rfin_n 50
+rterm_p rfin_p 0 50
+rterm_n rfin_n 0 50
 
-* SIGNAL PATH
-rseries_p rfin_p rfout_p 25
-rseries_n rfin_n rfout_n 25
+* STAGE
+* The differential input amplitude is v(env). The output amplitude follows the Rapp form on
+* that amplitude, and its phase steps by phase_step once the drive passes phase_from.
+bout_p rfout_p 0 v = '0.5*gain*v(env)/pwr(1 + pwr(gain*v(env)/asat, 2*smooth), 1/(2*smooth))
++ *sin(6.283185307179586*3e9*(time-1n) + (phase + (v(env) > phase_from ? phase_step : 0))*0.017453292519943295)'
+bout_n rfout_n 0 v = '-0.5*gain*v(env)/pwr(1 + pwr(gain*v(env)/asat, 2*smooth), 1/(2*smooth))
++ *sin(6.283185307179586*3e9*(time-1n) + (phase + (v(env) > phase_from ? phase_step : 0))*0.017453292519943295)'
 rload rfout_p rfout_n 50
 
 * SUPPLIES
@@ -52,7 +63,7 @@ xdut rfin_p rfin_n vdd_pa vdd dut_nodes
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 18n 0 2p
+tran 1p 89n 0 2p
 wrdata large_signal.txt v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vrfin_p) i(vrfin_n) v(vdd_pa) i(vvdd_pa) v(vdd) i(vvdd)
 + v(env) v(vdd_pa_pad) v(vss_pad)
 + v(xdut.xcore.gate_p) v(xdut.xcore.gate_n) v(xdut.xcore.x_p) v(xdut.xcore.x_n) v(xdut.xcore.vcas)
