@@ -2,25 +2,28 @@
 `timescale 1ns / 1ps
 
 module eskel_model #(
+    // Defaults are the fit of the model bench at tt on the extracted core, and every
+    // parameter is overridden per corner from that bench's record.
+
     // INPUT AND LOAD
-    parameter real R_IN_OHM = 100.0,           // differential input
-    parameter real R_LOAD_OHM = 50.0,          // differential load
+    parameter real R_IN_OHM = 100.0,             // differential input
+    parameter real R_LOAD_OHM = 50.0,            // differential load
 
     // AM-AM
-    parameter real GAIN_SS_DB = 19.0,          // transducer gain at the smallest drive
-    parameter real EXPANSION_DB = 8.0,         // class-AB gain rise before compression
-    parameter real V_EXPANSION = 0.05,         // input amplitude at half the expansion, V
-    parameter real EXPANSION_ORDER = 2.0,
-    parameter real V_SATURATION = 4.0,         // output amplitude limit, V
-    parameter real SMOOTHNESS = 2.0,           // Rapp p
+    parameter real GAIN_SS_DB = 20.022,          // transducer gain at the smallest drive
+    parameter real EXPANSION_DB = 16.065,        // limit of the expansion term
+    parameter real V_EXPANSION = 0.1984,         // input amplitude at half that limit, V
+    parameter real EXPANSION_ORDER = 2.616,
+    parameter real V_SATURATION = 3.713,         // output amplitude limit, V
+    parameter real SMOOTHNESS = 1.091,           // Rapp p
 
     // AM-PM
-    parameter real PHASE_PER_EXPANSION = 0.0,  // deg per dB of gain expansion
-    parameter real PHASE_PER_COMPRESSION = 0.0,  // deg per dB of compression
+    parameter real PHASE_PER_EXPANSION = 4.679,  // deg per dB of expansion
+    parameter real PHASE_PER_COMPRESSION = -4.934,  // deg per dB of compression
 
     // TRIM
-    parameter real IQ_CODE0_MA = 15.5,         // core current at code 0, ROUND low
-    parameter real IQ_LSB_MA = 0.30            // core current step per code
+    parameter real IQ_CODE0_MA = 13.540,         // core current at code 0, ROUND low
+    parameter real IQ_LSB_MA = 0.4032            // core current step per code
 ) (
     input  real        amplitude_in,           // differential input amplitude, V
     input  logic [4:0] trim_code,
