@@ -1241,3 +1241,103 @@ layout notes. Two of them bear on the circuit.
   17.82 dB), so its large-signal gain stays within 1 dB of it up to the rated drive. No
   attempt has been made; the drive is not raised past 0.7 V because of the lv gate bound.
   The row stays on the pending list.
+
+Real-number model
+-----------------
+
+model/eskel_model.sv models the stage at 3.0 GHz by its equations. The input is the
+differential amplitude that delivers the input power into 100 ohm, and the output is the
+differential amplitude into the 50 ohm load.
+
+* AM-AM: the gain expands from the small-signal gain G_ss by a smooth term
+  G(v) = G_ss (1 + (X − 1) s), s = (v/v_x)^n / (1 + (v/v_x)^n), and the expanded output
+  u = G(v) v is limited by a Rapp curve, v_out = u / (1 + (u/v_sat)^2p)^(1/2p). A Rapp curve
+  alone cannot follow the class-AB stage, whose gain rises by about 7 dB before it
+  compresses.
+* AM-PM: the output phase moves by k_x degrees per dB of expansion and k_c degrees per dB of
+  compression, both dB figures taken from the AM-AM terms.
+* Trim: I = k_die (I_0 + I_lsb (code + ROUND/2)), with k_die the die's factor (1 for the
+  fitted die).
+
+The model bench (``model``, measure/model_bench.py) runs two block simulations through the
+corner's header and netlist: the large_signal drive sweep (13 settled levels from 5 mV to
+0.7 V of source EMF a side) and the held-code run (benches/held_codes.sp, every code held
+1 us with ROUND low). It fits the AM-AM parameters by least squares on the output power in
+dB over the 13 levels, the two AM-PM slopes by linear least squares on the phase change, and
+I_0 and I_lsb by a straight line through the 32 codes. The 1 dB compression input is then
+interpolated between the transistors' levels, so no level sits on it, and the model is run
+in Icarus there. p1db_error_db is the gap between the model's output and the transistors'
+OP1dB. The fault driver_tank_in_microhenry (the driver tank entered as 0.75 uH) must pull
+the fitted small-signal gain under the own row model_gain of 14 dB.
+
+At tt on the extracted core (``signoff sim signoff/eskel.toml model --corner tt``, this
+revision) the fit gave G_ss 20.02 dB, an rms AM-AM error of 0.060 dB, the largest model
+error over the 13 levels 0.115 dB, and p1db_error_db 0.037 dB (OP1dB 21.37 dBm from the
+transistors, 21.34 dBm from the model). I_0 is 13.54 mA and I_lsb 0.403 mA, and no code
+lies more than 0.057 LSB from that line. The run took 397 s of CPU.
+
+* Failure: the first AM-PM form, a phase that grows with r^2/(1 + r^2) of the output over
+  its limit, fitted the tt sweep with 18.5 deg rms. The transistors' phase rises by about
+  37 deg through the expansion and then falls by 45 deg into saturation, which no
+  monotonic form follows. Fix: the phase linear in the expansion and the compression in dB,
+  6.4 deg rms. The AM-PM is a record only, so no row depends on it.
+* The expansion term's fitted limit (16.1 dB) lies far above the 7.2 dB of expansion that
+  the transistors show, because compression already bends the curve where the expansion
+  would still rise. The parameters are a fit, not device figures.
+
+``make model-corners`` runs the model bench at every corner and writes
+doc/model_parameters.rst. ``make model-curves`` draws the model's AM-AM and AM-PM over
+46 dB of input power at tt with the transistors' levels (doc/model_curves.png), and
+``make trim-histogram`` trims 300 dies through the model's code-to-current relation.
+
+Trim logic
+----------
+
+trim_sar gained OUT_OF_RANGE and OVERRIDE_ROUND. OUT_OF_RANGE rises with DONE when all five
+decisions agreed, so the code ended at 0 or 31. Under override ROUND follows OVERRIDE_ROUND,
+so a tester that writes back the trimmed code with ROUND high gets the trimmed current
+exactly. At the release ROUND is cleared and the search restarts from code 16 with DONE low.
+
+The self-checking bench (logic/trim_sar_tb.sv) trims against the model's code-to-current
+relation with a comparator that decides with ROUND low 1 ns after STROBE. It runs every target
+code, the override at each of the 30 search cycles with codes 0 and 31 and ROUND both ways,
+the write-back of every trimmed code, reset at every phase of every bit, and STROBE and DONE
+against a reference at every clock step (80,235 checks). The reset test
+(logic/trim_sar_reset_tb.sv) asserts RST_N with the clock running and the inputs known and
+unknown, and counts unknown outputs.
+
+* A die whose right code is exactly 0 or 31 is flagged OUT_OF_RANGE, because the search
+  never compares those codes and cannot tell such a die from one beyond the range. The
+  bench keeps the two cases as listed misses (known_misses = 2), and the datasheet states it.
+* Failure: with the ROUND clear at release removed, the first bench reported no failure,
+  because its comparator reads ROUND low. Fix: ROUND is checked at every cycle, and that
+  copy then gives 3,600 failures.
+* Failure: Icarus 13's vvp crashed when an automatic task's output argument was an element
+  of an automatic real array. Fix: the look-ups go through a scalar.
+* Other hand-made faults on scratch copies were all caught, among them a one-flop reset
+  synchroniser (2,829 failures), STROBE one phase late (5,175) and DECISION sense swapped
+  (198). The planted fault override_release_keeps_code gives 180.
+
+Flow of the trim logic
+----------------------
+
+logic/flow/run_flow.sh runs the kit's stock OpenROAD flow on trim_sar (logic/flow/config.mk
+and trim_sar.sdc), repaired at the slow and fast corners, and then times the routed result
+with OpenSTA at the slow and at the fast Liberty, one corner at a time, with a 5% derate.
+The derate is read back by timing the worst path from a register with the derate and then
+the same path without it. The SDC bounds DECISION to 50 ns after the clock and the outputs
+to 20 ns before the next, and leaves the tester pins and RST_N unchecked for hold, because
+they pass through two-flop synchronisers.
+
+The flow places 113 cells (1,903 um² of cells, 21 flip-flops) in a 109 by 109 um block and
+runs in about 45 s on two threads. Setup slack is 48.7 ns (slow) and 49.5 ns (fast), hold
+slack 0.29 ns (slow) and 0.12 ns (fast), with no detailed-route violation (``signoff sim
+signoff/eskel.toml flow --corner tt``).
+
+* Failure: pins on the east and west edges sat beside a power-ring via stack and left a
+  Metal3 spacing error that took the router 16 iterations and 147 s. Fix: pins on the north
+  and south edges only, and routing then takes 22 s.
+* Failure: the first derate read-back timed the worst path again without the derate and
+  picked a different path, which read 4.75%. Fix: the same path is timed both ways.
+* Both corners use the flow's one nominal parasitic extraction. The slow Liberty is
+  characterised at 125 C, beyond the specification's 85 C.
