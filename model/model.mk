@@ -6,7 +6,7 @@ MODEL_JOBS ?= 5
 MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 MODEL_RUN := build/model/corners
 
-.PHONY: model-records model-corners model-curves
+.PHONY: model-records model-corners model-curves trim-histogram
 
 model-records: model-corners model-curves
 
@@ -26,3 +26,25 @@ model-curves:
 	python3 -m doc.model_records curves $(MODEL_RUN)/spec/model/tt --picture doc/model_curves.png \
 	    > build/model/curves.txt 2>&1 || { cat build/model/curves.txt; exit 1; }
 	@cat build/model/curves.txt
+
+# TRIM-CODE HISTOGRAM
+# 30 transistor mismatch samples of the trim at tt give the die factor before trim and the trim
+# error that the model's code to current does not carry. 300 dies drawn from those two normal
+# fits are then trimmed by trim_sar around the model in Icarus.
+HISTOGRAM_SAMPLES := 30
+HISTOGRAM_RUN := build/model/pretrim
+HISTOGRAM_RECORDS := $(MODEL_RUN)/spec/model/tt/model_parameters.json \
+    build/signoff/eskel/spec/model/tt/model_parameters.json
+
+trim-histogram: logic extracted
+	@mkdir -p build/model
+	@status=0; $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(HISTOGRAM_SAMPLES) -j $(MODEL_JOBS) \
+	    --out $(HISTOGRAM_RUN) > build/model/pretrim.txt 2>&1 || status=$$?; \
+	    cat build/model/pretrim.txt; \
+	    python3 -m measure.trim_histogram $(HISTOGRAM_RUN)/spec/trim --samples $(HISTOGRAM_SAMPLES) \
+	        $(addprefix --record ,$(HISTOGRAM_RECORDS)) --dies 300 --seed 1 \
+	        --work build/model/trim_histogram --picture doc/trim_histogram.png \
+	        --source "$(HISTOGRAM_SAMPLES) transistor mismatch samples of the trim at tt, pa_core extracted (signoff sim $(CONFIG) trim)" \
+	        > build/model/trim_histogram.txt 2>&1 || status=1; \
+	    cat build/model/trim_histogram.txt; \
+	    exit $$status
