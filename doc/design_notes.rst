@@ -1241,3 +1241,86 @@ layout notes. Two of them bear on the circuit.
   17.82 dB), so its large-signal gain stays within 1 dB of it up to the rated drive. No
   attempt has been made; the drive is not raised past 0.7 V because of the lv gate bound.
   The row stays on the pending list.
+
+Trim-code histogram through the model
+-------------------------------------
+
+``make trim-histogram`` (model/model.mk) records the final trim code and trimmed current of
+300 dies, run through the real trim_sar and the model's code to current. It is too long for
+CI. At ``MODEL_JOBS=2`` it took 7 min 26 s of wall time and 826 s of CPU, almost all of it in
+the transistor samples.
+
+We make it in three steps.
+
+* ``signoff sim signoff/eskel.toml trim --corner tt --samples 30`` runs the trim of 30
+  fixed-seed mismatch samples on transistors, with pa_core extracted and the logic
+  co-simulated. Each sample's run.log gives iq_pretrim_ma (code 16 with ROUND low, before
+  the search), iq_ma and trim_code. A missing or garbled sample, or a trim that did not
+  finish, stops the record.
+* measure/trim_histogram.py turns each sample into a die factor and a target offset. The
+  die factor is iq_pretrim_ma over the model's current at code 16 with ROUND low. The offset
+  is iq_ma less the trimmed current that the model's relation gives the same die (the
+  highest code whose current with ROUND low is at or below 20 mA, then ROUND high). It holds
+  what the model does not carry: the comparator offset, the replica-to-core mismatch and any
+  difference between the transistors' DAC and the model's relation. Each is fitted by a
+  normal distribution (mean and sample sigma), and 300 dies are drawn from the two
+  independently with seed 1.
+* model/trim_histogram_tb.sv trims every die in one Icarus run: trim_sar, the model for the
+  core and for the replica's view, and a behavioural comparator that decides with ROUND low
+  1 ns after STROBE against 20 mA plus the die's offset. The current before trim is read
+  under reset.
+
+The model's trim parameters come from the tt record of the model bench
+(build/model/corners from ``make model-corners``, else build/signoff/eskel from the CI run)
+where one exists, and from the model's defaults otherwise. The record prints which. It was
+made here with the defaults (15.5 mA at code 0, 0.30 mA a code), because this checkout
+held no tt record of the model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors, 30 samples
+     - Model, 300 dies
+   * - die factor (mean, sigma)
+     - 0.9851, 0.0618
+     -
+   * - target offset (mean, sigma)
+     - −0.074 mA, 0.342 mA
+     -
+   * - current before trim (mean, sigma)
+     - 20.00 mA, 1.25 mA
+     - 19.87 mA, 1.16 mA
+   * - trimmed current (mean, sigma)
+     - 19.95 mA, 0.311 mA
+     - 19.93 mA, 0.346 mA
+   * - trimmed current, range
+     - 19.30 to 20.67 mA
+     - 18.76 to 20.94 mA
+   * - outside 18.8 to 21.2 mA
+     - 0
+     - 1
+   * - OUT_OF_RANGE
+     - 0
+     - 0
+   * - final codes
+     - 10 to 22
+     - 5 to 29
+
+Every die's code from the logic equals the code of the relation's closed form. The die
+outside the window (18.76 mA) drew an offset of −1.13 mA, 3.1 sigma below the fitted mean.
+The fitted factor and offset are correlated by −0.24 in the samples, which the independent
+draw leaves out.
+
+.. image:: trim_histogram.png
+
+Notes on reading the record:
+
+* The offset is the difference of two quantized currents, the transistors' trim and the
+  model's, and the model run adds its own quantization again. The record therefore errs
+  wide, and its trimmed sigma (0.346 mA) sits above that of the samples it came from
+  (0.311 mA).
+* The default relation steps 0.30 mA a code, while the transistors step 0.40 mA (13.56 to
+  26.06 mA over the codes at tt, see "Trim path"). With the defaults the dies therefore
+  spread over more codes than the transistors would need, and the difference between the two
+  DACs is carried in the offset. A fitted tt record removes both.

@@ -148,6 +148,7 @@ d_cosim code model, Icarus Verilog 13, Python 3.11 and the IHP SG13G2 kit under
 | `make test` | the pytest tests, then `signoff run signoff/pa_core.toml` and `signoff run signoff/eskel.toml`, then prints signoff/pending (what CI runs) |
 | `make layout`, `make extracted` | draws pa_core and merges its extraction (needs the klayout Python module) |
 | `make design-runs` | the design review runs outside CI, recorded in doc/design_notes.rst |
+| `make trim-histogram` | the trim code and current of 300 dies through the model, fitted to 30 transistor mismatch samples at tt (about 7.5 minutes with `MODEL_JOBS=2`), recorded in doc/design_notes.rst |
 
 .ci/run installs the Python packages and runs `make test`. On commit eb2712d it took 1,554 s
 on 8 cores, both configurations included, with every eskel row on the extracted core. On
