@@ -250,7 +250,9 @@ def draw(picture, dies, title):
     code_axes.set_xlim(-0.5, CODES - 0.5)
     code_axes.set_xlabel("final trim code")
     code_axes.set_ylabel("dies")
-    bins = np.arange(14.0, 26.01, 0.2)
+    low = min(14.0, math.floor(min(pretrim + trimmed)))
+    high = max(26.0, math.ceil(max(pretrim + trimmed)))
+    bins = np.arange(low, high + 0.01, 0.2)
     current_axes.hist(pretrim, bins=bins, color="tab:grey", alpha=0.6, label="before trim (code 16)")
     current_axes.hist(trimmed, bins=bins, color="tab:blue", edgecolor="white", linewidth=0.3, label="after trim")
     for limit in WINDOW_MA:
