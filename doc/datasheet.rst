@@ -141,10 +141,10 @@ The RF benches drive each input from a 50 ohm source with a 3.0 GHz sine. RST_N 
 at 1.5 µs, and the drive starts at 5 µs, about 0.3 µs after DONE. The drive is written as
 the source EMF of one side; the other side is in antiphase.
 
-* large_signal holds 0.35 V for 40 ns from the onset, then steps to 0.5, 0.6 and 0.7 V with
-  2 ns edges and holds of 15 to 20 ns. Each level is read on its last ten periods, after the
-  bias has settled under drive. psat is the largest output of these four levels, and drain
-  efficiency and PAE are read at that level. In the CI run the largest
+* large_signal steps the EMF through thirteen levels from 5 mV to 0.7 V with 1 ns edges. The
+  levels hold 10 to 20 ns, the longest where the gain expands, and each is read on its last
+  ten periods, after the bias has settled under drive. psat is the largest output of these
+  levels, and drain efficiency and PAE are read at that level. In the CI run the largest
   output came at 0.7 V at every corner, with 3.77 to 3.86 dBm delivered into the terminations
   and the driver.
 * 0.7 V EMF a side (3.9 dBm available from the two sources) is the largest rated drive. It
@@ -152,23 +152,26 @@ the source EMF of one side; the other side is in antiphase.
   core) and at the three supply crossings of ``make crossings`` (schematic; see Device
   stress and the design notes). At 1.0 V the output rose by only 0.1 dB, and the core lv Vgs
   reached 1.62 V at ss, −40 °C with both rails at their maximum (schematic).
-* compression steps the EMF through thirteen levels from 5 mV to 0.7 V with 1 ns edges, and
-  prints the output 1 dB compression point against the small-signal gain (the row op1db)
-  and against the peak gain. At tt, ss_cold and ff_cold the gain expands by 5.7 to 7.2 dB
-  before it compresses, and the second figure is 1.0 to 1.2 dB lower (the CI run). At ss_hot
-  and ff_hot the sweep compresses by at most 0.94 and 0.47 dB below the small-signal gain,
-  so the bench prints no 1 dB point there; the row op1db is a stretch row and stays on the
-  pending list.
+* The same sweep gives the output 1 dB compression point against the small-signal gain (the
+  row op1db) and against the peak gain. At tt, ss_cold and ff_cold the gain expands by 5.7 to
+  7.2 dB before it compresses, and the second figure is 1.0 to 1.2 dB lower (the CI run). At
+  ss_hot and ff_hot the sweep compresses by at most 0.94 and 0.47 dB below the small-signal
+  gain, so no 1 dB point is printed there, only that largest compression
+  (``compression_max_db``). The row op1db is a stretch row and stays on the pending list.
+* In the CI run named here, the four levels from 0.35 to 0.7 V and the thirteen levels were
+  two benches. The thirteen-level sweep gives psat 0.004 dB under the four-level one at tt
+  (design notes, "One drive sweep").
 
 Device stress
 -------------
 
-large_signal and compression print the peak terminal voltages of the core devices and the
-driver's lv drain under drive. The table gives the peaks over the whole drive sweep of
-large_signal, up to 0.7 V EMF (the CI run, extracted core, package in the bench), and the
-bounds used. At tt, ss_cold and ff_cold compression's peaks are within 2 mV of these for the
-lv devices, the hv Vdb and the driver, and up to 61 mV lower for the hv Vds and Vdg (ff_cold);
-it prints none at ss_hot and ff_hot (see "RF drive and reading"). ``make crossings`` gives the highest lv Vgs,
+large_signal prints the peak terminal voltages of the core devices and the driver's lv drain
+under drive. The table gives the peaks over the whole four-level sweep of the CI run, up to
+0.7 V EMF (extracted core, package in the bench), and the bounds used. That sweep stepped from
+no drive to 0.35 V in 2 ns, and at tt its hv Vds peak came 6 ns after that step. The
+thirteen-level sweep gives peaks within 2 mV of these for the lv devices, the hv Vdb and the
+driver at tt, ss_cold and ff_cold, and up to 61 mV lower for the hv Vds and Vdg (ff_cold; the
+compression bench of the same run). ``make crossings`` gives the highest lv Vgs,
 1.57 V, at ss, −40 °C with both rails at their maximum (design notes, schematic).
 
 .. list-table::
@@ -284,8 +287,10 @@ Eskel carries its own decoupling, in 75 µm MIM units (about 8.44 pF each):
 
 The two tap tuning MIMs meet at one node with 10 ohm to VSS, which damps the tap common mode
 without touching the differential mode. The board must still decouple each rail at its pin.
-Under the top drive the VDD_PA pad swings 0.08 to 0.14 V peak to peak (large_signal,
-``vdd_pa_pad_pp_v``, the CI run).
+Over the four-level drive sweep the VDD_PA pad swings 0.08 to 0.14 V peak to peak
+(large_signal, ``vdd_pa_pad_pp_v``, the CI run). At tt most of it came in the first 2 ns
+after the step from no drive to 0.35 V. The thirteen-level sweep, whose steps are smaller, gives 0.053 V at tt
+and 0.042 V at ss_hot (design notes, "One drive sweep").
 
 The output common mode is stable with the floating 50 ohm load and any passive common-mode
 source at the input (rows stability_mu and common_mode_stability). It is not unconditionally

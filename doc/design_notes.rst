@@ -202,14 +202,15 @@ Benches
   w and ng when none are given. Wire loads on the RF and bias nets are estimated
   capacitors in each cell.
 * d_cosim with Icarus cannot run a second transient in one ngspice session. The
-  compression bench therefore steps its drive inside one transient after DONE, and the
+  large-signal bench therefore steps its drive inside one transient after DONE, and the
   small-signal bench runs two ngspice decks, one for the trim and one for the S-parameters
   with the trimmed code held at the DAC inputs.
 * The first compression record read negative input power, because its ammeter source was
   written against the current direction that the measurement expects.
-* The class-AB gain expands before it compresses (doc/compression.png), so the compression
-  sweep runs to 1 V a side, past the saturation drive. The size of the expansion is given
-  once, under "Settled RF figures".
+* The class-AB gain expands before it compresses (doc/compression.png), so the drive sweep
+  starts at 5 mV, inside the small-signal range, and the 1 dB point is taken against both the
+  small-signal and the peak gain. The size of the expansion is given once, under "Settled RF
+  figures".
 * The comparator trip bench first used a 3 um by 9 um resistor unit, not the one of
   pa_core. It now uses pa_core's 2 um by 5.92 um unit.
 * The small-signal command first named the trim logic image by its absolute path in the
@@ -1201,18 +1202,20 @@ The RF benches now step their drive after DONE and read each level on its last t
   left 63 deg of phase margin in the VG loop at tt, so 1.5 kohm was kept. With the merged
   trim path the VG loop keeps 64.6 to 69.8 deg at tt, ss_cold and ff_hot (``signoff sim
   signoff/eskel.toml bias_loop --corner tt,ff_hot,ss_cold``).
-* large_signal holds 0.35 V of source EMF a side for 40 ns from the onset, then steps to 0.5,
-  0.6 and 0.7 V with 2 ns edges and 15 to 20 ns holds. psat is the largest output of these
-  settled levels, and drain efficiency and PAE are taken at that level. The sweep first ran
-  to 1.0 V; see "Top drive and the lv gate bound" for why it ends at 0.7 V.
-* compression steps through thirteen levels with 1 ns edges, holding 20 ns where the gain
-  expands, because there the gain follows the core bias and the bond wires, which settle
-  over 10 to 15 ns. It prints op1db against the small-signal gain and against the peak gain.
-  The gain expands by 5.8 to 7.3 dB over the five corners before it compresses (compression
-  in the CI run of this revision, ``signoff run signoff/eskel.toml`` from .ci/run), so the
-  two op1db figures differ by 1.1 to 1.5 dB.
+* large_signal first held 0.35 V of source EMF a side for 40 ns from the onset, then stepped
+  to 0.5, 0.6 and 0.7 V with 2 ns edges and 15 to 20 ns holds. psat is the largest output of
+  the settled levels, and drain efficiency and PAE are taken at that level. The sweep first
+  ran to 1.0 V; see "Top drive and the lv gate bound" for why it ends at 0.7 V.
+* A second bench, compression, stepped through thirteen levels with 1 ns edges, holding
+  20 ns where the gain expands, because there the gain follows the core bias and the bond
+  wires, which settle over 10 to 15 ns. It printed op1db against the small-signal gain and
+  against the peak gain. The gain expands by 5.8 to 7.3 dB over the five corners before it
+  compresses (compression in the CI run of this revision, ``signoff run
+  signoff/eskel.toml`` from .ci/run), so the two op1db figures differ by 1.1 to 1.5 dB.
+  large_signal now runs this sweep alone (see "One drive sweep").
 * XSPICE lowers trtol from 7 to 1 for the whole circuit when any code model is present,
-  which doubled the RF steps. Both RF benches set xtrtol back to 7.
+  which doubled the RF steps. Both RF benches set xtrtol back to 7, and large_signal keeps
+  it.
 * ``make window-length`` (tt and ss_hot) is recorded under "Settled window (L1)" above.
 
 Drawn core
@@ -1233,11 +1236,104 @@ layout notes. Two of them bear on the circuit.
 * With that fix every eskel row simulates the extracted core. The README table gives the
   figures of the CI run (.ci/run on commit eb2712d).
 * Unmet: the stretch row op1db has no figure at ss_hot and ff_hot on the extracted core. The
-  compression sweep up to the rated 0.7 V drive compresses by at most 0.944 and 0.467 dB
-  below the small-signal gain there, so the bench finds no 1 dB point; at the other corners
+  drive sweep up to the rated 0.7 V compresses by at most 0.944 and 0.467 dB below the
+  small-signal gain there, so the bench finds no 1 dB point; at the other corners
   it gives 21.37 (tt), 20.50 (ss_cold) and 22.63 dBm (ff_cold). With the schematic before
   the neutralization it found the point at all five corners (19.52 dBm at ss_hot). The
   neutralized core has less small-signal gain at the hot corners (15.98 dB at ss_hot against
   17.82 dB), so its large-signal gain stays within 1 dB of it up to the rated drive. No
   attempt has been made; the drive is not raised past 0.7 V because of the lv gate bound.
   The row stays on the pending list.
+
+One drive sweep
+---------------
+
+large_signal and compression ran the same kind of sweep and gave the same psat within about
+0.01 dB (design review, X15). large_signal now runs compression's sweep alone: thirteen levels from 5 mV to 0.7 V EMF a side, 1 ns edges,
+holds of 10 ns (5 and 10 mV), 15 ns (30 and 60 mV), 20 ns (0.1 to 0.16 V, where the gain
+expands) and 14 ns above, 207 ns after the onset. Its post prints every figure of both
+benches. Where the sweep reaches no 1 dB point it leaves op1db_dbm out and prints
+compression_max_db, the largest compression below the small-signal gain. Every stepped record
+is read by measure/stepped.py, whose ``levels(path)`` gives each level's drive, input and
+output power, both rail powers, the output phase against the input (AM-PM) and its settling.
+
+We ran ``signoff sim signoff/eskel.toml large_signal --corner C`` at tt and ss_hot on the
+extracted core, and the four-level deck of the previous revision beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, four levels
+     - tt, thirteen levels
+     - ss_hot, four levels
+     - ss_hot, thirteen levels
+   * - psat
+     - 21.420 dBm
+     - 21.415 dBm
+     - 19.403 dBm
+     - 19.392 dBm
+   * - drain efficiency, PAE
+     - 40.82%, 36.00%
+     - 40.83%, 36.01%
+     - 35.75%, 31.09%
+     - 35.74%, 31.07%
+   * - op1db, op1db against the peak gain
+     -
+     - 21.37, 20.27 dBm
+     -
+     - none, 18.08 dBm
+   * - small-signal gain, expansion
+     -
+     - 20.01 dB, 7.17 dB
+     -
+     - 16.48 dB, 6.21 dB
+   * - compression_max_db
+     -
+     - 2.42 dB
+     -
+     - 0.944 dB
+   * - settling at psat, largest over the levels
+     - 0.002 dB, 0.008 dB
+     - 0.003 dB, 0.044 dB
+     - 0.003 dB, 0.012 dB
+     - 0.005 dB, 0.029 dB
+   * - core lv Vgs, hv Vds peaks
+     - 1.461, 2.027 V
+     - 1.459, 2.023 V
+     - 1.307, 1.758 V
+     - 1.305, 1.757 V
+   * - VDD_PA pad, peak to peak
+     - 0.112 V
+     - 0.053 V
+     - 0.076 V
+     - 0.042 V
+   * - points
+     - 42,587
+     - 57,716
+     - 30,001
+     - 43,270
+   * - CPU time, ngspice alone
+     - 226 s
+     - 300 s
+     - 179 s
+     - 248 s
+
+* psat moves by 0.004 dB (tt) and 0.011 dB (ss_hot), and the efficiencies by 0.02 points or
+  less. op1db at tt and compression_max_db at ss_hot equal compression's figures in the CI
+  run (21.37 dBm and 0.944 dB).
+* The largest settling is at the expansion levels (0.044 dB at 0.13 V at tt, 0.029 dB at
+  0.16 V at ss_hot), where the output still rises by that much from one ten-period window to
+  the next at the end of the 20 ns hold. It enters gain_peak_db and so the op1db against the
+  peak gain, not psat or the locked op1db.
+* The hv Vds peak at tt and the pad swing are lower because the sweep no longer steps from
+  no drive to 0.35 V in 2 ns. At tt the four-level deck's hv Vds peak came 6 ns after that
+  step and its lowest pad voltage 1.7 ns after it. Every other peak is within 2.4 mV.
+* Over the sweep the output phase against the input moves from −113.9 deg at 5 mV to
+  −76.5 deg at 0.13 V and −121.8 deg at 0.7 V (tt), and from −125.6 to −88.2 and −109.6 deg
+  (ss_hot, at 0.2 V for the middle figure).
+* CPU time: the figures above are ngspice alone on one core for each run, two runs at a time,
+  with other jobs on the machine. compression at tt took 322 s with 57,716 points, the same
+  sweep, so one thirteen-level run costs about what compression did. The two signoff sim
+  runs above took 430 s (tt) and 353 s (ss_hot) of user time each, post included, run side by
+  side.

@@ -131,7 +131,7 @@ come with the model and the trim logic bench.
        each level on its last ten periods, and takes psat as the largest settled output,
        with efficiency and PAE at that drive. 0.7 V is the largest drive that keeps the core
        lv gate within its bound at every supply crossing.
-     - psat, drain_efficiency and pae at every corner; compression prints op1db against
+     - psat, drain_efficiency and pae at every corner; large_signal prints op1db against
        the small-signal and the peak gain; ``make window-length`` at tt and ss_hot, recorded
        in the design notes
    * - L2
@@ -223,7 +223,17 @@ come with the model and the trim logic bench.
    * - L14
      - Only the driver's lv drain was printed among the device peaks.
      - moderate
-     - large_signal and compression print the core's hv Vds, Vdg, lv Vds and Vgs peaks,
-       the tap peak and the driver's lv drain at every corner.
-     - large_signal and compression at every corner, ``make crossings``; the bounds and the
-       hv drain-to-bulk reasoning are in the datasheet
+     - large_signal prints the core's hv Vds, Vdg, lv Vds and Vgs peaks, the tap peak and
+       the driver's lv drain at every corner.
+     - large_signal at every corner, ``make crossings``; the bounds and the hv
+       drain-to-bulk reasoning are in the datasheet
+   * - X15
+     - large_signal and compression simulated the same drive sweep. On the extracted core
+       compression's 0.7 V level gave psat within 0.011 dB of large_signal's at all five
+       corners, and the two benches took about 1,300 s of CPU a CI run.
+     - low
+     - One stepped bench, large_signal, from 5 mV to the rated 0.7 V, prints psat, drain
+       efficiency, PAE, op1db against both gains and the stress peaks. The row op1db reads
+       large_signal.op1db_dbm.
+     - large_signal at every corner in both configurations; the tt and ss_hot runs and their
+       CPU time in the design notes

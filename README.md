@@ -115,8 +115,7 @@ be caught by LVS.
 | Bench | Configuration | What it runs | Main figures |
 |---|---|---|---|
 | benches/trim.sp | sign-off | power-up and trim with the logic in Icarus, pads tied | iq_ma, trim_code, pq_mw, rail currents |
-| benches/large_signal.sp | sign-off | trim, then a stepped drive of 0.35 to 0.7 V EMF, package on every pin | psat_dbm, drain_eff_pct, pae_pct, stress peaks, VDD_PA pad swing |
-| benches/compression.sp | sign-off | trim, then thirteen drive steps from 5 mV to 0.7 V, package | op1db_dbm against small-signal and peak gain |
+| benches/large_signal.sp | sign-off | trim, then thirteen settled drive steps from 5 mV to 0.7 V EMF, package on every pin | psat_dbm, drain_eff_pct, pae_pct, op1db_dbm against small-signal and peak gain, stress peaks, VDD_PA pad swing |
 | benches/bias_loop.sp | sign-off | loop gain of the VG loop by double injection at code 16 | phase margin, unity-gain frequency |
 | measure/transformer.py | sign-off | AC of both autotransformer forms against their closed forms | rin_error_pct, tap resistance, efficiency |
 | measure/bench_small_signal.py | sign-off | trim deck, then S-parameters with the code held, package | gain, K, mu, common-mode reflections |
