@@ -8,12 +8,11 @@ Eskel output power and gain compression at 3.0 GHz after its own trim
 
 * DRIVE SWEEP
 * EMF a side, from t_rf after DONE, through thirteen levels from small signal to the rated
-* drive, and each level is read on its last ten periods. Every step takes 1 ns. The levels of
-* the gain expansion hold 20 ns, because there the gain follows the core bias and the supply
-* and ground bond wires, which settle over 10 to 15 ns after each step. The class-AB gain
-* expands before it compresses, so the last levels are 0.1 to 0.15 V apart around the 1 dB
-* compression input (0.37 to 0.64 V over the corners). The top level of 0.7 V is the largest
-* drive that keeps the core lv gate within its 1.6 V bound at every corner and supply
+* drive, each read on its last ten periods. Every step takes 1 ns. The levels where the
+* class-AB gain expands hold 20 ns, because there the gain follows the core bias and the
+* supply and ground bond wires, which settle over 10 to 15 ns after each step. The last levels
+* are 0.1 to 0.15 V apart around the 1 dB compression input. The top level of 0.7 V is the
+* largest drive that keeps the core lv gate within its 1.6 V bound at every corner and supply
 * crossing: 1.57 V at ss, -40 C with both rails high, where 1.0 V gave 1.62 V for 0.1 dB more
 * output.
 Venv env 0 pwl(0 0 5u 0
