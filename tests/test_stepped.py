@@ -143,6 +143,22 @@ def test_post_of_a_compressing_stage(tmp_path, order):
         assert figures[name] == pytest.approx(value, abs=1e-3), name
 
 
+@pytest.mark.parametrize("early, late", [(-0.05, 0.02), (0.02, -0.05)])
+def test_post_picks_the_largest_settling(tmp_path, early, late):
+    stage(tmp_path, drift_early=early, drift_late=late)
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+
+    # Over a 7.5 ns plateau the settled window is centred 5.83 ns in and the one before 2.5 ns in
+    def settling(start, drift):
+        return 20 * math.log10((start + drift * 5.833 / 7.5) / (start + drift * 2.5 / 7.5))
+    worst = settling(1, early) if abs(early) > abs(late) else settling(1 + early, late)
+    assert figures["settling_max_db"] == pytest.approx(worst, abs=0.003)
+    assert worst < -0.1
+    assert abs(figures["settling_db"]) < 1e-3
+
+
 @pytest.mark.parametrize("asat", [7.0, 1e6])
 def test_post_without_a_1db_point(tmp_path, asat):
     stage(tmp_path, asat=asat)

@@ -2,6 +2,7 @@ Behavioural stage with Rapp compression and a phase step, in the large-signal re
 
 .param vdd=1.2 vdd_pa=1.5
 .param gain=5 asat=2 smooth=2 phase=-60 phase_step=0 phase_from=0.45
+.param drift_early=0 drift_late=0
 .param l1=0.01 l2=0.02 l3=0.05 l4=0.1 l5=0.2 l6=0.3 l7=0.34 l8=0.37 l9=0.45 l10=0.7 l11=1.0
 
 * STEPPED DRIVE
@@ -21,10 +22,13 @@ rterm_n rfin_n 0 50
 
 * STAGE
 * The differential input amplitude is v(env). The output amplitude follows the Rapp form on
-* that amplitude, and its phase steps by phase_step once the drive passes phase_from.
-bout_p rfout_p 0 v = '0.5*gain*v(env)/pwr(1 + pwr(gain*v(env)/asat, 2*smooth), 1/(2*smooth))
+* that amplitude, and its phase steps by phase_step once the drive passes phase_from. The
+* output is scaled by 1 + v(drift), which ramps by drift_early over the third plateau and by
+* drift_late over the ninth, so those two levels settle by known amounts.
+vdrift drift 0 pwl(0 0 17.5n 0 25n {drift_early} 65.5n {drift_early} 73n {drift_early + drift_late})
+bout_p rfout_p 0 v = '0.5*(1 + v(drift))*gain*v(env)/pwr(1 + pwr(gain*v(env)/asat, 2*smooth), 1/(2*smooth))
 + *sin(6.283185307179586*3e9*(time-1n) + (phase + (v(env) > phase_from ? phase_step : 0))*0.017453292519943295)'
-bout_n rfout_n 0 v = '-0.5*gain*v(env)/pwr(1 + pwr(gain*v(env)/asat, 2*smooth), 1/(2*smooth))
+bout_n rfout_n 0 v = '-0.5*(1 + v(drift))*gain*v(env)/pwr(1 + pwr(gain*v(env)/asat, 2*smooth), 1/(2*smooth))
 + *sin(6.283185307179586*3e9*(time-1n) + (phase + (v(env) > phase_from ? phase_step : 0))*0.017453292519943295)'
 rload rfout_p rfout_n 50
 
