@@ -48,8 +48,8 @@ def am_pm(v_in, parameters, phase_per_expansion, phase_per_compression):
 # AM-AM FIT
 # Least squares on the output power in dB over every level of the sweep. The positive
 # parameters are fitted on a log scale, and the bounds keep each one physical.
-LOWER = np.array([0.0, 0.0, np.log(1e-3), np.log(0.5), np.log(0.05), np.log(0.3)])
-UPPER = np.array([40.0, 20.0, np.log(2.0), np.log(8.0), np.log(50.0), np.log(10.0)])
+LOWER = np.array([-40.0, 0.0, np.log(1e-3), np.log(0.5), np.log(1e-3), np.log(0.3)])
+UPPER = np.array([60.0, 20.0, np.log(2.0), np.log(8.0), np.log(50.0), np.log(10.0)])
 
 
 def _unpack(x):

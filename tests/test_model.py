@@ -38,6 +38,14 @@ def test_fit_recovers_known_parameters():
     assert parameters["v_saturation"] == pytest.approx(4.5, rel=0.03)
 
 
+def test_fit_follows_a_stage_with_loss():
+    lossy = dict(KNOWN, gain_ss_db=-18.7, expansion_db=0.5, v_saturation=0.3)
+    pin, pout = known_sweep(lossy)
+    parameters, rms = model_fit.fit_am_am(pin, pout)
+    assert rms < 0.05
+    assert parameters["gain_ss_db"] == pytest.approx(-18.7, abs=0.1)
+
+
 def test_fit_does_not_depend_on_level_order():
     pin, pout = known_sweep()
     forward, _ = model_fit.fit_am_am(pin, pout)
