@@ -119,10 +119,12 @@ be caught by LVS.
 | benches/bias_loop.sp | sign-off | loop gain of the VG loop by double injection at code 16 | phase margin, unity-gain frequency |
 | measure/transformer.py | sign-off | AC of both autotransformer forms against their closed forms | rin_error_pct, tap resistance, efficiency |
 | measure/bench_small_signal.py | sign-off | trim deck, then S-parameters with the code held, package | gain, K, mu, common-mode reflections |
+| measure/model_bench.py | sign-off | large_signal's drive sweep and benches/held_codes.sp, the model fitted to both and run in Icarus at the transistors' 1 dB compression input | p1db_error_db, fitted parameters, gain_ss_db |
 | measure/logic_bench.py | sign-off | trim_sar around the real-number model's code to current, and its reset test, in Icarus | failures, known_misses, unknown_outputs |
+| logic/flow/run_flow.sh | sign-off | the stock OpenROAD flow on trim_sar, then OpenSTA at the slow and the fast Liberty with a 5% derate | setup and hold slack at each corner, derate_pct, route_violations |
+| benches/held_codes.sp | sign-off (in model) and design | every code held 1 us | current per code, largest and smallest step |
 | benches/comparator_trip.sp | design | comparator with R_S and R_REF, trip point from both decisions | trip point, delay, kick |
 | benches/design/core_half.sp | design | one core side with ideal gate drive, VG loop closed | fundamental current, output power, peaks |
-| benches/design/held_codes.sp | design | every code held 1 us | current per code, largest and smallest step |
 | benches/design/replica_ratio.sp | design | code 16 held, replica and copy read | replica ratio, trim target error |
 | build/design/psat_window.sp, window_length.sp | design | large_signal with 2 ps steps, or one drive step held 600 ns (made by design/design.mk) | psat against step size and window length |
 
@@ -138,8 +140,9 @@ power-up order that the trim needs.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command,
 whose last line is its verdict; only SIGNOFF PASS is signed off), ngspice 45 with the
-d_cosim code model, Icarus Verilog 13, Python 3.11 and the IHP SG13G2 kit under
-`$PDK_ROOT`. The Python packages are pinned in requirements.txt.
+d_cosim code model, Icarus Verilog 13, Magic, netgen, KLayout with its Python module, Yosys,
+OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, GNU time, Python 3.11 and the IHP
+SG13G2 kit under `$PDK_ROOT`. The Python packages are pinned in requirements.txt.
 
 | Command | What it does |
 |---|---|
@@ -147,6 +150,9 @@ d_cosim code model, Icarus Verilog 13, Python 3.11 and the IHP SG13G2 kit under
 | `make test` | the pytest tests, then `signoff run signoff/pa_core.toml` and `signoff run signoff/eskel.toml`, then prints signoff/pending (what CI runs) |
 | `make layout`, `make extracted` | draws pa_core and merges its extraction (needs the klayout Python module) |
 | `make design-runs` | the design review runs outside CI, recorded in doc/design_notes.rst |
+| `make flow` | the trim logic through the stock OpenROAD flow into build/flow, with its slacks |
+| `make model-corners` | the model bench at every corner, writing doc/model_parameters.rst |
+| `make model-curves` | the model's AM-AM and AM-PM over 46 dB of input power at tt, drawn into doc/model_curves.png (after `make model-corners`) |
 | `make trim-histogram` | the trim code and current of 300 dies through the model, fitted to 30 transistor mismatch samples at tt (about 7.5 minutes with `MODEL_JOBS=2`), recorded in doc/design_notes.rst |
 
 .ci/run installs the Python packages and runs `make test`. On commit eb2712d it took 1,554 s
