@@ -105,7 +105,12 @@ def figures(directory):
     pout = np.array([level.pout_w for level in levels])
     phase = np.array([level.phase_deg for level in levels])
     codes_log = run_deck(directory, "codes", bench_deck(CODES_BENCH, header, netlist, directory))
-    currents = code_currents(codes_log)
+    return model_figures(directory, pin, pout, phase, code_currents(codes_log))
+
+
+def model_figures(directory, pin, pout, phase, currents):
+    """Fit the model to a drive sweep and the held codes, and compare it at the 1 dB input."""
+    pin, pout, phase = (np.asarray(values, dtype=float) for values in (pin, pout, phase))
 
     # FIT
     parameters, am_am_rms = fit_am_am(pin, pout)
@@ -121,22 +126,24 @@ def figures(directory):
     values = {name: parameters[name] for name in (*AM_AM_NAMES, "phase_per_expansion", "phase_per_compression",
                                                    "iq_code0_ma", "iq_lsb_ma")}
     values.update({"am_am_rms_db": am_am_rms, "am_pm_rms_deg": am_pm_rms, "code_deviation_lsb": deviation,
-                   "levels": len(levels)})
+                   "levels": len(pin)})
 
     # 1 DB COMPRESSION INPUT
-    # Taken from the transistors' sweep between its levels, and the model is run there.
-    try:
-        points = compression_points(pin_dbm, pout_dbm)
-    except ValueError as error:
-        print(f"note: no 1 dB compression point on the transistors ({error})", file=sys.stderr)
-        points = None
+    # Taken from the transistors' sweep between its levels, and the model is run there. A sweep
+    # that never compresses by 1 dB has no such input, and only its compression is printed.
+    points = compression_points(pin_dbm, pout_dbm)
+    values["compression_max_db"] = points["compression_max_db"]
+    reached = "ip1db_dbm" in points
+    if not reached:
+        print(f"note: the transistors compress by at most {points['compression_max_db']:.3f} dB, "
+              "so there is no 1 dB compression input", file=sys.stderr)
     inputs = sweep_inputs + ([float(amplitude(1e-3 * 10 ** (points["ip1db_dbm"] / 10), R_IN_OHM))]
-                             if points else [])
+                             if reached else [])
     outputs, _, iq_model = run_model(directory, parameters, inputs)
     model_dbm = np.array([rf.dbm(out ** 2 / (2 * R_LOAD_OHM)) for out in outputs])
-    values["model_sweep_error_max_db"] = float(np.max(np.abs(model_dbm[:len(levels)] - pout_dbm)))
+    values["model_sweep_error_max_db"] = float(np.max(np.abs(model_dbm[:len(pin)] - pout_dbm)))
     values["iq_code16_round_ma"] = iq_model
-    if points:
+    if reached:
         values.update({"ip1db_dbm": points["ip1db_dbm"], "op1db_dbm": points["op1db_dbm"],
                        "model_op1db_dbm": float(model_dbm[-1]),
                        "p1db_error_db": float(abs(model_dbm[-1] - points["op1db_dbm"]))})
@@ -145,7 +152,7 @@ def figures(directory):
     # The fitted parameters and the sweep they came from, for the datasheet and the model records.
     record = {"parameters": parameters, "figures": values,
               "sweep": {"pin_w": pin.tolist(), "pout_w": pout.tolist(), "phase_deg": phase.tolist()},
-              "code_currents_ma": currents}
+              "code_currents_ma": [float(current) for current in currents]}
     (directory / PARAMETERS_FILE).write_text(json.dumps(record, indent=1) + "\n")
     return values
 

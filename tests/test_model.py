@@ -130,3 +130,23 @@ def test_held_code_output_must_count_and_hold_every_code():
         model_bench.code_currents("\n".join(lines[:-1] + ["bits_wrong = 0"]))
     with pytest.raises(ValueError):
         model_bench.code_currents(good.replace("iq_ma_code7 = 17.1", "iq_ma_code7 = nan?"))
+
+
+def test_model_figures_compare_at_the_1db_input(tmp_path):
+    pin, pout = known_sweep()
+    phase = 10.0 + model_fit.am_pm(np.sqrt(2 * model_fit.R_IN_OHM * pin), KNOWN, 4.7, -4.9)
+    currents = 15.0 + 0.3 * np.arange(32)
+    values = model_bench.model_figures(tmp_path, pin, pout, phase, currents)
+    assert values["gain_ss_db"] == pytest.approx(20.0, abs=0.05)
+    assert values["p1db_error_db"] < 0.05
+    assert values["iq_code16_round_ma"] == pytest.approx(15.0 + 0.3 * 16.5, abs=1e-3)
+    assert (tmp_path / model_bench.PARAMETERS_FILE).is_file()
+
+
+def test_model_figures_without_a_1db_point_print_the_compression(tmp_path):
+    mild = dict(KNOWN, v_saturation=60.0)
+    pin, pout = known_sweep(mild)
+    phase = np.linspace(0.0, 3.0, pin.size)
+    values = model_bench.model_figures(tmp_path, pin, pout, phase, 15.0 + 0.3 * np.arange(32))
+    assert "p1db_error_db" not in values
+    assert 0 <= values["compression_max_db"] < 1.0
