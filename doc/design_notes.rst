@@ -1375,9 +1375,9 @@ We make it in three steps.
 
 The model's trim parameters come from the tt record of the model bench
 (build/model/corners from ``make model-corners``, else build/signoff/eskel from the CI run)
-where one exists, and from the model's defaults otherwise. The record prints which. It was
-made here with the defaults (15.5 mA at code 0, 0.30 mA a code), because this checkout
-held no tt record of the model bench.
+where one exists, and from the model's defaults otherwise. The record prints which. The run
+below used the tt record of ``make model-corners`` on the extracted core (13.540 mA at code 0,
+0.4032 mA a code).
 
 .. list-table::
    :header-rows: 1
@@ -1386,20 +1386,20 @@ held no tt record of the model bench.
      - Transistors, 30 samples
      - Model, 300 dies
    * - die factor (mean, sigma)
-     - 0.9851, 0.0618
+     - 1.0003, 0.0627
      -
    * - target offset (mean, sigma)
-     - −0.074 mA, 0.342 mA
+     - −0.042 mA, 0.366 mA
      -
    * - current before trim (mean, sigma)
      - 20.00 mA, 1.25 mA
      - 19.87 mA, 1.16 mA
    * - trimmed current (mean, sigma)
      - 19.95 mA, 0.311 mA
-     - 19.93 mA, 0.346 mA
+     - 19.96 mA, 0.377 mA
    * - trimmed current, range
      - 19.30 to 20.67 mA
-     - 18.76 to 20.94 mA
+     - 18.71 to 20.94 mA
    * - outside 18.8 to 21.2 mA
      - 0
      - 1
@@ -1408,12 +1408,12 @@ held no tt record of the model bench.
      - 0
    * - final codes
      - 10 to 22
-     - 5 to 29
+     - 8 to 26
 
-Every die's code from the logic equals the code of the relation's closed form. The die
-outside the window (18.76 mA) drew an offset of −1.13 mA, 3.1 sigma below the fitted mean.
-The fitted factor and offset are correlated by −0.24 in the samples, which the independent
-draw leaves out.
+Every die's code from the logic equals the code of the relation's closed form. One die of
+300 ends outside the window, at 18.71 mA. It drew a target offset of −1.17 mA, 3.1 sigma
+below the fitted mean. The fitted factor and offset are correlated by −0.195 in the samples, which the
+independent draw leaves out.
 
 .. image:: trim_histogram.png
 
@@ -1421,12 +1421,11 @@ Notes on reading the record:
 
 * The offset is the difference of two quantized currents, the transistors' trim and the
   model's, and the model run adds its own quantization again. The record therefore errs
-  wide, and its trimmed sigma (0.346 mA) sits above that of the samples it came from
-  (0.311 mA).
-* The default relation steps 0.30 mA a code, while the transistors step 0.40 mA (13.56 to
-  26.06 mA over the codes at tt, see "Trim path"). With the defaults the dies therefore
-  spread over more codes than the transistors would need, and the difference between the two
-  DACs is carried in the offset. A fitted tt record removes both.
+  wide, and its trimmed sigma (0.377 mA) sits above that of the samples it came from
+  (0.311 mA). The one die outside the window is a result of that estimate, not a transistor
+  run, and the locked mismatch row stays the figure that gates.
+* A first run used the model's earlier defaults (0.30 mA a code against the transistors'
+  0.40 mA) and spread the dies over codes 5 to 29. The defaults are now the tt fit.
 
 One drive sweep
 ---------------
