@@ -1289,7 +1289,12 @@ lies more than 0.057 LSB from that line. The run took 397 s of CPU.
   would still rise. The parameters are a fit, not device figures.
 
 ``make model-corners`` runs the model bench at every corner and writes
-doc/model_parameters.rst. ``make model-curves`` draws the model's AM-AM and AM-PM over
+doc/model_parameters.rst. In its run on this revision the model's error at the 1 dB input was
+0.037 dB (tt), 0.001 dB (ss_cold) and 0.010 dB (ff_cold), and the AM-AM fit error 0.046 to
+0.060 dB rms at the five corners. At ss_hot and ff_hot the transistors compress by at most
+0.944 and 0.468 dB up to the rated drive, so there is no 1 dB input and no error figure
+there. The model's fitted small-signal gain runs from 16.50 dB (ss_hot) to 23.29 dB
+(ff_cold). ``make model-curves`` draws the model's AM-AM and AM-PM over
 46 dB of input power at tt with the transistors' levels (doc/model_curves.png), and
 ``make trim-histogram`` trims 300 dies through the model's code-to-current relation.
 

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -67,6 +68,7 @@ def run_model(directory, parameters, inputs):
     missing = set(PARAMETER_NAMES) - set(parameters)
     if missing:
         raise ValueError(f"model parameters missing: {', '.join(sorted(missing))}")
+    directory = Path(directory).resolve()
     source = directory / "model_top.sv"
     image = directory / "model_top.vvp"
     source.write_text(model_top(parameters, inputs))
