@@ -15,6 +15,7 @@ PENDING = ROOT / "signoff" / "pending"
 BEGIN = "<!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->"
 END = "<!-- end of results -->"
 STATUS = {"pass": "met", "fail": "missed"}
+LOGIC_BENCHES = {"logic": "RTL and model in Icarus", "flow": "routed by OpenROAD"}
 
 
 def spec_rows(config=CONFIG):
@@ -36,10 +37,17 @@ def netlists(config=CONFIG):
     drawn = [cell["name"] for cell in text.get("cell", []) if "layout" in cell]
     words = {}
     for bench in text.get("bench", []):
+        if "command" in bench and "cell" not in bench:
+            if bench["name"] not in LOGIC_BENCHES:
+                raise ValueError(f"bench {bench['name']} simulates no cell and has no words")
+            words[bench["name"]] = LOGIC_BENCHES[bench["name"]]
+            continue
         cells = bench.get("cell", library)
         cells = [cells] if isinstance(cells, str) else cells
         extracted = [cell for cell in drawn if cell in cells]
         words[bench["name"]] = f"{', '.join(extracted)} extracted" if extracted else "schematic"
+        if bench["name"] == "model":
+            words["model"] = f"model against {words['model']}"
     return words
 
 

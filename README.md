@@ -28,59 +28,68 @@ IREF -> bias -> trim DAC -> I_B -> VG generator (1/100 lv/hv stack + follower)
 ## Results
 
 The table below is written by `python3 -m doc.results` from the last `signoff run
-signoff/eskel.toml`, the one of .ci/run on commit eb2712d, with pa_core simulated as its merged
+signoff/eskel.toml`, the one of .ci/run on commit 71c0adc, with pa_core simulated as its merged
 extraction (the extracted core; see Layout below) and the other blocks as schematics, with the
 trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
 supply, ground and RF pin of the RF benches. The locked mismatch row draws its 30 fixed-seed
 samples at every corner, and the stretch row iq_pretrim_mismatch prints the current of the same
-samples before trim (code 16) beside it. psat is the largest output of a settled drive
-sweep from 0.35 to 0.7 V of source EMF a side, and drain efficiency and PAE are read at that
-drive.
+samples before trim (code 16) beside it. psat is the largest output of the settled drive
+sweep of large_signal, thirteen levels from 5 mV to 0.7 V of source EMF a side, and drain
+efficiency and PAE are read at that drive. The model rows compare the real-number model,
+fitted in the same run, with the extracted core, and the logic rows come from Icarus and
+from the OpenROAD flow.
 
 <!-- results: written by doc/results.py from build/signoff/eskel of `signoff run signoff/eskel.toml` -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| psat | ≥ 16 dBm | 21.42 | 20.64 | 19.4 | 22.74 | 21.94 | met, pa_core extracted |
+| psat | ≥ 16 dBm | 21.42 | 20.64 | 19.39 | 22.73 | 21.93 | met, pa_core extracted |
 | function_typical | ≥ 16 dBm | 21.42 |  |  |  |  | met, pa_core extracted |
-| drain_efficiency | ≥ 25 % | 40.82 | 41.41 | 35.75 | 42.78 | 39.51 | met, pa_core extracted |
-| pae (stretch) | ≥ 25 % | 36 | 36.72 | 31.09 | 37.89 | 34.55 | stretch, printed only |
+| drain_efficiency | ≥ 25 % | 40.83 | 41.41 | 35.74 | 42.79 | 39.53 | met, pa_core extracted |
+| pae (stretch) | ≥ 25 % | 36.01 | 36.72 | 31.07 | 37.9 | 34.56 | stretch, printed only |
 | op1db (stretch) | ≥ 14 dBm |  |  |  |  |  | stretch, printed only; not measured |
 | gain | ≥ 14 dB | 19.66 | 21.64 | 15.98 | 22.83 | 18.22 | met, pa_core extracted |
 | stability | ≥ 1 | 281.4 | 301.9 | 575.6 | 152.6 | 259.6 | met, pa_core extracted |
 | startup | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, pa_core extracted |
 | iq_trimmed | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.95 | met, pa_core extracted |
-| iq_trimmed_mismatch | 18.8 to 21.2 mA | 19.3 to 20.67 |  |  |  |  | met, pa_core extracted |
+| iq_trimmed_mismatch | 18.8 to 21.2 mA | 19.3 to 20.67 | 19.47 to 20.62 | 19.44 to 20.47 | 19.47 to 20.49 | 19.44 to 20.56 | met, pa_core extracted |
+| iq_pretrim_mismatch (stretch) | 14 to 26 mA | 17.41 to 22.12 | 16.63 to 21.48 | 17.44 to 22.21 | 17.25 to 21.96 | 17.71 to 22.25 | stretch, printed only |
 | quiescent_power | ≤ 90 mW | 71.38 |  |  |  |  | met, pa_core extracted |
 | bias_loop_stability | ≥ 60 deg | 66.6 | 69.2 | 67.33 | 66.06 | 63.62 | met, pa_core extracted |
 | rin_closed_form | ≤ 3 % | 6.92e-08 |  |  |  |  | met, schematic |
-| model_agreement | ≤ 0.5 dB |  |  |  |  |  | pending: the real-number model is not built yet, so there is no model bench |
-| logic_bench | ≤ 0 |  |  |  |  |  | pending: the self-checking trim logic bench around the model is not built yet |
-| logic_reset | ≤ 0 |  |  |  |  |  | pending: the Icarus reset test of the trim logic is not built yet |
-| flow_setup_slow | ≥ 0 ns |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
-| flow_hold_slow | ≥ 0 ns |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
-| flow_setup_fast | ≥ 0 ns |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
-| flow_hold_fast | ≥ 0 ns |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
-| flow_derate | ≥ 5 % |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
-| flow_violations | ≤ 0 |  |  |  |  |  | pending: the OpenROAD flow script for the trim logic is not built yet |
+| model_agreement | ≤ 0.5 dB | 0.03679 |  |  |  |  | met, model against pa_core extracted |
+| logic_bench | ≤ 0 | 0 |  |  |  |  | met, RTL and model in Icarus |
+| logic_reset | ≤ 0 | 0 |  |  |  |  | met, RTL and model in Icarus |
+| flow_setup_slow | ≥ 0 ns | 48.5 |  |  |  |  | met, routed by OpenROAD |
+| flow_hold_slow | ≥ 0 ns | 0.295 |  |  |  |  | met, routed by OpenROAD |
+| flow_setup_fast | ≥ 0 ns | 49.4 |  |  |  |  | met, routed by OpenROAD |
+| flow_hold_fast | ≥ 0 ns | 0.1245 |  |  |  |  | met, routed by OpenROAD |
+| flow_derate | ≥ 5 % | 5 |  |  |  |  | met, routed by OpenROAD |
+| flow_violations | ≤ 0 | 0 |  |  |  |  | met, routed by OpenROAD |
 | startup_vdd_pa_last | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met, pa_core extracted |
 | iq_trimmed_vdd_pa_last | 18.8 to 21.2 mA | 19.78 | 19.92 | 19.77 | 20.1 | 19.95 | met, pa_core extracted |
-| iq_trimmed_mismatch_corners | 18.8 to 21.2 mA |  | 19.47 to 20.62 | 19.44 to 20.47 | 19.47 to 20.49 | 19.44 to 20.56 | met, pa_core extracted |
+| model_gain | ≥ 14 dB | 20.02 |  |  |  |  | met, model against pa_core extracted |
 | stability_mu | ≥ 1 | 1.023 | 1.023 | 1.023 | 1.023 | 1.023 | met, pa_core extracted |
 | common_mode_stability | ≤ 1 | 0.9467 | 0.9476 | 0.9462 | 0.9473 | 0.9461 | met, pa_core extracted |
 
-Verdict of that run: SIGNOFF OPEN.
+Verdict of that run: SIGNOFF PASS.
 <!-- end of results -->
 
-The stretch row op1db has no figure in that run: at ss_hot and ff_hot the compression sweep
-up to the rated 0.7 V drive compresses by at most 0.944 and 0.467 dB below the small-signal
-gain, so signoff records the row as not measured. At the other corners the compression bench
-printed 21.37 (tt), 20.50 (ss_cold) and 22.63 dBm (ff_cold). It stays on the pending list.
+The stretch row op1db has no figure in that run, because at ss_hot and ff_hot the drive sweep
+up to the rated 0.7 V compresses by at most 0.944 and 0.467 dB below the small-signal gain,
+and signoff then records the row as not measured. At the other corners large_signal printed
+21.37 (tt), 20.50 (ss_cold) and 22.63 dBm (ff_cold). Against the peak gain the 1 dB point is
+reached at every corner, from 18.08 dBm (ss_hot) to 21.58 dBm (ff_cold). The row stays on the
+pending list.
 
-The plots in doc/ are drawn by `make plots` (doc/plots.py) from the tt records of the same run:
+The plots in doc/ are drawn by `make plots` (doc/plots.py) from the tt records of the same run,
+and the model's curves by `make model-curves` from the model bench's fit at tt
+(`make model-corners`, run outside CI on the same commit's circuits):
 
 ![Output power and gain against input power](doc/compression.png)
 
 ![Saturated differential output voltage](doc/output_waveform.png)
+
+![Model against the transistors](doc/model_curves.png)
 
 ## Layout
 
@@ -96,8 +105,8 @@ signoff/pa_core.toml` in the same CI run as the table above, on the extracted co
 | DRC, kit's KLayout deck | pass, 0 errors |
 | LVS, Magic and netgen | pass, 188 devices and 19 ports |
 | Extraction | 4,594 MOS fingers merged into 145 devices, 652 capacitors, 15.5 pF of wiring |
-| psat_extracted (at least 16 dBm) | tt 21.42, ss_cold 20.64, ss_hot 19.40, ff_cold 22.74, ff_hot 21.94 dBm |
-| Drain efficiency, extracted core | 40.8, 41.4, 35.8, 42.8, 39.5% |
+| psat_extracted (at least 16 dBm) | tt 21.42, ss_cold 20.64, ss_hot 19.39, ff_cold 22.73, ff_hot 21.93 dBm |
+| Drain efficiency, extracted core | 40.8, 41.4, 35.7, 42.8, 39.5% |
 | Planted fault rref_unit_open | caught by LVS |
 
 Every eskel row in the table above simulates the extracted core. The drawn hv rows couple
@@ -155,18 +164,24 @@ SG13G2 kit under `$PDK_ROOT`. The Python packages are pinned in requirements.txt
 | `make model-curves` | the model's AM-AM and AM-PM over 46 dB of input power at tt, drawn into doc/model_curves.png (after `make model-corners`) |
 | `make trim-histogram` | the trim code and current of 300 dies through the model, fitted to 30 transistor mismatch samples at tt (about 7.5 minutes with `MODEL_JOBS=2`), recorded in doc/design_notes.rst |
 
-.ci/run installs the Python packages and runs `make test`. On commit eb2712d it took 1,554 s
-on 8 cores, both configurations included, with every eskel row on the extracted core. On
-commit 6c621b2, which draws the same geometry, it took 1,522 s and gave the same figures.
+.ci/run installs the Python packages and runs `make test`. On commit 71c0adc, in a fresh clone
+with an empty HOME, it took 1,881 s on 8 cores, both configurations included. Before the
+model, the logic bench and the flow were added and the two large-signal benches became one,
+it took 1,522 s (commit 6c621b2). The added time is mostly the model bench at tt (about 400 s
+of CPU) and its planted fault, which runs it again.
 
-signoff/pa_core.toml gives SIGNOFF PASS. The verdict of signoff/eskel.toml is SIGNOFF OPEN:
-every item that fails is on the pending list, which `make test` prints. Eskel is not signed
-off until the model, the logic bench and the flow are built.
+Both signoff/pa_core.toml and signoff/eskel.toml give SIGNOFF PASS: every locked row is met.
+The specification is not complete, though. signoff/pending, which `make test` prints, lists
+the parts not built yet (the datasheet, the core-band stability and device-stress rows, the
+first-run `make`, the drawn core revision) and the unmet stretch and layout figures.
 
 ## Documents
 
 - doc/datasheet.rst: ports, operating conditions, power-up and trim, RF drive, device stress,
   package and decoupling, IREF pin
 - doc/design_review.rst: the findings of the plan's review and what covers each
-- doc/design_notes.rst: design failures with their causes and fixes, and the design runs
+- doc/design_notes.rst: design failures with their causes and fixes, the design runs, the
+  model, the trim logic and its flow
+- doc/model_parameters.rst: the model's fitted parameters at every corner (written by
+  `make model-corners`)
 - doc/layout_notes.rst: layout of pa_core, extraction and wiring resistance
