@@ -341,6 +341,21 @@ is 0.08 V under VDD_PA_REF at its 1.4 V minimum, so a source on VDD_PA_REF would
 0.08 V of headroom there. The source needs a rail above VDD_PA_REF. The benches use an ideal
 source.
 
+Real-number model
+-----------------
+
+model/eskel_model.sv models the stage at 3.0 GHz for system simulation: input amplitude, trim
+code and ROUND in, output amplitude, gain, output phase and core current out. Its AM-AM form
+is a gain expansion followed by a Rapp limit, its AM-PM follows the expansion and the
+compression in dB, and its core current is a straight line in the code. The parameters below
+are fitted by the model bench to the extracted core's drive sweep and held-code currents at
+each corner (``make model-corners`` on commit 71c0adc's circuits, outside CI). The CI run
+compares the model at tt only, where it is within 0.037 dB of the transistors at the 1 dB
+compression input. At ss_hot and ff_hot the transistors never compress by 1 dB up to the rated
+drive, so there is no comparison point.
+
+.. include:: model_parameters.rst
+
 Blocks and their ports
 ----------------------
 
