@@ -1284,6 +1284,15 @@ lies more than 0.057 LSB from that line. The run took 397 s of CPU.
   37 deg through the expansion and then falls by 45 deg into saturation, which no
   monotonic form follows. Fix: the phase linear in the expansion and the compression in dB,
   6.4 deg rms. The AM-PM is a record only, so no row depends on it.
+* Failure: in the first run of the planted fault driver_tank_in_microhenry the fitted
+  small-signal gain read 0.00 dB, because the fit bounded it from 0 to 40 dB while the
+  faulty stage loses 18.7 dB. The fault was caught, but with a figure that was not the
+  stage's. Fix: the bound is −40 to 60 dB, and a test fits a stage with 18.7 dB of loss. The
+  CI run on commit 71c0adc then gave −18.77 dB under the fault.
+* Failure: at ss_hot and ff_hot the first ``make model-corners`` run stopped with no record,
+  because the bench read the 1 dB input that the sweep never reaches there. Fix: the bench
+  prints compression_max_db and the fitted parameters and leaves the comparison out, and a
+  test runs the comparison on a sweep with no 1 dB point.
 * The expansion term's fitted limit (16.1 dB) lies far above the 7.2 dB of expansion that
   the transistors show, because compression already bends the curve where the expansion
   would still rise. The parameters are a fit, not device figures.
