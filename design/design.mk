@@ -10,7 +10,7 @@ SUPPLY_ENDS := tt_low,tt_high,ss_cold_high,ss_hot_high,ff_cold_low,ff_hot_low
 COMPARATOR_CM := 0.95,1.25
 IREF_STEPS := 100e-6,100.485e-6,100.97e-6,101.455e-6,101.94e-6
 DESIGN_TARGETS := core-half held-codes held-codes-mismatch replica-ratio iref-step psat-tmax late-pa comparator-trip crossings \
-    window-length
+    window-length coil-q
 
 comma := ,
 
@@ -89,3 +89,22 @@ crossings: logic
 
 window-length: logic build/design/window_length.sp
 	$(call design_record,$@,window_length --corner tt$(comma)ss_hot)
+
+# LOSSIER COIL
+# The whole circuit at ss_hot with the autotransformer's Q at 5 and 3 in a copy of circuits/,
+# against the specification's Q of 10 in the sign-off run.
+COIL_Q := 5 3
+
+build/design/coil_q%/autotransformer2.sp: circuits/autotransformer2.sp $(wildcard circuits/*.sp)
+	@mkdir -p $(@D)
+	cp circuits/*.sp $(@D)
+	grep -q '^+ q=10 ' $<
+	sed 's/^+ q=10 /+ q=$* /' $< > $@
+
+coil-q: $(foreach q,$(COIL_Q),coil-q$(q))
+
+coil-q%: logic extracted build/design/coil_q%/autotransformer2.sp
+	signoff sim design/coil.toml large_signal -D circuits=build/design/coil_q$* --samples 0 \
+	    --out build/design/$@ > build/design/$@.part 2>&1 || { cat build/design/$@.part; exit 1; }
+	@mv build/design/$@.part build/design/$@.txt
+	@echo "Q $*:"; cat build/design/$@/spec/large_signal/ss_hot/post.log

@@ -21,6 +21,8 @@ def figures(directory):
         "pae_pct": 100.0 * rf.power_added_efficiency(top.pout_w, top.pin_w, top.p_pa_w + top.p_vdd_w),
         "pin_dbm": rf.dbm(top.pin_w),
         "drive_v": top.drive_v,
+        "vdd_pa_psat_ma": 1e3 * top.i_pa_a,
+        "vdd_psat_ma": 1e3 * top.i_vdd_a,
         "settling_db": top.settling_db,
         "settling_max_db": max((level.settling_db for level in levels), key=abs),
         "levels": len(levels),

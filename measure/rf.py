@@ -78,6 +78,12 @@ def supply_power(time, voltage, current, frequency, periods):
     return float(-np.mean(volts * amperes))
 
 
+def supply_current(time, current, frequency, periods):
+    """Average current that a supply delivers, turned positive as in supply_power."""
+    _, amperes = _resample(time, current, frequency, periods, "supply current")
+    return float(-np.mean(amperes))
+
+
 def input_power(time, v_p, i_p, v_n, i_n, frequency, periods):
     """Fundamental power into both input pins, from the source currents."""
     total = 0.0

@@ -32,6 +32,8 @@ class Level(NamedTuple):
     p_vdd_w: float                      # VDD DC power
     phase_deg: float                    # differential output against differential input
     settling_db: float                  # output change from the window before
+    i_pa_a: float                       # VDD_PA DC current
+    i_vdd_a: float                      # VDD DC current
 
 
 def read(path, extra=()):
@@ -48,19 +50,21 @@ def _window(columns, end):
                          FREQUENCY, PERIODS)
     p_pa = rf.supply_power(time, wave["vdd_pa"], wave["supply_pa"], FREQUENCY, PERIODS)
     p_vdd = rf.supply_power(time, wave["vdd"], wave["supply"], FREQUENCY, PERIODS)
+    i_pa = rf.supply_current(time, wave["supply_pa"], FREQUENCY, PERIODS)
+    i_vdd = rf.supply_current(time, wave["supply"], FREQUENCY, PERIODS)
     output = rf.phasor(time, wave["out_p"] - wave["out_n"], FREQUENCY, PERIODS)
     drive = rf.phasor(time, wave["in_p"] - wave["in_n"], FREQUENCY, PERIODS)
     if output == 0 or drive == 0:
         raise ValueError(f"no fundamental at the input or output in the window ending at {end:.6g} s")
     phase = math.degrees(np.angle(output / drive))
-    return pin, pout, p_pa, p_vdd, phase, float(wave["envelope"][-1])
+    return pin, pout, p_pa, p_vdd, phase, float(wave["envelope"][-1]), i_pa, i_vdd
 
 
 def window(columns, end):
     """Level figures on the PERIODS periods that end at time end."""
-    pin, pout, p_pa, p_vdd, phase, drive = _window(columns, end)
+    pin, pout, p_pa, p_vdd, phase, drive, i_pa, i_vdd = _window(columns, end)
     before = _window(columns, end - PERIODS / FREQUENCY)[1]
-    return Level(drive, pin, pout, p_pa, p_vdd, phase, rf.dbm(pout) - rf.dbm(before))
+    return Level(drive, pin, pout, p_pa, p_vdd, phase, rf.dbm(pout) - rf.dbm(before), i_pa, i_vdd)
 
 
 def levels_of(columns):

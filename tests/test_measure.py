@@ -133,6 +133,16 @@ def test_supply_power_sign_and_ripple():
     assert rf.supply_power(time, volts, -amperes, FREQUENCY, 10) == pytest.approx(-0.0305, rel=1e-3)
 
 
+def test_supply_current_sign_and_ripple():
+    time = uneven_time(12)
+    carrier = np.cos(2 * np.pi * FREQUENCY * time)
+    amperes = -(0.02 + 0.01 * carrier)
+    assert rf.supply_current(time, amperes, FREQUENCY, 10) == pytest.approx(0.02, rel=1e-3)
+    assert rf.supply_current(time, -amperes, FREQUENCY, 10) == pytest.approx(-0.02, rel=1e-3)
+    with pytest.raises(ValueError):
+        rf.supply_current(time, amperes[:-1], FREQUENCY, 10)
+
+
 def test_input_power_from_source_current():
     time = uneven_time(12)
     carrier = np.cos(2 * np.pi * FREQUENCY * time)
