@@ -67,6 +67,22 @@ def tuned_tap(segments, load, lm, k, q, cc, kp=0.0, omega=OMEGA):
     return -admittance.imag / omega, 1 / admittance.real, efficiency
 
 
+def maximum_available_gain(y11, y12, y22):
+    """Gain of a reciprocal 2-port with both ports conjugate-matched, from its Y-parameters."""
+    if y12 == 0:
+        raise TransformerError("Y12 is zero, the ports are not coupled")
+    stability = (2 * y11.real * y22.real - (y12 * y12).real) / abs(y12 * y12)
+    if not stability >= 1:
+        raise TransformerError(f"stability factor {stability:g} is below 1, no conjugate match")
+    return stability - math.sqrt(stability * stability - 1)
+
+
+def minimum_insertion_loss_db(segments, lm, k, q, cc, kp=0.0, omega=OMEGA):
+    """Loss of one autotransformer half between conjugate-matched terminations."""
+    y11, y12, y22 = _node_admittances(segments, LOAD, lm, k, q, cc, kp, omega)
+    return -10 * math.log10(maximum_available_gain(y11, y12, y22 - 1 / LOAD))
+
+
 def _node_admittances(segments, load, lm, k, q, cc, kp, omega):
     if segments not in (1, 2):
         raise TransformerError(f"{segments} primary segments, expected 1 or 2")
@@ -282,6 +298,11 @@ def run(folder):
     print(f"rin_tuned_25ohm_ohm = {tuned:.4f}")
     print(f"efficiency_25ohm = {efficiency:.4f}")
     print(f"efficiency_25ohm_simulated = {abs(out) ** 2 / HALF_LOAD / tap.real:.4f}")
+
+    # loss against the reference paper's measured coils
+    print(f"loss_25ohm_db = {-10 * math.log10(efficiency):.4f}")
+    print(f"loss_min_one_segment_db = {minimum_insertion_loss_db(1, **parameters['autotransformer1']):.4f}")
+    print(f"loss_min_two_segment_db = {minimum_insertion_loss_db(2, **two):.4f}")
 
 
 def main():

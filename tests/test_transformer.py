@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import transformer  # noqa: E402
 from measure.transformer import (OMEGA, TransformerError, input_impedance, input_resistance,  # noqa: E402
-                                 largest_gap_pct, parse_wrdata, published_one_segment, published_two_segment,
+                                 largest_gap_pct, maximum_available_gain, minimum_insertion_loss_db,
+                                 parse_wrdata, published_one_segment, published_two_segment,
                                  spice_number, subcircuit_defaults, tuned_tap)
 
 CASES = ROOT / "tests" / "cases"
@@ -121,6 +122,35 @@ def test_tuned_tap_by_hand():
 
 def test_lossless_network_delivers_everything():
     assert tuned_tap(2, 25, LM, K, math.inf, 140e-15, 0.5)[2] == pytest.approx(1.0, abs=1e-12)
+
+
+# MINIMUM LOSS
+
+def tee_admittances(series, shunt):
+    z11 = series + shunt
+    determinant = z11 * z11 - shunt * shunt
+    return z11 / determinant, -shunt / determinant, z11 / determinant
+
+
+def test_matched_attenuator_loss():
+    # 50 ohm tees for a voltage ratio of 2 and of sqrt(2)
+    for ratio in (2.0, math.sqrt(2.0)):
+        arm, shunt = 50 * (ratio - 1) / (ratio + 1), 100 * ratio / (ratio * ratio - 1)
+        gain = maximum_available_gain(*(complex(value) for value in tee_admittances(arm, shunt)))
+        assert gain == pytest.approx(1 / ratio ** 2, rel=1e-9)
+
+
+def test_minimum_loss_falls_with_q_and_vanishes_lossless():
+    losses = [minimum_insertion_loss_db(2, LM, K, q, 140e-15, 0.5) for q in (3, 5, 10)]
+    assert losses[0] > losses[1] > losses[2] > 0
+    assert minimum_insertion_loss_db(2, LM, K, 1e9, 140e-15, 0.5) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_gain_of_uncoupled_or_active_network_raises():
+    with pytest.raises(TransformerError):
+        maximum_available_gain(0.02 + 0j, 0j, 0.02 + 0j)
+    with pytest.raises(TransformerError):
+        maximum_available_gain(-0.02 + 0j, -0.01 + 0j, 0.02 + 0j)
 
 
 @pytest.mark.parametrize("arguments", [(3, 50, LM, K, 10, 0.0), (1, 0, LM, K, 10, 0.0), (1, 50, LM, 1.0, 10, 0.0), (1, 50, LM, K, 0, 0.0)])
