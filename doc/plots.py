@@ -1,4 +1,5 @@
-"""Draws the datasheet plots from the records of a signoff run at tt."""
+"""Draws the datasheet plots from the records of a signoff run of eskel."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -8,55 +9,146 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from measure import rf, stepped
-from measure.compression import compression_points
-from measure.waveform import read_wrdata
+from doc.run_records import CORNERS, ROOT, RUN, RecordError, Run
+from measure import rf, sparam, stepped
 
-RUNS = Path("build/signoff/eskel/spec")
-OUT = Path("doc")
-WINDOW = 2e-9                                   # last six periods of the saturated record
+OUT = ROOT / "doc"
+SIZE = (5.2, 3.6)
+WIDE = (9.0, 3.6)
+DPI = 90
+TRIM_WINDOW_MA = (18.8, 21.2)
+CODES = 32
 
 
-def compression(record, target):
-    levels = stepped.levels(record)
-    pin = np.array([rf.dbm(level.pin_w) for level in levels])
-    pout = np.array([rf.dbm(level.pout_w) for level in levels])
-    points = compression_points(pin, pout)
+def title(axes, run, bench, what, corners=CORNERS):
+    where = ", ".join(corners) if len(corners) < len(CORNERS) else "five corners"
+    axes.set_title(f"{what}, {where}\n{run.netlist_words(bench)}, commit {run.commit()}", fontsize=8)
 
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    axes.plot(pin, pout, "o-", label="output power")
-    axes.plot(pin, pout - pin, "s--", label="gain")
-    if "op1db_dbm" in points:
-        axes.axhline(points["op1db_dbm"], color="grey", linewidth=0.8, label="output 1 dB compression")
-    axes.set_xlabel("input power (dBm)")
-    axes.set_ylabel("dBm, dB")
-    axes.set_title("Eskel at 3.0 GHz, tt, extracted core")
-    axes.grid(True, linewidth=0.4)
-    axes.legend()
+
+def finish(figure, target):
     figure.tight_layout()
-    figure.savefig(target)
+    figure.savefig(target, dpi=DPI)
+    plt.close(figure)
 
 
-def waveform(record, target):
-    columns = read_wrdata(record, ["v(rfout_p)", "v(rfout_n)"])
-    time = columns["time"]
-    keep = time >= time[-1] - WINDOW
-    differential = columns["v(rfout_p)"][keep] - columns["v(rfout_n)"][keep]
+# DRIVE SWEEP
 
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    axes.plot(1e9 * (time[keep] - time[keep][0]), differential)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("RFOUT_P - RFOUT_N (V)")
-    axes.set_title("Saturated output into 50 ohm, tt, extracted core")
+def large_signal(run, target):
+    figure, (power, efficiency) = plt.subplots(1, 2, figsize=WIDE)
+    for corner in CORNERS:
+        levels = stepped.levels(run.corner_folder("large_signal", corner) / stepped.FILE)
+        pin = np.array([rf.dbm(level.pin_w) for level in levels])
+        pout = np.array([rf.dbm(level.pout_w) for level in levels])
+        drain = [100 * rf.drain_efficiency(level.pout_w, level.p_pa_w) for level in levels]
+        added = [100 * rf.power_added_efficiency(level.pout_w, level.pin_w, level.p_pa_w + level.p_vdd_w)
+                 for level in levels]
+        line, = power.plot(pin, pout, "o-", markersize=3, label=f"{corner} output")
+        power.plot(pin, pout - pin, "--", color=line.get_color(), linewidth=0.9)
+        efficiency.plot(pin, drain, "o-", markersize=3, color=line.get_color(), label=corner)
+        efficiency.plot(pin, added, "--", color=line.get_color(), linewidth=0.9)
+    power.set_xlabel("input power delivered (dBm)")
+    power.set_ylabel("output power (dBm), solid; gain (dB), dashed")
+    efficiency.set_xlabel("input power delivered (dBm)")
+    efficiency.set_ylabel("drain efficiency, solid; PAE, dashed (%)")
+    for axes in (power, efficiency):
+        axes.grid(True, linewidth=0.4)
+    efficiency.legend(fontsize=7)
+    title(power, run, "large_signal", "Output power and gain at 3.0 GHz")
+    title(efficiency, run, "large_signal", "Efficiency at 3.0 GHz")
+    finish(figure, target)
+
+
+# S-PARAMETERS
+
+def small_signal(run, target):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        two_port = sparam.differential_mode(
+            sparam.read_network(run.corner_folder("small_signal", corner) / "small_signal.txt"))
+        frequency = two_port.f / 1e9
+        line, = axes.plot(frequency, 20 * np.log10(np.abs(two_port.s[:, 1, 0])), label=f"{corner} S21")
+        axes.plot(frequency, 20 * np.log10(np.abs(two_port.s[:, 0, 0])), "--", color=line.get_color(),
+                  linewidth=0.9)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("Sdd21, solid; Sdd11, dashed (dB)")
+    axes.set_xlim(0.5, 6.0)
+    axes.set_ylim(-40, 30)
     axes.grid(True, linewidth=0.4)
-    figure.tight_layout()
-    figure.savefig(target)
+    axes.legend(fontsize=7)
+    title(axes, run, "small_signal", "Differential S-parameters, package included")
+    finish(figure, target)
 
 
-def main():
-    record = RUNS / "large_signal/tt" / stepped.FILE
-    compression(record, OUT / "compression.png")
-    waveform(record, OUT / "output_waveform.png")
+# TRIM
+
+def trim_codes(run, target):
+    printed = run.printed("model", "tt", ("codes.log",))
+    missing = [code for code in range(CODES) if f"iq_ma_code{code}" not in printed]
+    if missing:
+        raise RecordError(f"the model bench printed no held current at codes {missing}")
+    for name in ("iq_code0_ma", "iq_lsb_ma"):
+        run.figure("model", "tt", name)
+    current = [printed[f"iq_ma_code{code}"] for code in range(CODES)]
+    fitted = run.printed("model", "tt")
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    codes = np.arange(CODES)
+    axes.plot(codes, current, "o", markersize=4, label="held code, ROUND low")
+    axes.plot(codes, fitted["iq_code0_ma"] + fitted["iq_lsb_ma"] * codes, linewidth=0.9, label="model line")
+    for bound in TRIM_WINDOW_MA:
+        axes.axhline(bound, color="grey", linewidth=0.8)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("core quiescent current (mA)")
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=7)
+    title(axes, run, "model", "Core current against the held code", ("tt",))
+    finish(figure, target)
+
+
+def mismatch(run, target):
+    trimmed = run.row_values("iq_trimmed_mismatch")
+    untrimmed = run.row_values("iq_pretrim_mismatch")
+    figure, axes = plt.subplots(figsize=SIZE)
+    for position, corner in enumerate(CORNERS):
+        if corner not in trimmed or corner not in untrimmed:
+            raise RecordError(f"the mismatch rows have no samples at {corner}")
+        spread = np.linspace(-0.15, 0.15, len(untrimmed[corner]))
+        axes.plot(position + spread, untrimmed[corner], "x", color="tab:red", markersize=4,
+                  label="before trim, code 16" if position == 0 else None)
+        spread = np.linspace(-0.15, 0.15, len(trimmed[corner]))
+        axes.plot(position + spread, trimmed[corner], "o", color="tab:blue", markersize=3,
+                  label="after trim" if position == 0 else None)
+    for bound in TRIM_WINDOW_MA:
+        axes.axhline(bound, color="grey", linewidth=0.8)
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylabel("core quiescent current (mA)")
+    axes.grid(True, axis="y", linewidth=0.4)
+    axes.legend(fontsize=7)
+    title(axes, run, "trim", "Mismatch samples, trim logic co-simulated")
+    finish(figure, target)
+
+
+PLOTS = {
+    "large_signal.png": large_signal,
+    "small_signal.png": small_signal,
+    "trim_codes.png": trim_codes,
+    "trim_mismatch.png": mismatch,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default=RUN, type=Path, help="eskel run folder")
+    parser.add_argument("-o", "--output", default=OUT, type=Path, help="folder for the PNGs")
+    arguments = parser.parse_args(argv)
+    try:
+        run = Run(arguments.run)
+        for name, draw in PLOTS.items():
+            draw(run, arguments.output / name)
+            print(f"plots: wrote {arguments.output / name}")
+    except (RecordError, OSError, ValueError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
