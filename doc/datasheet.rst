@@ -1,13 +1,62 @@
 Eskel datasheet
 ===============
 
-Eskel is a 3 GHz class-AB power amplifier stage for a transceiver on IHP SG13G2. It
-delivers at least 16 dBm into 50 ohm differential through a two-segment step-up
-autotransformer and trims its core quiescent current to 20 mA at power-up. The measured
-figures, each with the run that made it, are in the results table of the README. pa_core is
-drawn, and every figure there is from its merged extraction (the extracted core), with the
-other blocks as schematics. Below, "the CI run" is the ``signoff run signoff/eskel.toml`` that
-.ci/run made on commit eb2712d, on the extracted core.
+Eskel is a 3 GHz class-AB power amplifier stage for a transceiver on IHP SG13G2. A
+differential common-source driver on the 1.2 V rail drives a differential cascode core
+(sg13_lv under sg13_hv) on the 1.5 V rail, and the core's drains feed both primary segments
+of a two-segment step-up autotransformer in parallel. The stage delivers at least 16 dBm
+into 50 Ω differential at every corner. At power-up it trims its core quiescent current to
+20 mA against a 100 µA reference current, with a 5-bit successive-approximation search
+that a production tester can override.
+
+pa_core (the core, its replica, the VG generator and the trim block) is drawn and extracted.
+Every transistor figure below comes from the whole circuit with pa_core as its merged
+extraction and the other blocks as schematics, each tagged in its table. Model figures are
+tagged model.
+
+Summary
+-------
+
+.. include:: datasheet_tables.rst
+
+Notes on the table:
+
+* psat is the largest output of the settled drive sweep of large_signal, thirteen levels from
+  5 mV to 0.7 V of source EMF a side, and the efficiencies are read at that level.
+* The gain expands by 6 to 7 dB before it compresses, so the 1 dB point is given against the
+  small-signal gain (the stretch row op1db) and against the peak gain. At ss_hot and ff_hot
+  the sweep up to the rated drive never compresses by 1 dB below the small-signal gain, and the
+  table gives its largest compression instead. The stretch row stays on the pending list.
+* The small-signal gain peaks above the carrier on the extracted core, so the gain at 3.1 GHz
+  is above the gain at 3.0 GHz. Centring the tuning is the next revision of the drawn core.
+* K is large at every frequency because the cascodes isolate, and |Δ| is given beside it.
+  The core's own margin is μ from 2.5 to 3.5 GHz, held to at least 1.1 by an own row. μ over
+  0.5 to 12 GHz is set by the bond wires at 12 GHz.
+* The mismatch cells are the 30 fixed-seed samples of the trim path at each corner, after
+  trim and, for the same samples, at code 16 before trim.
+* The LSB comes from the model bench, which runs at tt in CI. Its value at every corner is in
+  the model's parameter table below.
+* Quiescent currents are read after DONE with no drive. VDD carries the driver, the
+  comparator, the bias, the DAC buffers and the trim logic. VDD_PA_REF carries the replica, the
+  VG generator, the DAC mirror, R_S, R_REF and the cascode bias.
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` (doc/plots.py) from the records of the same run as the
+summary table. Each title names the netlists simulated and the commit.
+
+.. image:: large_signal.png
+
+.. image:: small_signal.png
+
+.. image:: trim_codes.png
+
+.. image:: trim_mismatch.png
+
+The layout picture is drawn from the GDS by ``make layout-png``:
+
+.. image:: pa_core_layout.png
 
 Operating conditions
 --------------------
@@ -39,10 +88,109 @@ Operating conditions
      - −40 °C
      -
      - 85 °C
-   * - Frequency
+   * - Carrier frequency
      -
      - 3.0 GHz
      -
+   * - RF source EMF a side, 50 Ω source
+     -
+     -
+     - 0.7 V (3.9 dBm available)
+   * - Load, floating between RFOUT_P and RFOUT_N
+     -
+     - 50 Ω
+     -
+
+Corners
+-------
+
+Every row of the specification is simulated at these five corners. The kit's resistor,
+capacitor and bipolar corners follow the MOS corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistor and capacitor
+     - VDD
+     - VDD_PA
+     - Temperature
+   * - tt
+     - typical
+     - typical
+     - 1.2 V
+     - 1.5 V
+     - 27 °C
+   * - ss_cold
+     - slow
+     - worst case
+     - 1.08 V
+     - 1.4 V
+     - −40 °C
+   * - ss_hot
+     - slow
+     - worst case
+     - 1.08 V
+     - 1.4 V
+     - 85 °C
+   * - ff_cold
+     - fast
+     - best case
+     - 1.32 V
+     - 1.6 V
+     - −40 °C
+   * - ff_hot
+     - fast
+     - best case
+     - 1.32 V
+     - 1.6 V
+     - 85 °C
+
+Absolute maximum ratings
+------------------------
+
+No run has been made beyond the operating conditions. The ratings are therefore the device
+bounds that the stress rows judge, with the supplies and drive at which those rows are met.
+large_signal prints the peak of each terminal pair over the whole drive sweep, on both sides,
+and the summary table gives them at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Voltage
+     - Bound
+     - Source of the bound
+   * - core lv Vgs and Vgd
+     - 1.6 V
+     - the kit's lv model card, VGS_MAX and VGD_MAX
+   * - core lv Vds, driver lv Vds
+     - 1.8 V
+     - 90% of the lv BVDSS of at least 2.0 V in the kit's process specification
+   * - core hv Vds and Vdg
+     - 3.0 V
+     - the kit's hv model card, VDS_MAX and VGD_MAX
+   * - core hv Vdb
+     - 5.3 V
+     - the hv BVDSS of at least 5.3 V in the kit's process specification
+   * - VDD, VDD_PA, VDD_PA_REF
+     - the operating maximum
+     - rows met there
+   * - RF source EMF a side
+     - 0.7 V
+     - rows met there
+
+The lv model card also gives VDS_MAX 1.6 V. The lv drain peaks stay under 1 V, within both
+bounds. The hv card gives VDB_MAX 1.6 V beside VDS_MAX 3.0 V. An hv device with its source on
+the bulk would break that 1.6 V at its own VDS_MAX, so the card's VDB_MAX is not the bound
+of the hv drain junction, which the process specification bounds by its breakdown. The
+cascode's drain sits on the tap and its bulk on VSS, so its Vdb is the tap voltage. The
+hot-carrier stress of the device follows Vds.
+
+The kit's model libraries have a switch, SWSOA, that makes the models report a passed bound.
+It stays at its default, off, in every bench. The tightest margin is the core lv Vgs at
+ff_cold, which rests on the neutralization MIMs. Before they were drawn, the extracted core
+reached an lv Vgd of 1.62 V at ff_cold.
 
 Ports of eskel
 --------------
@@ -55,10 +203,10 @@ Ports of eskel
      - Function
    * - RFIN_P, RFIN_N
      - input
-     - RF input, terminated on chip by 50 ohm rppd to VSS per side (100 ohm differential)
+     - RF input, terminated on chip by 50 Ω rppd to VSS per side (100 Ω differential)
    * - RFOUT_P, RFOUT_N
      - output
-     - RF output into a 50 ohm differential load
+     - RF output into a 50 Ω differential load
    * - VDD
      - supply
      - 1.2 V rail
@@ -86,6 +234,14 @@ Ports of eskel
      - high when V_SENSE is below V_REF, that is when the replica current is above its
        target
 
+RFOUT DC level
+~~~~~~~~~~~~~~
+
+Each output is the end of an autotransformer secondary whose other end is the centre tap on
+VDD_PA. The outputs therefore sit at VDD_PA, and the load in every bench floats between them.
+A load with a DC path to ground must be coupled through a DC block, because otherwise it draws
+its current from VDD_PA through the coil.
+
 Ports of the trim logic
 -----------------------
 
@@ -100,9 +256,7 @@ Ports of the trim logic
      - 10 MHz clock
    * - RST_N
      - input
-     - reset, asserted low. RST_N must stay low until VDD, VDD_PA, VDD_PA_REF and IREF
-       have settled. The benches release it 0.5 µs to 1 µs after the last rail reaches
-       its level.
+     - reset, asserted low
    * - DECISION
      - input
      - from eskel
@@ -131,6 +285,14 @@ VSS, in that order.
 Power-up and trim
 -----------------
 
+The rails and the reference must settle before the search starts:
+
+1. VDD and IREF rise.
+2. VDD_PA and VDD_PA_REF rise, in either order with each other.
+3. RST_N is released once every rail has settled. The benches release it 0.5 µs to 1 µs
+   after the last rail reaches its level, and the own rows startup_vdd_pa_last and
+   iq_trimmed_vdd_pa_last run the trim with VDD_PA and VDD_PA_REF rising last.
+
 While RST_N is low the code is 16, and DONE, ROUND and OUT_OF_RANGE are low. After its
 release the trim logic searches the code from the MSB. Each bit is set, the bias settles
 for four clock cycles, STROBE is high for one cycle and DECISION is sampled a cycle later.
@@ -146,7 +308,7 @@ as well. OUT_OF_RANGE is cleared by reset, by the override and by every new sear
 The comparator reads the replica and the reference copy, which both run from VDD_PA_REF. A
 trim that runs while VDD_PA_REF is still down sees no input, ends at code 0 or 31, and
 still raises DONE, with OUT_OF_RANGE. This is why RST_N must be held until every rail has
-settled. The design notes record the run that shows it.
+settled.
 
 Tester override
 ---------------
@@ -169,138 +331,28 @@ edge after OVERRIDE_EN falls (3.3 µs). DONE stays low from the edge on which th
 takes effect until that search ends. RST_N takes precedence over the override at any
 time.
 
-RF drive and reading
---------------------
+RF drive
+--------
 
-The RF benches drive each input from a 50 ohm source with a 3.0 GHz sine. RST_N is released
-at 1.5 µs, and the drive starts at 5 µs, about 0.3 µs after DONE. The drive is written as
-the source EMF of one side; the other side is in antiphase.
+The RF benches drive each input from a 50 Ω source with a 3.0 GHz sine. RST_N is released at
+1.5 µs and the drive starts at 5 µs, about 0.3 µs after DONE. The drive is written as the
+source EMF of one side, with the other side in antiphase. large_signal steps the EMF through
+thirteen levels from 5 mV to 0.7 V with 1 ns edges. The levels hold 10 to 20 ns, longest
+where the gain expands, and each is read on its last ten periods.
 
-* large_signal steps the EMF through thirteen levels from 5 mV to 0.7 V with 1 ns edges. The
-  levels hold 10 to 20 ns, the longest where the gain expands, and each is read on its last
-  ten periods, after the bias has settled under drive. psat is the largest output of these
-  levels, and drain efficiency and PAE are read at that level. In the CI run the largest
-  output came at 0.7 V at every corner, with 3.77 to 3.86 dBm delivered into the terminations
-  and the driver.
-* 0.7 V EMF a side (3.9 dBm available from the two sources) is the largest rated drive. It
-  keeps the core lv gate within its 1.6 V bound at the five corners (the CI run, extracted
-  core) and at the three supply crossings of ``make crossings`` (schematic; see Device
-  stress and the design notes). At 1.0 V the output rose by only 0.1 dB, and the core lv Vgs
-  reached 1.62 V at ss, −40 °C with both rails at their maximum (schematic).
-* The same sweep gives the output 1 dB compression point against the small-signal gain (the
-  row op1db) and against the peak gain. At tt, ss_cold and ff_cold the gain expands by 5.7 to
-  7.2 dB before it compresses, and the second figure is 1.0 to 1.2 dB lower (the CI run). At
-  ss_hot and ff_hot the sweep compresses by at most 0.94 and 0.47 dB below the small-signal
-  gain, so no 1 dB point is printed there, only that largest compression
-  (``compression_max_db``). The row op1db is a stretch row and stays on the pending list.
-* In the CI run named here, the four levels from 0.35 to 0.7 V and the thirteen levels were
-  two benches. The thirteen-level sweep gives psat 0.004 dB under the four-level one at tt
-  (design notes, "One drive sweep").
-
-Device stress
--------------
-
-large_signal prints the peak terminal voltages of the core devices and the driver's lv drain
-under drive. The table gives the peaks over the whole four-level sweep of the CI run, up to
-0.7 V EMF (extracted core, package in the bench), and the bounds used. That sweep stepped from
-no drive to 0.35 V in 2 ns, and at tt its hv Vds peak came 6 ns after that step. The
-thirteen-level sweep gives peaks within 2 mV of these for the lv devices, the hv Vdb and the
-driver at tt, ss_cold and ff_cold, and up to 61 mV lower for the hv Vds and Vdg (ff_cold; the
-compression bench of the same run). ``make crossings`` gives the highest lv Vgs,
-1.57 V, at ss, −40 °C with both rails at their maximum (design notes, schematic).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Voltage
-     - Bound
-     - Source of the bound
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - core lv Vgs
-     - 1.6 V
-     - kit model card
-     - 1.46 V
-     - 1.50 V
-     - 1.31 V
-     - 1.56 V
-     - 1.38 V
-   * - core lv Vgd
-     - 1.6 V
-     - kit model card
-     - 1.42 V
-     - 1.47 V
-     - 1.25 V
-     - 1.52 V
-     - 1.49 V
-   * - core lv Vds
-     - 1.8 V
-     - 90% of the lv BVDSS of at least 2.0 V (process specification)
-     - 0.80 V
-     - 0.62 V
-     - 0.64 V
-     - 0.98 V
-     - 0.98 V
-   * - core hv Vds
-     - 3.0 V
-     - kit model card
-     - 2.03 V
-     - 1.96 V
-     - 1.76 V
-     - 2.28 V
-     - 2.05 V
-   * - core hv Vdg
-     - 3.0 V
-     - kit model card
-     - 1.32 V
-     - 1.24 V
-     - 1.14 V
-     - 1.65 V
-     - 1.43 V
-   * - core hv Vdb
-     - 5.3 V
-     - hv BVDSS of at least 5.3 V (process specification); see below
-     - 2.78 V
-     - 2.53 V
-     - 2.34 V
-     - 3.17 V
-     - 2.98 V
-   * - driver lv Vds
-     - 1.8 V
-     - as core lv Vds
-     - 0.69 V
-     - 0.54 V
-     - 0.57 V
-     - 0.81 V
-     - 0.83 V
-
-The hv model card gives VDB_MAX 1.6 V beside VDS_MAX 3.0 V. With its source on the bulk, an hv
-device at its own VDS_MAX would already break that 1.6 V, so the card's value is not the bound
-of the hv drain junction. That junction is bounded by its breakdown, which the process
-specification's hv BVDSS of at least 5.3 V includes. The cascode's drain sits on the tap and
-its bulk on VSS, so its Vdb is the tap voltage: 3.17 V at ff_cold, 2.1 V under 5.3 V. The
-hot-carrier stress of the device follows Vds, which stays within 3.0 V.
-
-Before the cascode neutralization was drawn, the extracted core reached an lv Vgd of 1.62 V
-at ff_cold and 1.64 V at ff_hot at the 0.7 V drive (large_signal of ``signoff run
-signoff/pa_core.toml`` in .ci/run on the revision that added the layout). With it, the peaks
-in the table are within every bound at the five corners.
-
-The kit's model libraries have a switch, SWSOA, that makes the models report a passed bound.
-It stays at its default, off, in every bench here. No row judges the stress: the peaks above
-were compared with the bounds in this table when this table was written.
+0.7 V EMF a side is the rated drive. It keeps the core lv gate within its 1.6 V bound at the
+five corners and at the supply crossings of ``make crossings`` (schematic). At 1.0 V the
+output rose by only 0.1 dB, and the core lv Vgs reached 1.62 V at ss, −40 °C with both rails
+at their maximum (schematic).
 
 Package and decoupling
 ----------------------
 
-The RF benches place eskel behind one bond wire a pin, 1 nH and 0.1 ohm with no coupling
-between wires, on VDD, VDD_PA, VDD_PA_REF, VSS and each RF pin; the RF sources, the load and
+The RF benches place eskel behind one bond wire a pin, 1 nH and 0.1 Ω with no coupling
+between wires, on VDD, VDD_PA, VDD_PA_REF, VSS and each RF pin. The RF sources, the load and
 the supplies sit on the board side of the wires. VSS has a single wire, so every return
-passes 1 nH. A package with lower ground inductance only helps (design notes, "Package,
-decoupling and common mode"). The trim bench ties the pads directly.
+passes 1 nH. A package with lower ground inductance only helps. The trim bench ties the pads
+directly.
 
 Eskel carries its own decoupling, in 75 µm MIM units (about 8.44 pF each):
 
@@ -312,24 +364,20 @@ Eskel carries its own decoupling, in 75 µm MIM units (about 8.44 pF each):
      - Damping
    * - VDD_PA
      - 405 pF
-     - 12 units plain, 36 behind six 10 ohm rppd (1.7 ohm in all)
+     - 12 units plain, 36 behind six 10 Ω rppd (1.7 Ω in all)
    * - VDD
      - 101 pF
-     - 12 units behind four 20 ohm rppd (5 ohm in all)
+     - 12 units behind four 20 Ω rppd (5 Ω in all)
    * - VDD_PA_REF
      - 51 pF
-     - 2 units plain, 4 behind two 10 ohm rppd (5 ohm in all)
+     - 2 units plain, 4 behind two 10 Ω rppd (5 Ω in all)
 
-The two tap tuning MIMs meet at one node with 10 ohm to VSS, which damps the tap common mode
+The two tap tuning MIMs meet at one node with 10 Ω to VSS, which damps the tap common mode
 without touching the differential mode. The board must still decouple each rail at its pin.
-Over the four-level drive sweep the VDD_PA pad swings 0.08 to 0.14 V peak to peak
-(large_signal, ``vdd_pa_pad_pp_v``, the CI run). At tt most of it came in the first 2 ns
-after the step from no drive to 0.35 V. The thirteen-level sweep, whose steps are smaller, gives 0.053 V at tt
-and 0.042 V at ss_hot (design notes, "One drive sweep").
 
-The output common mode is stable with the floating 50 ohm load and any passive common-mode
+The output common mode is stable with the floating 50 Ω load and any passive common-mode
 source at the input (rows stability_mu and common_mode_stability). It is not unconditionally
-stable in common mode: an output with a common-mode path to ground needs its own check.
+stable in common mode, so an output with a common-mode path to ground needs its own check.
 
 IREF pin
 --------
@@ -337,9 +385,8 @@ IREF pin
 IREF enters a stacked hv and lv diode in pa_core, so the pin sits at the lv diode's Vgs plus
 one hv Vgs: 1.18 V at tt, 1.32 V at ss_cold, 1.27 V at ss_hot, 1.09 V at ff_cold and 1.04 V at
 ff_hot (schematic). The reference source must hold 100 µA from 1.04 V to 1.32 V. At ss, 1.32 V
-is 0.08 V under VDD_PA_REF at its 1.4 V minimum, so a source on VDD_PA_REF would keep only
-0.08 V of headroom there. The source needs a rail above VDD_PA_REF. The benches use an ideal
-source.
+is 0.08 V under VDD_PA_REF at its 1.4 V minimum, so the source needs a rail above VDD_PA_REF.
+The benches use an ideal source.
 
 Real-number model
 -----------------
@@ -349,12 +396,14 @@ code and ROUND in, output amplitude, gain, output phase and core current out. It
 is a gain expansion followed by a Rapp limit, its AM-PM follows the expansion and the
 compression in dB, and its core current is a straight line in the code. The parameters below
 are fitted by the model bench to the extracted core's drive sweep and held-code currents at
-each corner (``make model-corners`` on commit 71c0adc's circuits, outside CI). The CI run
-compares the model at tt only, where it is within 0.037 dB of the transistors at the 1 dB
-compression input. At ss_hot and ff_hot the transistors never compress by 1 dB up to the rated
-drive, so there is no comparison point.
+each corner (``make model-corners``, outside CI, on the commit named in the table). CI
+compares the model with the transistors at tt only, at the 1 dB compression input (row
+model_agreement). At ss_hot and ff_hot the transistors never compress by 1 dB up to the rated
+drive, so there is no comparison point there.
 
 .. include:: model_parameters.rst
+
+.. image:: model_curves.png
 
 Blocks and their ports
 ----------------------
@@ -383,24 +432,91 @@ Each block is one subcircuit in circuits/.
 
 pa_core holds the core, the replica, the VG generator, R_S and R_REF, the IREF diode, the
 reference copy and the trim DAC, which share one family of unit devices. NB, the gate of the
-IREF diode, feeds bias and the comparator's tails.
+IREF diode, feeds the bias block and the comparator's tails.
 
 Changes from the published autotransformer design
 --------------------------------------------------
 
-The two-segment autotransformer follows "Parallel-Segmented CMOS Step-Up Autotransformer
-and Modeling" (H. Ahn, B. C. Son, H. Ryu, O. Lee), whose coils were built and measured in a
-65 nm CMOS process.
+The two-segment autotransformer follows "Parallel-Segmented CMOS Step-Up Autotransformer and
+Modeling" (H. Ahn, B. C. Son, H. Ryu, O. Lee; published in Korean, title in translation),
+whose coils were built in a 65 nm CMOS process on 3.4 µm copper and measured on wafer.
 
-* Coil loss: the coil here is a lumped network with Lm 0.8 nH, k 0.7 and Q 10 at 3 GHz in
-  every winding, with interwinding capacitance and segment coupling. At Q 10 the
-  two-segment form presents 4.63 ohm at the tap from a 25 ohm half load (5.60 ohm from
-  50 ohm), or 7.14 ohm when tuned at the tap with 5.48 pF, and passes 87% of the tap power to
-  the load (transformer
-  bench of ``signoff run signoff/eskel.toml``, lumped network). The paper's
-  lossless two-segment expression gives 3.711 ohm, which the transformer bench reproduces.
+Coil loss
+~~~~~~~~~
+
+The coil here is the specification's lumped network: Lm 0.8 nH, k 0.7 and Q 10 at 3 GHz in
+every winding, with interwinding capacitance and segment coupling. The transformer bench
+(lumped network, ``signoff run signoff/eskel.toml``) computes its minimum insertion loss as
+the inverse of the maximum available gain, as the paper does:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Minimum insertion loss, this network at Q 10
+     - Measured in the paper (Section III)
+     - Resistance from 50 Ω, this network
+     - Measured in the paper
+   * - one segment
+     - 0.51 dB
+     - 1.21 dB
+     - 7.37 Ω
+     - 9.5 Ω
+   * - two segments
+     - 0.42 dB
+     - 1.54 dB
+     - 5.60 Ω
+     - 6.1 Ω
+
+The network is about 1.1 dB less lossy than the measured coil, and it reverses the measured
+order of the two forms. Q 10 is the specification's. The measured coil has a lower Q at 3 GHz
+(its loss needs a Q of about 2.7 in this network), and SG13G2's TopMetal2 is 3.0 µm thick,
+thinner than the paper's 3.4 µm copper. A drawn coil in this kit is therefore likely to be
+lossier than the network, and the figures in this datasheet hold for Q 10 only.
+
+We ran the whole circuit at ss_hot, the corner with the least margin, with the coil at Q 5 and
+Q 3 (``make coil-q``, extracted core, circuits of commit e410b83, outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil Q
+     - psat
+     - Drain efficiency
+     - PAE
+   * - 10 (CI run)
+     - 19.39 dBm
+     - 35.7%
+     - 31.1%
+   * - 5
+     - 18.20 dBm
+     - 26.9%
+     - 23.2%
+   * - 3
+     - 16.66 dBm
+     - 18.8%
+     - 15.9%
+
+At Q 5 psat and drain efficiency still meet their rows at ss_hot. At Q 3 psat is still above
+16 dBm, but the drain efficiency falls below the specification's 25%, so a coil with the
+measured loss would miss the efficiency row at ss_hot. Only large_signal was run at the lower
+Q, so the gain and stability rows were not checked there.
+
+Tap impedance
+~~~~~~~~~~~~~
+
+With a 25 Ω half load (each side of the 50 Ω floating load), the two-segment form at Q 10
+presents an impedance with a real part of 4.63 Ω at the tap. Tuned at the tap by a shunt
+5.48 pF, it becomes a resistance of 7.14 Ω, which is the load that each core half sees, and
+87% of the tap power reaches the load (0.59 dB). In eskel the tap tuning is the hv drain
+capacitance with a 40 µm MIM from each tap to a common node. The paper's lossless
+two-segment expression gives 3.711 Ω from 50 Ω, which the transformer bench reproduces.
+
+Device stack and supply
+~~~~~~~~~~~~~~~~~~~~~~~
+
 * Device stack: the core is sg13_lv under sg13_hv. The tap peaks at 2.3 V at tt in
-  ``make core-half`` (schematic), beyond the 1.8 V drain bound of the lv device, so the hv device
-  takes the swing.
-* Supply: the core runs on its own 1.5 V rail (VDD_PA), and the driver on the 1.2 V
-  rail. The replica and reference sit on VDD_PA_REF, so that the trim reads no core current.
+  ``make core-half`` (schematic), beyond the 1.8 V drain bound of the lv device, so the hv
+  device takes the swing.
+* Supply: the core runs on its own 1.5 V rail (VDD_PA) and the driver on the 1.2 V rail. The
+  replica and the reference copy sit on VDD_PA_REF, so that the trim reads no core current.
