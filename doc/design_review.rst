@@ -271,14 +271,18 @@ list.
      - The spread before trim was printed by the trim bench but shown nowhere.
      - serious
      - The locked stretch row iq_pretrim_mismatch prints the same samples' current at code
-       16 before the search, beside the trimmed row. The datasheet table is not built yet.
-     - row iq_pretrim_mismatch at every corner; datasheet not built yet
+       16 before the search, beside the trimmed row. The README's table and the datasheet's
+       summary carry both, and a datasheet plot shows every sample before and after trim.
+     - row iq_pretrim_mismatch at every corner; the datasheet summary and mismatch plot,
+       generated from the CI run
    * - X3
      - The stability rows were set by the bond wires at 12 GHz, not by the core.
      - serious
-     - Not built yet: an own row on the lower of mu and mu' from 2.5 to 3.5 GHz, and a
-       planted neutralization fault.
-     - not built yet (pending)
+     - small_signal prints the lower of mu and mu' from 2.5 to 3.5 GHz, the core-band
+       common-mode reflection, and |Delta| beside K. The own row core_band_mu holds that mu to
+       at least 1.1 at every corner.
+     - row core_band_mu at every corner; planted fault neutralization_own_side, with each
+       neutralization MIM on its own side's cascode node, caught by that row
    * - X4
      - The small-signal gain peaks about 10% above the carrier on the extracted core.
      - moderate
@@ -287,8 +291,11 @@ list.
    * - X5
      - Device voltages are printed but not judged.
      - moderate
-     - Not built yet: own rows on the large_signal peaks at every corner.
-     - not built yet (pending)
+     - Own rows on the large_signal peaks at every corner: core lv Vgs and Vgd at most
+       1.6 V, lv Vds and driver Vds at most 1.8 V, hv Vds and Vdg at most 3.0 V. The
+       datasheet gives the bounds and their sources.
+     - rows core_lv_vgs_peak, core_lv_vgd_peak, core_lv_vds_peak, core_hv_vds_peak,
+       core_hv_vdg_peak and driver_vds_peak at every corner
    * - X6
      - The trim block returns its current through one 2 um Metal3 strap.
      - moderate
@@ -317,15 +324,19 @@ list.
    * - X11
      - The coil model is about 1.1 dB less lossy than the reference paper's measured coil.
      - moderate
-     - Q 10 stays the specification's. Not built yet: the datasheet comparison and a design
-       run at ss_hot with Q 5 and Q 3.
-     - not built yet (pending)
+     - Q 10 stays the specification's. The transformer bench prints the minimum insertion
+       loss of both forms, and the datasheet sets it beside the paper's measured figures
+       with the reason. At ss_hot with the coil at Q 3 the drain efficiency falls to 18.8%,
+       below the specification's 25%, and the datasheet says so.
+     - transformer bench (loss_min_one_segment_db, loss_min_two_segment_db); ``make
+       coil-q``, recorded in the datasheet and the design notes
    * - X12
      - ``make`` failed on a fresh clone and was silent for minutes on a built tree.
      - serious
-     - Not built yet: the benches depend on the extraction, mismatch off by default, progress
-       and a summary.
-     - not built yet (pending)
+     - ``make`` draws and extracts pa_core first, runs every bench at one corner (tt unless
+       CORNER is given) with no mismatch samples unless SAMPLES is given, prints each step
+       and ends with a summary. ``make plots`` draws from that run or says what it lacks.
+     - ``make`` and ``make plots`` in a fresh clone with an empty HOME, timed in the README
    * - X13
      - A trim that ran out of range still raised DONE, an unknown DECISION went unreported,
        and the override could not set ROUND.
@@ -341,8 +352,11 @@ list.
    * - X14
      - Plot titles and notes did not match the run they named.
      - moderate
-     - Not built yet: plot titles from the run, notes rewritten.
-     - not built yet (pending)
+     - The plots and the datasheet's summary are drawn from one run's records, and each
+       title names the netlists in that run's cell files and its commit. The design and
+       layout notes are rewritten as the current design block by block, with the failures in
+       one table.
+     - reading; doc/plots.py and doc/datasheet_tables.py with their tests
    * - X15
      - large_signal and compression simulated the same drive sweep. On the extracted core
        compression's 0.7 V level gave psat within 0.011 dB of large_signal's at all five
