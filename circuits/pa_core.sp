@@ -57,7 +57,7 @@ XMcs_n20 x_n gate_n VSS VSS sg13_lv_nmos w=120u l=0.13u ng=20
 * capacitance gives the tap a negative conductance that lifts the output reflection above 1.
 * An equal MIM from each tap to the other side's cascode node cancels it for the
 * differential signal. The schematic has no such row coupling, and it stays stable with
-* these MIMs alone (layout notes, "Extracted core in the whole circuit").
+* these MIMs alone (design notes, "Core and neutralization").
 XCnt_p TAP_N x_p cap_cmim w=25.5u l=25.5u                      $ about 0.98 pF, the drawn coupling
 XCnt_n TAP_P x_n cap_cmim w=25.5u l=25.5u
 

@@ -111,8 +111,8 @@ signoff/pa_core.toml` in the same CI run as the table above, on the extracted co
 
 Every eskel row in the table above simulates the extracted core. The drawn hv rows couple
 each tap to its own cascode node by about 1 pF, which made the extracted core unstable
-(K −25 at tt); two cross-coupled MIMs in pa_core neutralize it (layout notes, "Extracted
-core in the whole circuit"). The layout notes keep the floorplan, the resistance budgets and
+(K −25 at tt); two cross-coupled MIMs in pa_core neutralize it (design notes, "Core and
+neutralization"). The layout notes keep the floorplan, the resistance budgets and
 the open points. A planted layout fault, one R_REF unit left unconnected
 (tests/faults/rref_unit_open.patch), is run by `signoff run signoff/pa_core.toml` and must
 be caught by LVS.
@@ -180,8 +180,8 @@ first-run `make`, the drawn core revision) and the unmet stretch and layout figu
 - doc/datasheet.rst: ports, operating conditions, power-up and trim, RF drive, device stress,
   package and decoupling, IREF pin
 - doc/design_review.rst: the findings of the plan's review and what covers each
-- doc/design_notes.rst: design failures with their causes and fixes, the design runs, the
-  model, the trim logic and its flow
+- doc/design_notes.rst: each block's design and figures, the model, the trim logic and its
+  flow, the design runs, and the design failures with their causes and fixes
 - doc/model_parameters.rst: the model's fitted parameters at every corner (written by
   `make model-corners`)
 - doc/layout_notes.rst: layout of pa_core, extraction and wiring resistance
