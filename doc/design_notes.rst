@@ -677,10 +677,10 @@ Runs are on the schematic unless the row says otherwise.
      - no cascodes, units at 0.44 to 0.82 V of Vds against NB
      - hv cascode unit on the IREF gate above each switch
      - replica_ratio with the device currents probed
-   * - RF figures read 2 to 12 ns after the drive started, 0.3 to 0.4 dB low (L1)
+   * - RF figures read 2 to 12 ns after the drive started, while the bias still moved (L1)
      - vcas and the core gates recovered through 2 kohm and 5 kohm feeds
      - 140 ohm and 1.5 kohm feeds, settled drive steps
-     - ``make window-length``
+     - ``make window-length`` (a 10 ns read 0.3 to 0.4 dB low)
    * - Trim with VDD_PA and VDD_PA_REF late ended at wrong codes at ss_cold and ff_hot (S1)
      - first decisions from a comparator without input
      - RST_N held until every rail has settled (datasheet power-up order)
