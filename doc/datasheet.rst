@@ -29,7 +29,7 @@ Notes on the table:
   table gives its largest compression instead. The stretch row stays on the pending list.
 * The small-signal gain peaks above the carrier on the extracted core, so the gain at 3.1 GHz
   is above the gain at 3.0 GHz. Centring the tuning is the next revision of the drawn core.
-* K is large at every frequency because the cascodes isolate, and |Δ| is given beside it.
+* K is large at every frequency because the cascodes isolate, and \|Δ\| is given beside it.
   The core's own margin is μ from 2.5 to 3.5 GHz, held to at least 1.1 by an own row. μ over
   0.5 to 12 GHz is set by the bond wires at 12 GHz.
 * The mismatch cells are the 30 fixed-seed samples of the trim path at each corner, after
@@ -305,10 +305,12 @@ the DAC, and the trimmed current can be more than half an LSB from 20 mA. Becaus
 search never compares code 0 or 31 itself, a die whose correct code is 0 or 31 is flagged
 as well. OUT_OF_RANGE is cleared by reset, by the override and by every new search.
 
-The comparator reads the replica and the reference copy, which both run from VDD_PA_REF. A
-trim that runs while VDD_PA_REF is still down sees no input, ends at code 0 or 31, and
-still raises DONE, with OUT_OF_RANGE. This is why RST_N must be held until every rail has
-settled.
+The comparator reads the replica and the reference copy, which both run from VDD_PA_REF, so a
+search that starts before VDD_PA_REF has settled takes its first decisions from a comparator
+without input. In ``make late-pa`` (RST_N released at 1.5 µs, VDD_PA and VDD_PA_REF rising
+from 2 to 2.5 µs, schematic) the present circuit still ended at code 16 or 17 at every
+corner, but an earlier revision ended at wrong codes at ss_cold and ff_hot in the same run.
+No row covers that order, so RST_N must be held until every rail has settled.
 
 Tester override
 ---------------

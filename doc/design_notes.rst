@@ -116,8 +116,32 @@ the closed forms of the same network (CI run). They agree to 6.9e-8%. One segmen
 which catches a reversed winding that a closed form written from the same netlist would
 follow (R10). The other published expressions are printed for reference only, because
 equation (1) of "Parallel-Segmented CMOS Step-Up Autotransformer and Modeling" does not
-describe its own one-segment network (O1). At the core's half load of 25 ohm the tap sees
-4.63 ohm, or 7.14 ohm when tuned with 5.48 pF, and the coil passes 87.3% of the power.
+describe its own one-segment network (O1). At the core's half load of 25 ohm the tap
+impedance has a real part of 4.63 ohm. Tuned with 5.48 pF it becomes 7.14 ohm, the load
+that each core half sees, and the coil passes 87.3% of the power.
+
+Coil loss
+~~~~~~~~~
+
+The same bench gives the network's minimum insertion loss, the inverse of its maximum
+available gain as in the reference paper: 0.51 dB with one segment and 0.42 dB with two, at
+Q 10. The paper measured 1.21 and 1.54 dB on its 65 nm coils (Section III), with the
+two-segment form the lossier. This network needs Q of about 2.7 to lose 1.54 dB.
+
+We ran the whole circuit at ss_hot with the coil's Q lowered in a copy of circuits/
+(``make coil-q``, large_signal only, extracted core, circuits of commit e410b83):
+
+======  ==========  ================  ======
+Q       psat (dBm)  drain eff. (%)    PAE (%)
+======  ==========  ================  ======
+10      19.39       35.7              31.1
+5       18.20       26.9              23.2
+3       16.66       18.8              15.9
+======  ==========  ================  ======
+
+The Q 10 line is the CI run on commit 71c0adc. At Q 3 the drain efficiency misses the
+specification's 25%, so the design's efficiency margin at ss_hot holds only for a coil better
+than the measured one. The specification fixes Q at 10, and no change was made for this.
 
 The taps are tuned by 40 um MIMs together with the hv drain capacitance, which is why the
 MIMs shrank from 50 um when the hv device grew to 7200 um. They meet at tune_cm, whose 10 ohm

@@ -279,7 +279,7 @@ list.
      - The stability rows were set by the bond wires at 12 GHz, not by the core.
      - serious
      - small_signal prints the lower of mu and mu' from 2.5 to 3.5 GHz, the core-band
-       common-mode reflection, and |Delta| beside K. The own row core_band_mu holds that mu to
+       common-mode reflection, and \|Delta\| beside K. The own row core_band_mu holds that mu to
        at least 1.1 at every corner.
      - row core_band_mu at every corner; planted fault neutralization_own_side, with each
        neutralization MIM on its own side's cascode node, caught by that row
