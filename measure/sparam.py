@@ -6,8 +6,11 @@ from measure.waveform import read_wrdata
 PORT_Z0 = (50.0, 50.0, 25.0, 25.0)  # RFIN_P, RFIN_N, RFOUT_P, RFOUT_N
 LOAD_OHM = 50.0                      # floating, between RFOUT_P and RFOUT_N
 GAIN_FREQUENCY = 3.0e9
+BAND_EDGE_FREQUENCIES = (2.9e9, 3.1e9)
 BAND = (0.5e9, 12.0e9)
+CORE_BAND = (2.5e9, 3.5e9)            # the core's own, clear of the bond wires at 12 GHz
 COMMON_MODE_BAND = (10e6, 12.0e9)
+BANDWIDTH_DROP_DB = 3.0
 RELATIVE_TOLERANCE = 1e-6
 
 
@@ -47,13 +50,14 @@ def differential_mode(network):
 
 
 def rollett_k(s):
+    """Rollett K and the magnitude of the determinant Delta, point by point."""
     s = _two_port(s, "Rollett K")
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     loop = np.abs(s12 * s21)
     if np.any(loop == 0):
         raise ValueError("S12 S21 is zero, K is undefined")
-    delta = s11 * s22 - s12 * s21
-    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+    delta = np.abs(s11 * s22 - s12 * s21)
+    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta ** 2) / (2 * loop), delta
 
 
 def edwards_sinsky_mu(s):
@@ -97,19 +101,69 @@ def _index_at(frequency, target):
     return index
 
 
+def _magnitude_db(values):
+    magnitude = np.abs(np.asarray(values, dtype=complex))
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
+        raise ValueError("an S-parameter is zero or not finite, so it has no level in dB")
+    return 20 * np.log10(magnitude)
+
+
 def gain_db(two_port, frequency=GAIN_FREQUENCY):
     index = _index_at(two_port.f, frequency)
-    return float(20 * np.log10(abs(two_port.s[index, 1, 0])))
+    return float(_magnitude_db(two_port.s[index, 1, 0]))
+
+
+def input_reflection_db(two_port, frequency=GAIN_FREQUENCY):
+    index = _index_at(two_port.f, frequency)
+    return float(_magnitude_db(two_port.s[index, 0, 0]))
 
 
 def k_min(two_port, band=BAND):
-    return _worst(rollett_k(two_port.s), two_port.f, band, np.argmin)
+    return _worst(rollett_k(two_port.s)[0], two_port.f, band, np.argmin)
+
+
+def delta_figures(two_port, band=BAND):
+    """|Delta| where K is lowest, and the largest |Delta| with its frequency."""
+    k, delta = rollett_k(two_port.s)
+    _, k_frequency = _worst(k, two_port.f, band, np.argmin)
+    at_k_min = float(delta[_index_at(two_port.f, k_frequency)])
+    return (at_k_min,) + _worst(delta, two_port.f, band, np.argmax)
 
 
 def mu_min(two_port, band=BAND):
     """Lowest mu and lowest mu', each with its frequency."""
     mu, mu_prime = edwards_sinsky_mu(two_port.s)
     return _worst(mu, two_port.f, band, np.argmin) + _worst(mu_prime, two_port.f, band, np.argmin)
+
+
+def mu_core_min(two_port, band=CORE_BAND):
+    """The lower of mu and mu' in the core's band, with its frequency."""
+    mu, mu_frequency, mu_prime, mu_prime_frequency = mu_min(two_port, band)
+    return (mu, mu_frequency) if mu <= mu_prime else (mu_prime, mu_prime_frequency)
+
+
+# GAIN BAND
+# The edges are where Sdd21 first falls BANDWIDTH_DROP_DB below its peak on either side,
+# interpolated linearly in dB between the two sweep points that straddle that level.
+
+def gain_band(two_port):
+    """Peak Sdd21 in dB with its frequency, and the lower and upper band edges in Hz."""
+    frequency = two_port.f
+    gain = _magnitude_db(two_port.s[:, 1, 0])
+    peak = int(np.argmax(gain))
+    level = gain[peak] - BANDWIDTH_DROP_DB
+    edges = []
+    for step, side in ((-1, "lower"), (1, "upper")):
+        index = peak
+        while 0 <= index + step < gain.size and gain[index] > level:
+            index += step
+        if gain[index] > level:
+            raise ValueError(f"Sdd21 stays within {BANDWIDTH_DROP_DB:g} dB of its peak to the {side} end "
+                             f"of the sweep, {frequency[index] / 1e9:g} GHz, so the {side} band edge is not reached")
+        inside = index - step
+        fraction = (gain[inside] - level) / (gain[inside] - gain[index])
+        edges.append(float(frequency[inside] + fraction * (frequency[index] - frequency[inside])))
+    return float(gain[peak]), float(frequency[peak]), edges[0], edges[1]
 
 
 # COMMON MODE WITH THE FLOATING LOAD
@@ -162,19 +216,61 @@ def common_mode(network, band=COMMON_MODE_BAND):
     }
 
 
-def summarize(path, common_mode_path):
-    two_port = differential_mode(read_network(path))
+def common_mode_core(network, band=CORE_BAND):
+    """The larger of the output and input common-mode reflections in the core's band."""
+    frequency = network.f
+    out_max, out_frequency = _worst(np.abs(output_common_mode_reflection(network)), frequency, band, np.argmax)
+    in_max, in_frequency = _worst(np.abs(input_common_mode_reflection(network)), frequency, band, np.argmax)
+    worst, worst_frequency = (out_max, out_frequency) if out_max >= in_max else (in_max, in_frequency)
+    return {
+        "cm_core_reflection_max": worst,
+        "cm_core_reflection_freq_ghz": worst_frequency / 1e9,
+        "cm_core_out_reflection_max": out_max,
+        "cm_core_in_reflection_max": in_max,
+    }
+
+
+def differential_figures(two_port):
     k, k_frequency = k_min(two_port)
+    delta_at_k_min, delta_max, delta_frequency = delta_figures(two_port)
     mu, mu_frequency, mu_prime, mu_prime_frequency = mu_min(two_port)
-    values = {
+    mu_core, mu_core_frequency = mu_core_min(two_port)
+    return {
         "gain_db": gain_db(two_port),
         "k_min": k,
         "k_min_freq_ghz": k_frequency / 1e9,
+        "delta_at_k_min": delta_at_k_min,
+        "delta_max": delta_max,
+        "delta_max_freq_ghz": delta_frequency / 1e9,
         "mu_min": min(mu, mu_prime),
         "mu_load_min": mu,
         "mu_load_freq_ghz": mu_frequency / 1e9,
         "mu_source_min": mu_prime,
         "mu_source_freq_ghz": mu_prime_frequency / 1e9,
+        "mu_core_min": mu_core,
+        "mu_core_freq_ghz": mu_core_frequency / 1e9,
     }
-    values.update(common_mode(read_network(common_mode_path)))
+
+
+def band_figures(two_port):
+    peak, peak_frequency, low, high = gain_band(two_port)
+    low_edge, high_edge = BAND_EDGE_FREQUENCIES
+    return {
+        "gain_2p9ghz_db": gain_db(two_port, low_edge),
+        "gain_3p1ghz_db": gain_db(two_port, high_edge),
+        "gain_peak_db": peak,
+        "gain_peak_freq_ghz": peak_frequency / 1e9,
+        "band_3db_low_ghz": low / 1e9,
+        "band_3db_high_ghz": high / 1e9,
+        "s11_db": input_reflection_db(two_port),
+    }
+
+
+def summarize(path, common_mode_path):
+    two_port = differential_mode(read_network(path))
+    common_mode_network = read_network(common_mode_path)
+    values = differential_figures(two_port)
+    values.update(band_figures(two_port))
+    values.update(common_mode(common_mode_network))
+    values.update(common_mode_core(common_mode_network))
     return values

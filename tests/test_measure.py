@@ -246,7 +246,7 @@ def test_rollett_k_of_t_attenuator():
     series = np.array([50.0, 10.0])
     shunt = np.array([50.0, 100.0])
     expected = 2 * ((series + shunt) / shunt) ** 2 - 1
-    assert sparam.rollett_k(t_attenuator(series, shunt)) == pytest.approx(expected, rel=1e-9)
+    assert sparam.rollett_k(t_attenuator(series, shunt))[0] == pytest.approx(expected, rel=1e-9)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -284,8 +284,9 @@ def test_differential_network_in_ngspice(tmp_path):
     shunt = 1 / 200 + 1 / (20 + 1 / (1 / (1j * omega * 1e-9) + 1j * omega * 1e-12))
     s21 = 2 * math.sqrt(50 * 25) / ((1 + 20 * shunt) * 25 + 20 + shunt * 50 * 25 + 50)
     assert two_port.s[:, 1, 0] == pytest.approx(s21, rel=1e-6)
-    assert sparam.rollett_k(two_port.s) == pytest.approx(1 + 40 * shunt.real, rel=1e-6)
-    assert sparam.rollett_k(two_port.s) == pytest.approx(two_port.stability, rel=1e-9)
+    k = sparam.rollett_k(two_port.s)[0]
+    assert k == pytest.approx(1 + 40 * shunt.real, rel=1e-6)
+    assert k == pytest.approx(two_port.stability, rel=1e-9)
 
     shutil.copy(tmp_path / "sparam_network.txt", tmp_path / "small_signal.txt")
     shutil.copy(tmp_path / "sparam_network_cm.txt", tmp_path / "small_signal_cm.txt")
@@ -328,7 +329,9 @@ def test_mu_of_matched_attenuator():
     mu, mu_prime = sparam.edwards_sinsky_mu(s)
     assert mu == pytest.approx([4.0], rel=1e-9)
     assert mu_prime == pytest.approx([4.0], rel=1e-9)
-    assert sparam.rollett_k(s) == pytest.approx([2.125], rel=1e-9)
+    k, delta = sparam.rollett_k(s)
+    assert k == pytest.approx([2.125], rel=1e-9)
+    assert delta == pytest.approx([0.25], rel=1e-9)
 
 
 def test_mu_names_each_side_of_a_unilateral_stage():
@@ -366,7 +369,7 @@ def test_floating_load_leaves_the_common_mode_open():
 MIXED_MODE = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / math.sqrt(2)
 
 
-def mixed_network(output, source, transfer):
+def mixed_network(output, source, transfer, frequency=None):
     """Single-ended 4-port whose common mode is the given 2-port and whose differential mode is matched."""
     count = len(output)
     mixed = np.zeros((count, 4, 4), dtype=complex)
@@ -375,7 +378,8 @@ def mixed_network(output, source, transfer):
     mixed[:, 3, 3] = output
     mixed[:, 2, 3] = mixed[:, 3, 2] = transfer
     single = MIXED_MODE.T @ mixed @ MIXED_MODE
-    frequency = skrf.Frequency.from_f(np.linspace(10e6, 12e9, count), unit="hz")
+    frequency = np.linspace(10e6, 12e9, count) if frequency is None else frequency
+    frequency = skrf.Frequency.from_f(frequency, unit="hz")
     network = skrf.Network(frequency=frequency, s=single, z0=[50, 50, 25, 25])
     assert sparam.mixed_mode(network).s == pytest.approx(mixed, abs=1e-12)
     return network
@@ -417,18 +421,210 @@ def test_common_mode_needs_the_whole_band():
         sparam.common_mode(short)
 
 
+def two_port_network(s, frequency):
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=np.asarray(s, dtype=complex), z0=50)
+
+
+def test_rollett_delta_keeps_the_sign_of_the_loop():
+    # Delta = S11 S22 - S12 S21 is 0.2 - 0.1 here, and would be 0.3 with the sign swapped
+    k, delta = sparam.rollett_k([[[0.5, 0.1], [1.0, 0.4]], [[0.5, 0.1], [0.4, 0.5]]])
+    assert delta == pytest.approx([0.1, 0.21], rel=1e-9)
+    assert k == pytest.approx([3.0, (1 - 0.25 - 0.25 + 0.21 ** 2) / 0.08], rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_delta_is_read_where_k_is_lowest(reverse):
+    # K 1.0 with |Delta| 0.1, K 1.8167 with |Delta| 0.3, K 3.0 with |Delta| 0.1
+    s = [[[0.9, 0.1], [1.0, 0.0]], [[0.0, 0.3], [1.0, 0.0]], [[0.5, 0.1], [1.0, 0.4]]]
+    frequency = np.array([0.5e9, 6e9, 12e9])
+    if reverse:
+        s = s[::-1]
+    at_k_min, delta_max, delta_frequency = sparam.delta_figures(two_port_network(s, frequency))
+    assert at_k_min == pytest.approx(0.1)
+    assert delta_max == pytest.approx(0.3) and delta_frequency == 6e9
+    assert sparam.k_min(two_port_network(s, frequency)) == pytest.approx((1.0, 12e9 if reverse else 0.5e9))
+
+
+def test_delta_needs_the_whole_band_and_finite_values():
+    s = [[[0.0, 0.3], [1.0, 0.0]]] * 3
+    with pytest.raises(ValueError, match="band"):
+        sparam.delta_figures(two_port_network(s, [1e9, 6e9, 12e9]))
+    s[1] = [[np.nan, 0.3], [1.0, 0.0]]
+    with pytest.raises(ValueError, match="finite"):
+        sparam.delta_figures(two_port_network(s, [0.5e9, 6e9, 12e9]))
+
+
+def unilateral(s11, s22):
+    """Stages with no reverse transmission, whose mu is 1/|S22| and mu' 1/|S11|."""
+    return [[[a, 0.0], [4.0, b]] for a, b in zip(s11, s22)]
+
+
+CORE_SWEEP = np.array([2.0, 2.5, 3.0, 3.5, 4.0]) * 1e9
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("source_side", [False, True])
+def test_mu_core_min_takes_the_lower_side_in_either_order(source_side, reverse):
+    # Outside the core band |S22| 0.95 would give mu 1.053
+    worse = np.array([0.95, 0.8, 0.6, 0.7, 0.95])
+    better = np.full(5, 0.5)
+    if reverse:
+        worse = worse[::-1]
+    s11, s22 = (worse, better) if source_side else (better, worse)
+    mu, frequency = sparam.mu_core_min(two_port_network(unilateral(s11, s22), CORE_SWEEP))
+    assert mu == pytest.approx(1.25)
+    assert frequency == (3.5e9 if reverse else 2.5e9)
+    assert sparam.mu_min(two_port_network(unilateral(s11, s22), CORE_SWEEP), band=sparam.CORE_BAND)[0] \
+        == pytest.approx(1.25 if not source_side else 2.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mu_core_min_reports_the_frequency_of_the_minimum(reverse):
+    s22 = np.array([0.1, 0.75, 0.6, 0.5, 0.1])
+    if reverse:
+        s22 = s22[::-1]
+    mu, frequency = sparam.mu_core_min(two_port_network(unilateral(np.full(5, 0.2), s22), CORE_SWEEP))
+    assert mu == pytest.approx(4 / 3)
+    assert frequency == (3.5e9 if reverse else 2.5e9)
+
+
+def test_mu_core_min_needs_the_core_band_and_finite_values():
+    s = unilateral(np.full(4, 0.5), np.full(4, 0.5))
+    with pytest.raises(ValueError, match="band"):
+        sparam.mu_core_min(two_port_network(s, [2.6e9, 3.0e9, 3.5e9, 4.0e9]))
+    with pytest.raises(ValueError, match="band"):
+        sparam.mu_core_min(two_port_network(s, [2.0e9, 2.5e9, 3.0e9, 3.4e9]))
+    s[2] = [[0.5, 0.0], [4.0, np.nan]]
+    with pytest.raises(ValueError, match="finite"):
+        sparam.mu_core_min(two_port_network(s, [2.0e9, 2.5e9, 3.0e9, 3.5e9]))
+
+
+def core_mixed_network(output, source):
+    return mixed_network(output, source, np.zeros(len(output)), CORE_SWEEP)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_common_mode_core_takes_the_output_when_it_is_worse(reverse):
+    # 0.95 at 2.0 GHz lies outside the core band
+    output = np.array([0.95, 0.3, 0.7j, -0.5, 0.2])
+    source = np.full(5, 0.4)
+    if reverse:
+        output = output[::-1]
+    figures = sparam.common_mode_core(core_mixed_network(output, source))
+    assert figures["cm_core_reflection_max"] == pytest.approx(0.7)
+    assert figures["cm_core_reflection_freq_ghz"] == pytest.approx(3.0)
+    assert figures["cm_core_out_reflection_max"] == pytest.approx(0.7)
+    assert figures["cm_core_in_reflection_max"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_common_mode_core_takes_the_input_when_it_is_worse(reverse):
+    output = np.full(5, 0.3)
+    source = np.array([0.1, -0.6, 0.2, 0.5, 0.99])
+    if reverse:
+        source = source[::-1]
+    figures = sparam.common_mode_core(core_mixed_network(output, source))
+    assert figures["cm_core_reflection_max"] == pytest.approx(0.6)
+    assert figures["cm_core_reflection_freq_ghz"] == pytest.approx(3.5 if reverse else 2.5)
+    assert figures["cm_core_out_reflection_max"] == pytest.approx(0.3)
+
+
+def test_common_mode_core_needs_the_core_band():
+    network = core_mixed_network(np.full(5, 0.3), np.full(5, 0.1))
+    with pytest.raises(ValueError, match="band"):
+        sparam.common_mode_core(network[network.f > 2.6e9])
+
+
+# GAIN BAND
+
+def gain_network(gain_db, frequency, s11=0.1):
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** (np.asarray(gain_db) / 20) * np.exp(-1j * np.linspace(0, 3, len(frequency)))
+    s[:, 0, 1] = 1e-4
+    s[:, 0, 0] = s11
+    s[:, 1, 1] = 0.2
+    return two_port_network(s, frequency)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gain_band_interpolates_each_edge_in_db(reverse):
+    frequency = np.array([2.0, 2.5, 3.0, 3.5, 4.0]) * 1e9
+    gain = np.array([10.0, 18.0, 20.0, 16.0, 8.0])
+    if reverse:
+        gain = gain[::-1]
+    peak, peak_frequency, low, high = sparam.gain_band(gain_network(gain, frequency))
+    assert peak == pytest.approx(20.0) and peak_frequency == 3.0e9
+    # 17 dB lies 1/8 of the way from 18 to 10 dB and 3/4 of the way from 20 to 16 dB
+    if not reverse:
+        assert (low, high) == pytest.approx((2.4375e9, 3.375e9))
+    else:
+        assert (low, high) == pytest.approx((2.625e9, 3.5625e9))
+
+
+def test_band_figures_on_the_sweep_grid():
+    # Peak 20 dB at 3.2 GHz, falling 10 dB per GHz below it and 20 dB per GHz above
+    frequency = np.round(np.arange(0.5, 12.05, 0.1), 6) * 1e9
+    gain = 20 - np.where(frequency < 3.2e9, 10 * (3.2 - frequency / 1e9), 20 * (frequency / 1e9 - 3.2))
+    figures = sparam.band_figures(gain_network(gain, frequency, s11=0.1))
+    assert figures["gain_peak_db"] == pytest.approx(20.0)
+    assert figures["gain_peak_freq_ghz"] == pytest.approx(3.2)
+    assert figures["gain_2p9ghz_db"] == pytest.approx(17.0)
+    assert figures["gain_3p1ghz_db"] == pytest.approx(19.0)
+    assert figures["band_3db_low_ghz"] == pytest.approx(2.9)
+    assert figures["band_3db_high_ghz"] == pytest.approx(3.35)
+    assert figures["s11_db"] == pytest.approx(-20.0)
+
+
+def test_gain_band_fails_when_an_edge_is_outside_the_sweep():
+    frequency = np.array([2.0, 2.5, 3.0, 3.5, 4.0]) * 1e9
+    with pytest.raises(ValueError, match="lower band edge is not reached"):
+        sparam.gain_band(gain_network([19.0, 20.0, 19.5, 15.0, 10.0], frequency))
+    with pytest.raises(ValueError, match="upper band edge is not reached"):
+        sparam.gain_band(gain_network([10.0, 15.0, 20.0, 19.0, 17.5], frequency))
+    with pytest.raises(ValueError, match="lower band edge is not reached"):
+        sparam.gain_band(gain_network([20.0, 19.0, 15.0, 12.0, 10.0], frequency))
+
+
+def test_gain_band_fails_on_a_garbled_sweep():
+    frequency = np.array([2.0, 2.5, 3.0, 3.5, 4.0]) * 1e9
+    with pytest.raises(ValueError, match="not finite"):
+        sparam.gain_band(gain_network([10.0, 15.0, np.nan, 15.0, 10.0], frequency))
+    with pytest.raises(ValueError, match="not finite"):
+        sparam.gain_band(gain_network([10.0, 15.0, np.inf, 15.0, 10.0], frequency))
+    network = gain_network([10.0, 15.0, 20.0, 15.0, 10.0], frequency)
+    network.s[3, 1, 0] = 0
+    with pytest.raises(ValueError, match="zero"):
+        sparam.gain_band(network)
+    with pytest.raises(ValueError, match="GHz"):
+        sparam.band_figures(gain_network([10.0, 15.0, 20.0, 15.0, 10.0], frequency))
+
+
 def test_common_mode_network_in_ngspice(tmp_path):
     ngspice("sparam_common_mode.sp", tmp_path)
     expected = tomllib.loads((CASES / "sparam_common_mode.toml").read_text())
+    figures = sparam.common_mode(sparam.read_network(tmp_path / "small_signal_cm.txt"))
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-5), name
+
+    # Sdd21 of a resistive network is flat, so it has no band edges
+    result = post("post_small_signal", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "lower band edge is not reached" in result.stderr
+
+
+def test_small_signal_network_in_ngspice(tmp_path):
+    ngspice("sparam_band.sp", tmp_path)
+    expected = tomllib.loads((CASES / "sparam_band.toml").read_text())
     result = post("post_small_signal", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, abs=1e-5), name
+        assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-5), name
+    assert figures["mu_source_min"] == pytest.approx(7 / 3, rel=1e-5)
 
 
 def test_small_signal_post_fails_without_common_mode_sweep(tmp_path):
-    ngspice("sparam_common_mode.sp", tmp_path)
+    ngspice("sparam_band.sp", tmp_path)
     (tmp_path / "small_signal_cm.txt").rename(tmp_path / "moved.txt")
     result = post("post_small_signal", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
@@ -437,7 +633,7 @@ def test_small_signal_post_fails_without_common_mode_sweep(tmp_path):
     shutil.copy(tmp_path / "small_signal.txt", tmp_path / "small_signal_cm.txt")
     result = post("post_small_signal", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
-    assert "band" in result.stderr
+    assert "does not cover the band" in result.stderr
 
     text = (tmp_path / "moved.txt").read_text().splitlines()
     text[5] = text[5].replace("e", "x", 1)
