@@ -20,9 +20,21 @@ TRIM_WINDOW_MA = (18.8, 21.2)
 CODES = 32
 
 
-def title(axes, run, bench, what, corners=CORNERS):
+class NotDrawn(Exception):
+    pass
+
+
+def corners_of(run, bench):
+    found = [corner for corner in CORNERS if (run.spec / bench / corner).is_dir()]
+    if not found:
+        raise NotDrawn(f"the run has no {bench} records")
+    return found
+
+
+def title(axes, run, bench, what, corners):
     where = ", ".join(corners) if len(corners) < len(CORNERS) else "five corners"
-    axes.set_title(f"{what}, {where}\n{run.netlist_words(bench)}, commit {run.commit()}", fontsize=8)
+    axes.set_title(f"{what}, {where}\n{run.netlist_words(bench, corners[0])}, commit {run.commit()}",
+                   fontsize=8)
 
 
 def finish(figure, target):
@@ -34,8 +46,9 @@ def finish(figure, target):
 # DRIVE SWEEP
 
 def large_signal(run, target):
+    corners = corners_of(run, "large_signal")
     figure, (power, efficiency) = plt.subplots(1, 2, figsize=WIDE)
-    for corner in CORNERS:
+    for corner in corners:
         levels = stepped.levels(run.corner_folder("large_signal", corner) / stepped.FILE)
         pin = np.array([rf.dbm(level.pin_w) for level in levels])
         pout = np.array([rf.dbm(level.pout_w) for level in levels])
@@ -53,16 +66,17 @@ def large_signal(run, target):
     for axes in (power, efficiency):
         axes.grid(True, linewidth=0.4)
     efficiency.legend(fontsize=7)
-    title(power, run, "large_signal", "Output power and gain at 3.0 GHz")
-    title(efficiency, run, "large_signal", "Efficiency at 3.0 GHz")
+    title(power, run, "large_signal", "Output power and gain at 3.0 GHz", corners)
+    title(efficiency, run, "large_signal", "Efficiency at 3.0 GHz", corners)
     finish(figure, target)
 
 
 # S-PARAMETERS
 
 def small_signal(run, target):
+    corners = corners_of(run, "small_signal")
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
+    for corner in corners:
         two_port = sparam.differential_mode(
             sparam.read_network(run.corner_folder("small_signal", corner) / "small_signal.txt"))
         frequency = two_port.f / 1e9
@@ -75,13 +89,15 @@ def small_signal(run, target):
     axes.set_ylim(-40, 30)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7)
-    title(axes, run, "small_signal", "Differential S-parameters, package included")
+    title(axes, run, "small_signal", "Differential S-parameters, package included", corners)
     finish(figure, target)
 
 
 # TRIM
 
 def trim_codes(run, target):
+    if "tt" not in corners_of(run, "model"):
+        raise NotDrawn("the model bench has no tt record")
     printed = run.printed("model", "tt", ("codes.log",))
     missing = [code for code in range(CODES) if f"iq_ma_code{code}" not in printed]
     if missing:
@@ -101,17 +117,21 @@ def trim_codes(run, target):
     axes.set_ylabel("core quiescent current (mA)")
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7)
-    title(axes, run, "model", "Core current against the held code", ("tt",))
+    title(axes, run, "model", "Core current against the held code", ["tt"])
     finish(figure, target)
 
 
 def mismatch(run, target):
-    trimmed = run.row_values("iq_trimmed_mismatch")
-    untrimmed = run.row_values("iq_pretrim_mismatch")
+    try:
+        trimmed = run.row_values("iq_trimmed_mismatch")
+        untrimmed = run.row_values("iq_pretrim_mismatch")
+    except RecordError as error:
+        raise NotDrawn(f"{error} (the mismatch samples need make SAMPLES=30 or signoff run)") from None
+    corners = [corner for corner in CORNERS if corner in trimmed]
     figure, axes = plt.subplots(figsize=SIZE)
-    for position, corner in enumerate(CORNERS):
-        if corner not in trimmed or corner not in untrimmed:
-            raise RecordError(f"the mismatch rows have no samples at {corner}")
+    for position, corner in enumerate(corners):
+        if corner not in untrimmed:
+            raise RecordError(f"the mismatch samples at {corner} have no current before trim")
         spread = np.linspace(-0.15, 0.15, len(untrimmed[corner]))
         axes.plot(position + spread, untrimmed[corner], "x", color="tab:red", markersize=4,
                   label="before trim, code 16" if position == 0 else None)
@@ -120,11 +140,11 @@ def mismatch(run, target):
                   label="after trim" if position == 0 else None)
     for bound in TRIM_WINDOW_MA:
         axes.axhline(bound, color="grey", linewidth=0.8)
-    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_xticks(range(len(corners)), corners)
     axes.set_ylabel("core quiescent current (mA)")
     axes.grid(True, axis="y", linewidth=0.4)
     axes.legend(fontsize=7)
-    title(axes, run, "trim", "Mismatch samples, trim logic co-simulated")
+    title(axes, run, "trim", "Mismatch samples, trim logic co-simulated", corners)
     finish(figure, target)
 
 
@@ -140,16 +160,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default=RUN, type=Path, help="eskel run folder")
     parser.add_argument("-o", "--output", default=OUT, type=Path, help="folder for the PNGs")
+    parser.add_argument("--every", action="store_true", help="fail unless every plot is drawn")
     arguments = parser.parse_args(argv)
+    skipped = []
     try:
         run = Run(arguments.run)
+        arguments.output.mkdir(parents=True, exist_ok=True)
         for name, draw in PLOTS.items():
-            draw(run, arguments.output / name)
-            print(f"plots: wrote {arguments.output / name}")
+            try:
+                draw(run, arguments.output / name)
+                print(f"plots: wrote {arguments.output / name}")
+            except NotDrawn as reason:
+                skipped.append(name)
+                print(f"plots: {name} not drawn: {reason}")
     except (RecordError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    return 0
+    return 1 if arguments.every and skipped else 0
 
 
 if __name__ == "__main__":

@@ -181,3 +181,16 @@ def test_whole_table_needs_the_core_run(tmp_path):
     (folder.parent / "pa_core" / "report.json").unlink()
     with pytest.raises(RecordError, match="pa_core run"):
         datasheet_tables.tables(Run(folder), "the test run")
+
+
+# PLOTS
+
+def test_plots_say_what_a_partial_run_lacks(tmp_path, capsys):
+    from doc import plots
+    folder = make_run(tmp_path)
+    assert plots.main([str(folder), "-o", str(tmp_path / "out")]) == 0
+    said = capsys.readouterr().out
+    assert said.count("not drawn") == len(plots.PLOTS)
+    assert "make SAMPLES=30" in said
+    assert plots.main([str(folder), "-o", str(tmp_path / "out"), "--every"]) == 1
+    assert plots.main([str(tmp_path / "no_run"), "-o", str(tmp_path / "out")]) == 1
