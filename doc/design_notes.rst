@@ -397,13 +397,41 @@ ff_hot     15    18.22 dB  259.6  1.023  1.255  0.946   0.885  0.356, 2.69 GHz
 =========  ====  ========  =====  =====  =====  ======  =====  =================
 
 * mu and mu' are lowest at 12 GHz, where the output bond wires bring \|S22dd\| close to 1.
-  That margin is set by a reactive reflection and says nothing of the core near the carrier,
-  and a row on mu in the core's band is pending (core-band-stability). K is lowest at the
-  gain peak, 3.3 to 3.4 GHz, and both common-mode reflections peak at 11.7 GHz.
+  That margin is set by a reactive reflection and says nothing of the core near the carrier.
+  K is lowest at the gain peak, 3.3 to 3.4 GHz, and both common-mode reflections peak at
+  11.7 GHz.
 * The common mode is not unconditionally stable. Its mu with the differential ports
   terminated was 0.44 (ff_cold) to 1.04 (ss_hot) on the schematic (scratch deck), so a source
   with another common-mode impedance and an output with a common-mode path to ground could
   oscillate. The rows cover the floating load and any passive common-mode source.
+
+Core-band margin
+^^^^^^^^^^^^^^^^
+
+small_signal also prints mu_core_min, the lower of mu and mu' from 2.5 to 3.5 GHz, and the own
+row core_band_mu holds it to at least 1.1 at every corner. It is lowest at 2.5 GHz, the band's
+lower edge (``signoff sim`` of small_signal, extracted core, on the branch that added it):
+
+=========  ===========  ====================  ==========  ==========
+Corner     mu_core_min  CM in the band, out   CM, in      \|Δ\| at K min
+=========  ===========  ====================  ==========  ==========
+tt         1.209        0.699                 0.252       0.083
+ss_cold    1.256        0.666                 0.238       0.070
+ss_hot     1.263        0.715                 0.206       0.068
+ff_cold    1.161        0.668                 0.296       0.099
+ff_hot     1.168        0.730                 0.270       0.101
+=========  ===========  ====================  ==========  ==========
+
+* The limit leaves room for the neutralization MIMs' tolerance. With both MIMs at 0.85 of
+  their area (scratch copy), mu_core_min fell to 1.128 at ff_cold and 1.136 at ff_hot, so the
+  margin over 1.1 is only about 0.03 there.
+* Below the band, mu has a local minimum of 1.113 near 1.6 GHz at tt, on the output side. No
+  row judges it, and the locked row stability_mu covers it with its limit of 1.
+* The planted fault neutralization_own_side puts each MIM on its own side's cascode node, in
+  the schematic and the drawing alike (the faulted layout is DRC-clean and matches its
+  schematic). mu_core_min falls to −13.4 at tt and −9.8 at ff_cold, and K to −466 at 2.2 GHz.
+  The core-band common-mode reflection does not move, because the common mode sees own-side
+  and cross coupling alike, so no row is placed on it.
 
 Drive sweep and device stress
 -----------------------------
@@ -477,8 +505,10 @@ Device stress
 large_signal prints the peak terminal voltages over the sweep (CI run, in volts). The lv
 bounds are 1.6 V across the gate and 1.8 V across the channel (90% of the lv BVDSS of at
 least 2.0 V), and the hv bound is the card's 3.0 V. The hv drain-to-bulk voltage is the tap
-voltage, bounded by the junction as the datasheet explains. Rows that judge these peaks are
-pending (device-stress-rows), and the supply crossings are under "Benches and design runs".
+voltage, bounded by the junction as the datasheet explains. Own rows hold every peak with a
+bound to it at every corner (core_lv_vgs_peak to driver_vds_peak), and the supply crossings
+are under "Benches and design runs". The tightest is the lv Vgs at ff_cold, 44 mV under its
+bound.
 
 =========  ======  ======  ======  ======  ======  ======  ==========  ===========
 Corner     lv Vgs  lv Vgd  lv Vds  hv Vds  hv Vdg  hv Vdb  driver Vds  driver tank
