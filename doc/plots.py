@@ -12,7 +12,7 @@ from measure import rf, stepped
 from measure.compression import compression_points
 from measure.waveform import read_wrdata
 
-RUNS = Path("build/signoff/eskel/spec")
+RUN = Path("build/signoff/eskel")
 OUT = Path("doc")
 WINDOW = 2e-9                                   # last six periods of the saturated record
 
@@ -53,12 +53,17 @@ def waveform(record, target):
     figure.savefig(target)
 
 
-def main():
-    record = RUNS / "large_signal/tt" / stepped.FILE
+def main(arguments):
+    run = Path(arguments[0]) if arguments else RUN
+    folder = run / "spec/large_signal/tt"
+    if not folder.is_dir():
+        print(f"run make first: there is no {folder}", file=sys.stderr)
+        return 1
+    record = folder / stepped.FILE
     compression(record, OUT / "compression.png")
     waveform(record, OUT / "output_waveform.png")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
