@@ -2,28 +2,39 @@
 
 SIGNOFF := signoff
 CONFIG := signoff/eskel.toml
-BENCHES = $(shell python3 -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
 CORNER ?= tt
 SAMPLES ?= 0
 JOBS ?= 3
 RUN ?= build/signoff/eskel
+MISMATCH_RUN ?= $(RUN)-mismatch
 
-.PHONY: all test benches packages pytest signoff pending plots clean layout layout-png extracted
+# Benches of the configuration, and those that a row with mismatch samples reads
+BENCHES = $(shell python3 -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("$(CONFIG)", "rb"))["bench"]))')
+MISMATCH_BENCHES = $(shell python3 -c 'import tomllib; config = tomllib.load(open("$(CONFIG)", "rb")); \
+    rows = tomllib.load(open(config["include"], "rb")).get("spec", []) + config.get("spec", []); \
+    print(*sorted({row["figure"].split(".")[0] for row in rows if "samples" in row}))')
+STEPS := $(if $(filter 0,$(SAMPLES)),5,6)
+
+.PHONY: all test benches mismatch packages pytest signoff pending plots clean layout layout-png extracted
 
 # FIRST RUN
 # Each step is its own make so that the step line comes out before the step's own output.
 all:
-	@echo "[1/5] Python packages"
+	@echo "[1/$(STEPS)] Python packages"
 	@$(MAKE) --no-print-directory packages
-	@echo "[2/5] pa_core layout"
+	@echo "[2/$(STEPS)] pa_core layout"
 	@$(MAKE) --no-print-directory layout
-	@echo "[3/5] pa_core extraction"
+	@echo "[3/$(STEPS)] pa_core extraction"
 	@$(MAKE) --no-print-directory extracted
-	@echo "[4/5] trim logic"
+	@echo "[4/$(STEPS)] trim logic"
 	@$(MAKE) --no-print-directory logic
-	@echo "[5/5] $(words $(BENCHES)) benches at $(CORNER), $(JOBS) runs at a time, $(if $(filter 0,$(SAMPLES)),no mismatch samples,$(SAMPLES) mismatch samples)"
+	@echo "[5/$(STEPS)] $(words $(BENCHES)) benches at $(CORNER), $(JOBS) runs at a time, no mismatch samples"
 	@echo "      (signoff sim prints the figures once the last run has ended)"
 	@$(MAKE) --no-print-directory benches
+ifneq ($(SAMPLES),0)
+	@echo "[6/$(STEPS)] $(MISMATCH_BENCHES) at $(CORNER) with $(SAMPLES) mismatch samples, $(JOBS) runs at a time"
+	@$(MAKE) --no-print-directory mismatch
+endif
 
 include logic/logic.mk
 -include design/design.mk
@@ -38,8 +49,17 @@ packages:
 # Every bench goes into one signoff sim call, because each call empties its run folder.
 benches: packages extracted logic
 	@test -n "$(BENCHES)" || { echo "no bench found in $(CONFIG)" >&2; exit 1; }
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out $(RUN)
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out $(RUN)
 	@echo "Figures of this run are in $(RUN)/spec (table.md, values.csv). make plots draws the plots from them."
+
+# MISMATCH SAMPLES
+# signoff sim draws its samples for every bench of the call, not only for the rows that have
+# them, so the sampled benches get a call and a run folder of their own.
+mismatch: packages extracted logic
+	@test -n "$(MISMATCH_BENCHES)" || { echo "no row with samples found in $(CONFIG)" >&2; exit 1; }
+	@test "$(SAMPLES)" != 0 || { echo "set SAMPLES to the number of mismatch samples" >&2; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) $(MISMATCH_BENCHES) --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out $(MISMATCH_RUN)
+	@echo "Figures of the mismatch samples are in $(MISMATCH_RUN)/spec (table.md, values.csv)."
 
 # CI
 # The pending list is printed whatever the verdict, and the verdict sets the exit status.

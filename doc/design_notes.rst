@@ -1533,3 +1533,30 @@ extracted core, and the four-level deck of the previous revision beside it.
   sweep, so one thirteen-level run costs about what compression did. The two signoff sim
   runs above took 430 s (tt) and 353 s (ss_hot) of user time each, post included, run side by
   side.
+
+First run on a fresh clone
+--------------------------
+
+We ran ``make`` in a fresh clone with an empty HOME, before and after the change to its
+benches target.
+
+* Failure: on commit e2dfbe3 ``make`` stopped after 61 s with "there is no file
+  build/merged/pa_core.spice" at the trim bench, once the logic, flow and transformer benches
+  had run. The benches target depended on the logic image alone, so pa_core was never drawn
+  or extracted. Fix: the benches depend on the merged extraction, which depends on the GDS.
+* Failure: the same target ran each bench in its own ``signoff sim`` call without ``--out``,
+  so each bench's records went to build/signoff/eskel.sim.BENCH, and build/signoff/eskel,
+  which ``make plots`` reads, held none of them. Fix: every bench goes into one call with ``--out
+  build/signoff/eskel``, because every call empties its folder.
+* Failure: without ``--samples`` the trim bench drew the 30 mismatch samples of the locked
+  mismatch rows at tt, and signoff sim prints nothing until its last run ends. Fix: the
+  samples are off unless ``SAMPLES`` is set, and each step prints a line before it starts.
+* Failure: on commit f7477f9 ``make SAMPLES=30`` passed ``--samples 30`` to the one call of
+  every bench. signoff sim draws the samples for every bench of a call, not only for the rows
+  that have them, so after the 30 trim samples it went on to large_signal's, at about 380 s
+  each. We stopped it at large_signal's third sample. Fix: the benches call always has
+  ``--samples 0``, and with ``SAMPLES`` set the benches of the rows with samples (trim) run in
+  a second call into build/signoff/eskel-mismatch.
+
+With these fixes ``make`` and ``make SAMPLES=30`` passed on their first runs. The README
+gives the commit and the time of each step.

@@ -147,15 +147,69 @@ power-up order that the trim needs.
 
 ## Running it
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command,
-whose last line is its verdict; only SIGNOFF PASS is signed off), ngspice 45 with the
-d_cosim code model, Icarus Verilog 13, Magic, netgen, KLayout with its Python module, Yosys,
-OpenROAD with the stock OpenROAD flow under `$FLOW_HOME`, GNU time, Python 3.11 and the IHP
-SG13G2 kit under `$PDK_ROOT`. The Python packages are pinned in requirements.txt.
+The project needs these tools on the machine, and .ci/run checks for each of them: `signoff`
+(the project's sign-off command, whose last line is its verdict; only SIGNOFF PASS is signed
+off), ngspice 45 with OSDI and the d_cosim code model, Icarus Verilog 13, Magic and netgen for
+the extraction, KLayout with its Python module as `$PYTHON_EXE`, Yosys, OpenROAD with the stock
+OpenROAD flow under `$FLOW_HOME` for the flow bench, GNU time, Python 3.11 and the IHP SG13G2
+kit under `$PDK_ROOT`. The Python packages are pinned in requirements.txt and are installed with
+`python3 -m pip install -r requirements.txt`.
+
+A first run takes two commands:
+
+```
+make
+make plots
+```
+
+`make` checks that the Python packages of the benches and plots import, draws pa_core with
+layout/pa_core.py under `$PYTHON_EXE`, extracts it and merges the extraction, builds the trim
+logic image for d_cosim, and then runs every bench of signoff/eskel.toml at tt in one `signoff
+sim` call, without mismatch samples. Each of the five steps prints a line such as `[3/5] pa_core
+extraction`. signoff sim prints nothing until its last run has ended, and then prints the
+figures of every run and every row against its limit. It leaves them in build/signoff/eskel/spec
+(table.md, values.csv and a folder for each run). This is not a sign-off. signoff labels the
+rows "met on the schematic" because the driver, the bias and the comparator are schematics,
+while pa_core is simulated as its merged extraction.
+
+`make plots` draws doc/compression.png and doc/output_waveform.png from the large_signal record
+at tt in that folder, and stops with the path it is missing when there is none. `make test` and
+`make signoff` write the same folder, so the plots follow whichever of them ran last.
+
+| Variable | Default | Meaning |
+|---|---|---|
+| `CORNER` | tt | corners, with commas between them; benches with no_corners run once |
+| `SAMPLES` | 0 | mismatch samples (30 in sign-off) for the benches of the rows that have them, in a sixth step |
+| `JOBS` | 3 | runs at a time, each ngspice run on one thread |
+| `RUN` | build/signoff/eskel | run folder that `make` writes and `make plots` reads; signoff empties it first |
+| `MISMATCH_RUN` | build/signoff/eskel-mismatch | run folder of the mismatch samples |
+
+signoff sim draws its samples for every bench of a call, not only for the rows that have
+samples, so the benches step always runs with `--samples 0`. With `SAMPLES` set, a sixth step
+runs the benches that the mismatch rows read (today only trim) in a call of their own, and its
+rows iq_trimmed_mismatch and iq_pretrim_mismatch print the least and greatest current of the
+samples. `make mismatch SAMPLES=30` runs that step alone.
+
+We timed both commands on commit f7477f9 in a fresh clone with an empty HOME, held to 3 cores
+with taskset:
+
+| Step | Wall time |
+|---|---|
+| Python packages | 3 s |
+| pa_core layout | 6 s |
+| pa_core extraction and merge | 46 s |
+| trim logic | under 1 s |
+| 8 benches at tt (signoff's own extraction 47 s, then the runs) | 478 s |
+| `make`, whole | 536 s (1,075 s user and 17 s system CPU) |
+| `make plots` | 2.2 s |
+
+The model bench alone ran for 404 s and sets the time of the benches step, with large_signal
+(378 s) beside it, so more than 3 cores would not shorten it. SAMPLES_TIME
 
 | Command | What it does |
 |---|---|
-| `make` | builds the trim logic image and runs every bench at tt |
+| `make` | checks the Python packages, draws and extracts pa_core, builds the trim logic image and runs every bench at tt |
+| `make plots` | the plots of doc/ from the tt records of the run folder |
 | `make test` | the pytest tests, then `signoff run signoff/pa_core.toml` and `signoff run signoff/eskel.toml`, then prints signoff/pending (what CI runs) |
 | `make layout`, `make extracted` | draws pa_core and merges its extraction (needs the klayout Python module) |
 | `make design-runs` | the design review runs outside CI, recorded in doc/design_notes.rst |
@@ -173,7 +227,7 @@ of CPU) and its planted fault, which runs it again.
 Both signoff/pa_core.toml and signoff/eskel.toml give SIGNOFF PASS: every locked row is met.
 The specification is not complete, though. signoff/pending, which `make test` prints, lists
 the parts not built yet (the datasheet, the core-band stability and device-stress rows, the
-first-run `make`, the drawn core revision) and the unmet stretch and layout figures.
+drawn core revision) and the unmet stretch and layout figures.
 
 ## Documents
 
