@@ -1558,5 +1558,5 @@ benches target.
   ``--samples 0``, and with ``SAMPLES`` set the benches of the rows with samples (trim) run in
   a second call into build/signoff/eskel-mismatch.
 
-With these fixes ``make`` and ``make SAMPLES=30`` passed on their first runs. The README
+With these fixes ``make`` and ``make mismatch SAMPLES=30`` passed on their first runs. The README
 gives the commit and the time of each step.
