@@ -908,3 +908,24 @@ Runs are on the schematic unless the row says otherwise.
      - timing without the derate picked another path
      - the same path timed both ways
      - ``make flow``
+   * - ``make`` on a fresh clone stopped after 61 s, "there is no file
+       build/merged/pa_core.spice"
+     - the benches target depended on the logic image alone, so pa_core was never drawn or
+       extracted
+     - the benches depend on the merged extraction, which depends on the GDS
+     - ``make`` in a fresh clone of e2dfbe3, empty HOME
+   * - ``make plots`` found no records after ``make``
+     - each bench ran in its own ``signoff sim`` call, and each call writes its own folder
+     - every bench in one call with ``--out build/signoff/eskel``
+     - the same run
+   * - ``make`` printed nothing for minutes on a built tree
+     - the trim bench drew the locked rows' 30 mismatch samples at tt, and signoff sim prints
+       only when its last run ends
+     - samples off unless SAMPLES is set, a line before each step
+     - the same run
+   * - ``make SAMPLES=30`` went on to large_signal's samples after trim's, about 380 s each
+     - signoff sim draws the samples for every bench of a call
+     - the benches call always has ``--samples 0``, and the benches of the rows with samples
+       (trim) run in a second call into build/signoff/eskel-mismatch
+     - ``make SAMPLES=30`` in a fresh clone of f7477f9, stopped at large_signal's third
+       sample

@@ -121,7 +121,8 @@ def trim_codes(run, target):
     finish(figure, target)
 
 
-def mismatch(run, target):
+def mismatch(run, target, samples=None):
+    run = samples or run
     try:
         trimmed = run.row_values("iq_trimmed_mismatch")
         untrimmed = run.row_values("iq_pretrim_mismatch")
@@ -160,15 +161,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default=RUN, type=Path, help="eskel run folder")
     parser.add_argument("-o", "--output", default=OUT, type=Path, help="folder for the PNGs")
+    parser.add_argument("--mismatch", type=Path, help="run folder of the mismatch samples, if not the same")
     parser.add_argument("--every", action="store_true", help="fail unless every plot is drawn")
     arguments = parser.parse_args(argv)
     skipped = []
     try:
         run = Run(arguments.run)
+        samples = Run(arguments.mismatch) if arguments.mismatch else None
         arguments.output.mkdir(parents=True, exist_ok=True)
         for name, draw in PLOTS.items():
             try:
-                draw(run, arguments.output / name)
+                if draw is mismatch:
+                    draw(run, arguments.output / name, samples)
+                else:
+                    draw(run, arguments.output / name)
                 print(f"plots: wrote {arguments.output / name}")
             except NotDrawn as reason:
                 skipped.append(name)
