@@ -624,6 +624,7 @@ window-length (L1)   one drive step held 600 ns                  One drive sweep
 model-corners        the model bench at every corner             Real-number model
 model-curves         the tt fit over 46 dB of input power        Real-number model
 trim-histogram       30 samples, then 300 dies in the model      Trim-code histogram
+coil-q (X11)         large_signal at ss_hot, coil at Q 5 and 3   Coil loss
 ===================  ==========================================  ==========================
 
 ``make psat-tmax`` fails. Since the package was added, the 2 ps copy stops at 5.0728 us, 73 ns
