@@ -169,8 +169,8 @@ sim` call, without mismatch samples. Each of the five steps prints a line such a
 extraction`. signoff sim prints nothing until its last run has ended, and then prints the
 figures of every run and every row against its limit. It leaves them in build/signoff/eskel/spec
 (table.md, values.csv and a folder for each run). This is not a sign-off. signoff labels the
-rows "met on the schematic" because the driver, the bias and the comparator are schematics,
-while pa_core is simulated as its merged extraction.
+simulated rows "met on the schematic" because the driver, the bias and the comparator are
+schematics, while pa_core is simulated as its merged extraction.
 
 `make plots` draws doc/compression.png and doc/output_waveform.png from the large_signal record
 at tt in that folder, and stops with the path it is missing when there is none. `make test` and
@@ -186,30 +186,34 @@ at tt in that folder, and stops with the path it is missing when there is none. 
 
 signoff sim draws its samples for every bench of a call, not only for the rows that have
 samples, so the benches step always runs with `--samples 0`. With `SAMPLES` set, a sixth step
-runs the benches that the mismatch rows read (today only trim) in a call of their own, and its
+runs the benches that the mismatch rows read (trim in this configuration) in a call of their own, and its
 rows iq_trimmed_mismatch and iq_pretrim_mismatch print the least and greatest current of the
 samples. `make mismatch SAMPLES=30` runs that step alone.
 
-We timed both commands on commit f7477f9 in a fresh clone with an empty HOME, held to 3 cores
-with taskset:
+We timed both commands on commit b8af005 in a fresh clone with an empty HOME, held to 3 of
+the machine's 8 cores with taskset:
 
 | Step | Wall time |
 |---|---|
 | Python packages | 3 s |
-| pa_core layout | 6 s |
-| pa_core extraction and merge | 46 s |
+| pa_core layout | 5 s |
+| pa_core extraction and merge | 57 s |
 | trim logic | under 1 s |
-| 8 benches at tt (signoff's own extraction 47 s, then the runs) | 478 s |
-| `make`, whole | 536 s (1,075 s user and 17 s system CPU) |
-| `make plots` | 2.2 s |
+| 8 benches at tt (signoff's own extraction 55 s, then the runs) | 458 s |
+| `make`, whole | 522 s (1,028 s user and 14 s system CPU) |
+| `make plots` | 3.8 s |
 
-The model bench alone ran for 404 s and sets the time of the benches step, with large_signal
-(378 s) beside it, so more than 3 cores would not shorten it. SAMPLES_TIME
+The model bench ran for 373 s from its start and sets the length of the benches step, with
+large_signal (345 s) beside it, so more cores would shorten the step by little. An earlier
+fresh-clone run of the same steps on commit f7477f9 took 536 s. `make mismatch SAMPLES=30
+JOBS=2`, on a built tree with the Makefile of commit 94b8e8a, took 489 s (913 s user CPU) for
+the 30 samples and the nominal runs of trim.
 
 | Command | What it does |
 |---|---|
 | `make` | checks the Python packages, draws and extracts pa_core, builds the trim logic image and runs every bench at tt |
 | `make plots` | the plots of doc/ from the tt records of the run folder |
+| `make mismatch SAMPLES=30` | the benches of the mismatch rows (trim) with 30 samples, into their own run folder |
 | `make test` | the pytest tests, then `signoff run signoff/pa_core.toml` and `signoff run signoff/eskel.toml`, then prints signoff/pending (what CI runs) |
 | `make layout`, `make extracted` | draws pa_core and merges its extraction (needs the klayout Python module) |
 | `make design-runs` | the design review runs outside CI, recorded in doc/design_notes.rst |
