@@ -23,7 +23,7 @@ Notes on the table:
 
 * psat is the largest output of the settled drive sweep of large_signal, thirteen levels from
   5 mV to 0.7 V of source EMF a side, and the efficiencies are read at that level.
-* The gain expands by 6 to 7 dB before it compresses, so the 1 dB point is given against the
+* The gain expands by 5.7 to 7.7 dB before it compresses, so the 1 dB point is given against the
   small-signal gain (the stretch row op1db) and against the peak gain. At ss_hot and ff_hot
   the sweep up to the rated drive never compresses by 1 dB below the small-signal gain, and the
   table gives its largest compression instead. The stretch row stays on the pending list.

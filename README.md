@@ -28,7 +28,7 @@ IREF -> bias -> trim DAC -> I_B -> VG generator (1/100 lv/hv stack + follower)
 ## Results
 
 The table below is written by `python3 -m doc.results` from the last `signoff run
-signoff/eskel.toml`, the one of .ci/run on commit 71c0adc, with pa_core simulated as its merged
+signoff/eskel.toml`, the one of .ci/run on commit c8f0186, with pa_core simulated as its merged
 extraction (the extracted core; see Layout below) and the other blocks as schematics, with the
 trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
 supply, ground and RF pin of the RF benches. The locked mismatch row draws its 30 fixed-seed
@@ -70,6 +70,13 @@ from the OpenROAD flow.
 | model_gain | ≥ 14 dB | 20.02 |  |  |  |  | met, model against pa_core extracted |
 | stability_mu | ≥ 1 | 1.023 | 1.023 | 1.023 | 1.023 | 1.023 | met, pa_core extracted |
 | common_mode_stability | ≤ 1 | 0.9467 | 0.9476 | 0.9462 | 0.9473 | 0.9461 | met, pa_core extracted |
+| core_lv_vgs_peak | ≤ 1.6 V | 1.459 | 1.5 | 1.305 | 1.556 | 1.382 | met, pa_core extracted |
+| core_lv_vgd_peak | ≤ 1.6 V | 1.416 | 1.465 | 1.249 | 1.514 | 1.489 | met, pa_core extracted |
+| core_lv_vds_peak | ≤ 1.8 V | 0.7999 | 0.6154 | 0.6435 | 0.9799 | 0.9757 | met, pa_core extracted |
+| core_hv_vds_peak | ≤ 3 V | 2.023 | 1.96 | 1.757 | 2.223 | 2.051 | met, pa_core extracted |
+| core_hv_vdg_peak | ≤ 3 V | 1.319 | 1.237 | 1.141 | 1.61 | 1.426 | met, pa_core extracted |
+| driver_vds_peak | ≤ 1.8 V | 0.6889 | 0.5355 | 0.5701 | 0.8129 | 0.8312 | met, pa_core extracted |
+| core_band_mu | ≥ 1.1 | 1.209 | 1.256 | 1.263 | 1.161 | 1.168 | met, pa_core extracted |
 
 Verdict of that run: SIGNOFF PASS.
 <!-- end of results -->
@@ -218,7 +225,7 @@ the machine's 8 cores with taskset:
 | trim logic | under 1 s |
 | 8 benches at tt (signoff's own extraction 55 s, then the runs) | 458 s |
 | `make`, whole | 522 s (1,028 s user and 14 s system CPU) |
-| `make plots` | 3.8 s |
+| `make plots` | 3.8 s (7.5 s on commit c8f0186, whose plots read every corner in the CI clone) |
 
 The model bench ran for 373 s from its start and sets the length of the benches step, with
 large_signal (345 s) beside it, so more cores would shorten the step by little. An earlier
@@ -241,11 +248,14 @@ the 30 samples and the nominal runs of trim.
 | `make model-curves` | the model's AM-AM and AM-PM over 46 dB of input power at tt, drawn into doc/model_curves.png (after `make model-corners`) |
 | `make trim-histogram` | the trim code and current of 300 dies through the model, fitted to 30 transistor mismatch samples at tt (about 7.5 minutes with `MODEL_JOBS=2`), recorded in doc/design_notes.rst |
 
-.ci/run installs the Python packages and runs `make test`. On commit 71c0adc, in a fresh clone
-with an empty HOME, it took 1,881 s on 8 cores, both configurations included. Before the
-model, the logic bench and the flow were added and the two large-signal benches became one,
-it took 1,522 s (commit 6c621b2). The added time is mostly the model bench at tt (about 400 s
-of CPU) and its planted fault, which runs it again.
+.ci/run installs the Python packages and runs `make test`. On commit c8f0186, in a fresh clone
+with an empty HOME, it took 2,256 s on 8 cores, both configurations included, which is over
+the specification's aim of 30 minutes. It took 1,881 s on commit 71c0adc. Since then the
+neutralization fault (a rebuild of the drawn core and five small_signal runs) has taken the
+faults check from 208 to 269 s. The eskel rows check took 1,202 s against 1,026 s, although
+the rows added since then run no new simulation, and that difference was not traced. On
+commit 6c621b2, before the model bench at tt (about 400 s of CPU) and its planted fault, CI
+took 1,522 s.
 
 Both signoff/pa_core.toml and signoff/eskel.toml give SIGNOFF PASS: every locked row is met.
 The specification is not complete, though. signoff/pending, which `make test` prints, lists
