@@ -398,7 +398,8 @@ code and ROUND in, output amplitude, gain, output phase and core current out. It
 is a gain expansion followed by a Rapp limit, its AM-PM follows the expansion and the
 compression in dB, and its core current is a straight line in the code. The parameters below
 are fitted by the model bench to the extracted core's drive sweep and held-code currents at
-each corner (``make model-corners``, outside CI, on the commit named in the table). CI
+each corner (``make model-corners``, outside CI, on commit 71c0adc, whose circuits differ from
+those of the summary's commit in one comment only). CI
 compares the model with the transistors at tt only, at the 1 dB compression input (row
 model_agreement). At ss_hot and ff_hot the transistors never compress by 1 dB up to the rated
 drive, so there is no comparison point there.
