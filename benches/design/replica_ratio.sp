@@ -1,7 +1,7 @@
 Eskel replica over core current and reference copy over IREF at code 16
 .include circuits/eskel.sp
 .param iref=100u t_pa=0
-.csparam iref={iref}
+.csparam iref_source={iref}                                  $ the node iref names a vector once saved
 
 .include benches/lib/supplies.inc
 
@@ -61,7 +61,7 @@ XRrc5d rc4 ref_bottom 0 rppd w=2u l=5.92u
 
 .option method=gear reltol=1e-4
 .control
-save i(vvdd_pa) i(vvdd_pa_ref) i(vcopy) i(vref_copy) v(vdd_pa_ref) v(xdut.v_sense) v(xdut.v_ref)
+save i(vvdd_pa) i(vvdd_pa_ref) i(vcopy) i(vref_copy) v(vdd_pa_ref) v(xdut.v_sense) v(xdut.v_ref) v(iref)
 tran 5n 3u 0 5n
 let points = length(time)
 echo "points = $&points"
@@ -72,6 +72,7 @@ meas tran v_top avg v(vdd_pa_ref) from=2.5u to=3u
 meas tran i_ref_pin avg i(vvdd_pa_ref) from=2.5u to=3u
 meas tran v_sense avg v(xdut.v_sense) from=2.5u to=3u
 meas tran v_ref avg v(xdut.v_ref) from=2.5u to=3u
+meas tran iref_pin_v avg v(iref) from=2.5u to=3u
 let core_ma = -1000*i_core
 let replica_ma = 1000*i_replica
 let vdd_pa_ref_ma = -1000*i_ref_pin
@@ -81,10 +82,10 @@ let sense_minus_ref_mv = 1000*(v_sense - v_ref)
 * TRIM TARGET
 * The copy is 103 units against the IREF diode's 26. The target is the core current at which
 * V_SENSE meets V_REF, with the replica ratio held.
-let copy_over_iref = i_copy / iref
+let copy_over_iref = i_copy / iref_source
 let copy_error_pct = 100 * (copy_over_iref / (103 / 26) - 1)
 let target_ma = core_ma * (v_top - v_ref) / (v_top - v_sense)
-let target_error_pct = 100 * (target_ma / (200e3 * iref) - 1)
+let target_error_pct = 100 * (target_ma / (200e3 * iref_source) - 1)
 echo "core_ma = $&core_ma"
 echo "replica_ma = $&replica_ma"
 echo "vdd_pa_ref_ma = $&vdd_pa_ref_ma"
@@ -94,5 +95,6 @@ echo "copy_over_iref = $&copy_over_iref"
 echo "copy_error_pct = $&copy_error_pct"
 echo "target_ma = $&target_ma"
 echo "target_error_pct = $&target_error_pct"
+echo "iref_pin = $&iref_pin_v"
 .endc
 .end
