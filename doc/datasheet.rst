@@ -385,10 +385,11 @@ IREF pin
 --------
 
 IREF enters a stacked hv and lv diode in pa_core, so the pin sits at the lv diode's Vgs plus
-one hv Vgs: 1.18 V at tt, 1.32 V at ss_cold, 1.27 V at ss_hot, 1.09 V at ff_cold and 1.04 V at
-ff_hot (schematic). The reference source must hold 100 µA from 1.04 V to 1.32 V. At ss, 1.32 V
-is 0.08 V under VDD_PA_REF at its 1.4 V minimum, so the source needs a rail above VDD_PA_REF.
-The benches use an ideal source.
+one hv Vgs: 1.18 V at tt, 1.32 V at ss_cold, 1.27 V at ss_hot, 1.09 V at ff_cold and 1.03 V at
+ff_hot (``make replica-ratio`` on commit 67d31c6, schematic, code 16 held). The supply ends of
+that run give the same figures, because the pin hangs from IREF alone. The reference source
+must hold 100 µA from 1.03 V to 1.32 V. At ss, 1.32 V is 0.08 V under VDD_PA_REF at its 1.4 V
+minimum, so the source needs a rail above VDD_PA_REF. The benches use an ideal source.
 
 Real-number model
 -----------------

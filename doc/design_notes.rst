@@ -197,8 +197,9 @@ meets V_REF, which puts the core at 200 times IREF.
   1.85% of it from the replica's lv cells, 0.67% from the IREF diode, copy, R_S and R_REF,
   0.56% from the core lv cells and 0.15% or less from the hv devices (replica_ratio, 30
   samples, the other groups' mismatch off, scratch). Forty cells gave 1.44% (scratch).
-* The IREF pin sits at NB plus one hv Vgs, 1.04 V (ff_hot) to 1.32 V (ss_cold), so the
-  reference source must hold its current up to 0.08 V under VDD_PA_REF at ss.
+* The IREF pin sits at NB plus one hv Vgs, 1.03 V (ff_hot) to 1.32 V (ss_cold) in ``make
+  replica-ratio``, so the reference source must hold its current up to 0.08 V under
+  VDD_PA_REF at ss.
 * V_SENSE and V_REF each carry an equal 5 pF MIM, so the comparator's kick is common mode
   (R4).
 
@@ -206,7 +207,9 @@ meets V_REF, which puts the core at 200 times IREF.
 follower-held copies of R_S and R_REF (schematic). Over the five corners and six supply ends
 the copy is within −0.18 to +0.08% of 103/26 IREF, the replica ratio is 0.09907 to 0.09939,
 and the target, the core current at which V_SENSE meets V_REF, is 19.94 to 19.97 mA, −0.16 to
-−0.31% from 200 times IREF.
+−0.31% from 200 times IREF. Run again on commit 67d31c6, with the IREF pin voltage added to its
+printout, it gave the same copy and ratio figures and a target −0.16 to −0.30% from 200 times
+IREF.
 
 Trim DAC
 --------
