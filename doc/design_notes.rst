@@ -933,3 +933,8 @@ Runs are on the schematic unless the row says otherwise.
        (trim) run in a second call into build/signoff/eskel-mismatch
      - ``make SAMPLES=30`` in a fresh clone of f7477f9, stopped at large_signal's third
        sample
+   * - ``make replica-ratio`` stopped at every corner with "argument out of range for divide"
+       once v(iref) was saved
+     - the saved node iref made a vector that hid the control parameter iref
+     - the parameter renamed iref_source
+     - ``make replica-ratio`` before commit 67d31c6
