@@ -343,9 +343,9 @@ thirteen levels from 5 mV to 0.7 V with 1 ns edges. The levels hold 10 to 20 ns,
 where the gain expands, and each is read on its last ten periods.
 
 0.7 V EMF a side is the rated drive. It keeps the core lv gate within its 1.6 V bound at the
-five corners and at the supply crossings of ``make crossings`` (schematic). At 1.0 V the
-output rose by only 0.1 dB, and the core lv Vgs reached 1.62 V at ss, −40 °C with both rails
-at their maximum (schematic).
+five corners (rows core_lv_vgs_peak and core_lv_vgd_peak) and at the supply crossings of
+``make crossings`` (schematic). Driven up to 1.0 V in that run at ss, −40 °C with both rails
+at their maximum, the output rose by only 0.08 dB and the core lv Vgs reached 1.617 V.
 
 Package and decoupling
 ----------------------
