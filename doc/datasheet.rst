@@ -190,7 +190,8 @@ hot-carrier stress of the device follows Vds.
 The kit's model libraries have a switch, SWSOA, that makes the models report a passed bound.
 It stays at its default, off, in every bench. The tightest margin is the core lv Vgs at
 ff_cold, which rests on the neutralization MIMs. Before they were drawn, the extracted core
-reached an lv Vgd of 1.62 V at ff_cold.
+reached an lv Vgd of 1.62 V at ff_cold (large_signal in the CI run of the revision that added
+the layout).
 
 Ports of eskel
 --------------
