@@ -131,6 +131,30 @@ def test_missing_corner_prints_nothing(tmp_path):
 
 
 # TIMING SCRIPT
+# The routed design's parasitics, written by hand for the two flops: 2 fF on the one net.
+TWO_FLOPS_PARASITICS = """*SPEF "IEEE 1481-1998"
+*DESIGN "flow_two_flops"
+*DATE "0"
+*VENDOR "none"
+*PROGRAM "none"
+*VERSION "0"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET first 0.002
+*CONN
+*I first_stage:Q O
+*I second_stage:D I
+*CAP
+1 first_stage:Q 0.002
+*END
+"""
 
 @pytest.fixture(scope="module")
 def two_flops(tmp_path_factory):
@@ -147,7 +171,7 @@ def two_flops(tmp_path_factory):
     result = subprocess.run(["openroad", "-no_init", "-exit", "build.tcl"],
                             cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    shutil.copy(CASES / "flow_two_flops.spef", folder / "6_final.spef")
+    (folder / "6_final.spef").write_text(TWO_FLOPS_PARASITICS)
     return folder
 
 
