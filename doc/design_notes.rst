@@ -938,3 +938,8 @@ Runs are on the schematic unless the row says otherwise.
      - the saved node iref made a vector that hid the control parameter iref
      - the parameter renamed iref_source
      - ``make replica-ratio`` before commit 67d31c6
+   * - ``make coil-q`` said "Nothing to be done" and ran no simulation
+     - its per-Q targets were listed as phony, and make applies no pattern rule to a phony
+       target
+     - the per-Q targets are left off the phony list
+     - ``make -j2 coil-q`` before commit e410b83
