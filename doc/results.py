@@ -1,11 +1,11 @@
 """Writes the README results table from the figures of the last signoff run."""
-import csv
 import json
 import re
 import sys
 import tomllib
-from collections import defaultdict
 from pathlib import Path
+
+from doc.run_records import read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "eskel.toml"
@@ -49,20 +49,6 @@ def netlists(config=CONFIG):
         if bench["name"] == "model":
             words["model"] = f"model against {words['model']}"
     return words
-
-
-def read_values(path):
-    values = defaultdict(lambda: defaultdict(list))
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{path} has no row, where and value columns")
-        for line in reader:
-            corner = line["where"].split()[0] if line["where"].strip() else ""
-            if not corner:
-                raise ValueError(f"{path}: row {line['row']} has no corner")
-            values[line["row"]][corner].append(float(line["value"]))
-    return values
 
 
 def read_pending(path=PENDING):

@@ -13,8 +13,29 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 CELL_HEADER = re.compile(r"^\* (\w+)(, extracted by the project)?\s*$")
 
 
-class RecordError(Exception):
+class RecordError(ValueError):
     pass
+
+
+def read_values(path):
+    """Judged values of a run's values.csv, by row and corner, samples in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is not there")
+    found = defaultdict(lambda: defaultdict(list))
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise RecordError(f"{path} has no row, where and value columns")
+        for line in reader:
+            words = line["where"].split()
+            if not words:
+                raise RecordError(f"{path}: row {line['row']} has no corner")
+            try:
+                found[line["row"]][words[0]].append(float(line["value"]))
+            except ValueError:
+                raise RecordError(f"{path}: row {line['row']} at {line['where']} has no number") from None
+    return found
 
 
 class Run:
@@ -57,28 +78,12 @@ class Run:
         return values[name]
 
     def row_values(self, row):
-        """Judged values of a row from values.csv, by corner, samples in file order."""
+        """Judged values of a row, by corner."""
         path = self.spec / "values.csv"
-        if not path.is_file():
-            raise RecordError(f"{path} is not there")
-        found = defaultdict(list)
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise RecordError(f"{path} has no row, where and value columns")
-            for line in reader:
-                if line["row"] != row:
-                    continue
-                words = line["where"].split()
-                if not words:
-                    raise RecordError(f"{path}: row {row} has no corner")
-                try:
-                    found[words[0]].append(float(line["value"]))
-                except ValueError:
-                    raise RecordError(f"{path}: row {row} at {line['where']} has no number") from None
-        if not found:
+        values = read_values(path)
+        if row not in values:
             raise RecordError(f"{path} has no value of row {row}")
-        return dict(found)
+        return dict(values[row])
 
     def netlists(self, bench, corner="tt"):
         """Cells of the bench's netlist, split into (extracted, schematic), from its cells.spice."""

@@ -79,15 +79,21 @@ def maximum_available_gain(y11, y12, y22):
 
 def minimum_insertion_loss_db(segments, lm, k, q, cc, kp=0.0, omega=OMEGA):
     """Loss of one autotransformer half between conjugate-matched terminations."""
-    y11, y12, y22 = _node_admittances(segments, LOAD, lm, k, q, cc, kp, omega)
-    return -10 * math.log10(maximum_available_gain(y11, y12, y22 - 1 / LOAD))
+    return -10 * math.log10(maximum_available_gain(*_coil_admittances(segments, lm, k, q, cc, kp, omega)))
 
 
 def _node_admittances(segments, load, lm, k, q, cc, kp, omega):
+    if load <= 0:
+        raise TransformerError(f"no such load: {load}")
+    y11, y12, y22 = _coil_admittances(segments, lm, k, q, cc, kp, omega)
+    return y11, y12, y22 + 1 / load
+
+
+def _coil_admittances(segments, lm, k, q, cc, kp, omega):
     if segments not in (1, 2):
         raise TransformerError(f"{segments} primary segments, expected 1 or 2")
-    if load <= 0 or lm <= 0 or q <= 0 or cc < 0 or not -1 < k < 1 or not -1 < kp < 1:
-        raise TransformerError(f"no such network: load {load}, lm {lm}, k {k}, q {q}, cc {cc}, kp {kp}")
+    if lm <= 0 or q <= 0 or cc < 0 or not -1 < k < 1 or not -1 < kp < 1:
+        raise TransformerError(f"no such network: lm {lm}, k {k}, q {q}, cc {cc}, kp {kp}")
     loss = 2 * math.pi * FREQUENCY * lm / q
     winding = complex(loss, omega * lm)
     mutual = 1j * omega * k * lm
@@ -96,7 +102,7 @@ def _node_admittances(segments, load, lm, k, q, cc, kp, omega):
     half = 1j * omega * cc / 2
     y11 = (primary + winding + 2 * mutual) / determinant + 2 * half
     y12 = -(primary + mutual) / determinant - half
-    y22 = primary / determinant + half + 1 / load
+    y22 = primary / determinant + half
     return y11, y12, y22
 
 
