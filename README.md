@@ -28,7 +28,7 @@ IREF -> bias -> trim DAC -> I_B -> VG generator (1/100 lv/hv stack + follower)
 ## Results
 
 The table below is written by `python3 -m doc.results` from the last `signoff run
-signoff/eskel.toml`, the one of .ci/run on commit c8f0186, with pa_core simulated as its merged
+signoff/eskel.toml`, the one of .ci/run on commit 7a8792c, with pa_core simulated as its merged
 extraction (the extracted core; see Layout below) and the other blocks as schematics, with the
 trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
 supply, ground and RF pin of the RF benches. The locked mismatch row draws its 30 fixed-seed
@@ -248,14 +248,14 @@ the 30 samples and the nominal runs of trim.
 | `make model-curves` | the model's AM-AM and AM-PM over 46 dB of input power at tt, drawn into doc/model_curves.png (after `make model-corners`) |
 | `make trim-histogram` | the trim code and current of 300 dies through the model, fitted to 30 transistor mismatch samples at tt (about 7.5 minutes with `MODEL_JOBS=2`), recorded in doc/design_notes.rst |
 
-.ci/run installs the Python packages and runs `make test`. On commit c8f0186, in a fresh clone
-with an empty HOME, it took 2,256 s on 8 cores, both configurations included, which is over
-the specification's aim of 30 minutes. It took 1,881 s on commit 71c0adc. Since then the
-neutralization fault (a rebuild of the drawn core and five small_signal runs) has taken the
-faults check from 208 to 269 s. The eskel rows check took 1,202 s against 1,026 s, although
-the rows added since then run no new simulation, and that difference was not traced. On
-commit 6c621b2, before the model bench at tt (about 400 s of CPU) and its planted fault, CI
-took 1,522 s.
+.ci/run installs the Python packages and runs `make test`. On commit 7a8792c, in a fresh clone
+with an empty HOME, it took 2,154 s on 8 cores, both configurations included, which is over
+the specification's aim of 30 minutes. The eskel rows took 1,182 s and its four planted
+faults 207 s. The same run on commit c8f0186, whose circuits and CI benches are the same, took
+2,256 s (1,202 s and 269 s), so the time moves by about 100 s from run to run. It took
+1,881 s on commit 71c0adc, before the core-band row, the stress rows and the neutralization
+fault (a rebuild of the drawn core and five small_signal runs) were added, and 1,522 s on
+commit 6c621b2, before the model bench at tt (about 400 s of CPU) and its planted fault.
 
 Both signoff/pa_core.toml and signoff/eskel.toml give SIGNOFF PASS: every locked row is met.
 The specification is not complete, though. signoff/pending, which `make test` prints, lists
