@@ -836,6 +836,12 @@ Runs are on the schematic unless the row says otherwise.
      - TopMetal2 drain plates of 179 by 58 um
      - comb of 12 um fingers
      - DRC
+   * - Two TM2.bR spaces, a 2.8 um slot along the cascode comb's north finger over 206 um
+       (P side) and 133 um (N side)
+     - the slot lay between that finger and the vcas bus inside one TopMetal2 shape, which
+       the kit's deck does not check for TM2.bR
+     - the north finger runs on into the bus
+     - a TM2.bR check that includes slots inside one shape, on commit 9598ffa
    * - No Via2 on the 0.4 um gate lines
      - the global cut grid missed narrow overlaps
      - one centred line of cuts where no grid line falls

@@ -76,7 +76,10 @@ Tap combs and neutralization MIMs
 
 Each tap is a TopMetal2 comb of 12 um fingers, one over each drain stripe, joined by a 6.6 um
 bar along the north edge. A plate would need slits (Slt.c.TM2). The drive and cascode MIMs'
-TopMetal2 is a comb too.
+TopMetal2 is a comb too, with 6 um between its 12 um fingers. The cascode comb's north finger
+runs on into the vcas bus, because a slot under 5 um beside a TopMetal2 line wider than 5 um
+over a run of more than 50 um breaks TM2.bR. The kit's KLayout deck checks TM2.bR only
+between separate shapes, so its DRC, and signoff's, passes such a slot inside one shape.
 
 XCnt_p and XCnt_n (25.5 um square, mirror images) sit north of the bars. Every x stripe of a
 side runs on Metal4 and Metal5 past the north bar into a 7 um bus that forms the bottom plate

@@ -468,8 +468,11 @@ def draw_south(d, p_span, n_span):
         cas_west = east - count * 72.8 - (count - 1) * 1.0
         for x1, y1, x2, y2 in cas:
             d.wire('TopMetal1', 'vcas', x1 + 0.44, y1 + 0.44, x2 - 0.44, y2 - 0.44)
-        for top in (-79.0, -97.0, -115.0, -133.0):
-            d.wire('TopMetal2', 'vcas', mx(cas_west + 1.04), top - 12.0, mx(east - 1.04), top)
+        # TopMetal2 comb over the top plates. Its north finger runs on into the vcas bus, so
+        # no slot narrower than 5 um lies along a finger wider than 5 um (TM2.bR); the other
+        # fingers keep 6 um between them.
+        for bottom, top in ((-91.0, BAND[0]), (-109.0, -97.0), (-127.0, -115.0), (-145.0, -133.0)):
+            d.wire('TopMetal2', 'vcas', mx(cas_west + 1.04), bottom, mx(east - 1.04), top)
         d.wire('TopMetal2', 'vcas', mx(cas_west + 1.04), -145.0, mx(cas_west + 13.04), BAND[1])
         for layer in ('Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2'):
             d.wire(layer, 'vcas', mx(VCAS_EDGE[0] if layer == 'Metal3' else cas_west + 1.04), BAND[0],
