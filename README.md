@@ -28,7 +28,7 @@ IREF -> bias -> trim DAC -> I_B -> VG generator (1/100 lv/hv stack + follower)
 ## Results
 
 The table below is written by `python3 -m doc.results` from the last `signoff run
-signoff/eskel.toml`, the one of .ci/run on commit 7a8792c, with pa_core simulated as its merged
+signoff/eskel.toml`, the one of .ci/run on commit c62bf20, with pa_core simulated as its merged
 extraction (the extracted core; see Layout below) and the other blocks as schematics, with the
 trim logic co-simulated in Icarus through d_cosim and a bond wire of 1 nH and 0.1 ohm on every
 supply, ground and RF pin of the RF benches. The locked mismatch row draws its 30 fixed-seed
@@ -56,7 +56,7 @@ from the OpenROAD flow.
 | quiescent_power | ≤ 90 mW | 71.38 |  |  |  |  | met, pa_core extracted |
 | bias_loop_stability | ≥ 60 deg | 66.6 | 69.2 | 67.33 | 66.06 | 63.62 | met, pa_core extracted |
 | rin_closed_form | ≤ 3 % | 6.92e-08 |  |  |  |  | met, schematic |
-| model_agreement | ≤ 0.5 dB | 0.03679 |  |  |  |  | met, model against pa_core extracted |
+| model_agreement | ≤ 0.5 dB | 0.03678 |  |  |  |  | met, model against pa_core extracted |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | met, RTL and model in Icarus |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | met, RTL and model in Icarus |
 | flow_setup_slow | ≥ 0 ns | 48.5 |  |  |  |  | met, routed by OpenROAD |
@@ -72,7 +72,7 @@ from the OpenROAD flow.
 | common_mode_stability | ≤ 1 | 0.9467 | 0.9476 | 0.9462 | 0.9473 | 0.9461 | met, pa_core extracted |
 | core_lv_vgs_peak | ≤ 1.6 V | 1.459 | 1.5 | 1.305 | 1.556 | 1.382 | met, pa_core extracted |
 | core_lv_vgd_peak | ≤ 1.6 V | 1.416 | 1.465 | 1.249 | 1.514 | 1.489 | met, pa_core extracted |
-| core_lv_vds_peak | ≤ 1.8 V | 0.7999 | 0.6154 | 0.6435 | 0.9799 | 0.9757 | met, pa_core extracted |
+| core_lv_vds_peak | ≤ 1.8 V | 0.7999 | 0.6154 | 0.6435 | 0.9799 | 0.9756 | met, pa_core extracted |
 | core_hv_vds_peak | ≤ 3 V | 2.023 | 1.96 | 1.757 | 2.223 | 2.051 | met, pa_core extracted |
 | core_hv_vdg_peak | ≤ 3 V | 1.319 | 1.237 | 1.141 | 1.61 | 1.426 | met, pa_core extracted |
 | driver_vds_peak | ≤ 1.8 V | 0.6889 | 0.5355 | 0.5701 | 0.8129 | 0.8312 | met, pa_core extracted |
@@ -122,7 +122,7 @@ signoff/pa_core.toml` in the same CI run as the table above, on the extracted co
 
 | Check or row | Result |
 |---|---|
-| DRC, kit's KLayout deck | pass, 0 errors |
+| DRC, kit's KLayout deck | pass, 0 errors (the deck checks TM2.bR between separate shapes only; layout notes, "Tap combs and neutralization MIMs") |
 | LVS, Magic and netgen | pass, 188 devices and 19 ports |
 | Extraction | 4,594 MOS fingers merged into 145 devices, 652 capacitors, 15.5 pF of wiring |
 | psat_extracted (at least 16 dBm) | tt 21.42, ss_cold 20.64, ss_hot 19.39, ff_cold 22.73, ff_hot 21.93 dBm |
@@ -248,11 +248,13 @@ the 30 samples and the nominal runs of trim.
 | `make model-curves` | the model's AM-AM and AM-PM over 46 dB of input power at tt, drawn into doc/model_curves.png (after `make model-corners`) |
 | `make trim-histogram` | the trim code and current of 300 dies through the model, fitted to 30 transistor mismatch samples at tt (about 7.5 minutes with `MODEL_JOBS=2`), recorded in doc/design_notes.rst |
 
-.ci/run installs the Python packages and runs `make test`. On commit 7a8792c, in a fresh clone
-with an empty HOME, it took 2,154 s on 8 cores, both configurations included, which is over
-the specification's aim of 30 minutes. The eskel rows took 1,182 s and its four planted
-faults 207 s. The same run on commit c8f0186, whose circuits and CI benches are the same, took
-2,256 s (1,202 s and 269 s), so the time moves by about 100 s from run to run. It took
+.ci/run installs the Python packages and runs `make test`. On commit c62bf20, in a fresh clone
+with an empty HOME, it took 1,739 s on 8 cores, both configurations included, 61 s under the
+specification's aim of 30 minutes. The eskel rows took 962 s and its four planted faults
+207 s. The same run took 2,154 s (1,182 s and 207 s) on commit 7a8792c and 2,256 s (1,202 s
+and 269 s) on commit c8f0186, whose circuits and CI benches differ from c62bf20's only in a
+TopMetal2 slot of the drawn core, so the time moves by up to 520 s from run to run and the
+aim is not held with a margin. It took
 1,881 s on commit 71c0adc, before the core-band row, the stress rows and the neutralization
 fault (a rebuild of the drawn core and five small_signal runs) were added, and 1,522 s on
 commit 6c621b2, before the model bench at tt (about 400 s of CPU) and its planted fault.
