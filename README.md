@@ -251,13 +251,14 @@ the 30 samples and the nominal runs of trim.
 .ci/run installs the Python packages and runs `make test`. On commit c62bf20, in a fresh clone
 with an empty HOME, it took 1,739 s on 8 cores, both configurations included, 61 s under the
 specification's aim of 30 minutes. The eskel rows took 962 s and its four planted faults
-207 s. The same run took 2,154 s (1,182 s and 207 s) on commit 7a8792c and 2,256 s (1,202 s
-and 269 s) on commit c8f0186, whose circuits and CI benches differ from c62bf20's only in a
-TopMetal2 slot of the drawn core, so the time moves by up to 520 s from run to run and the
-aim is not held with a margin. It took
-1,881 s on commit 71c0adc, before the core-band row, the stress rows and the neutralization
-fault (a rebuild of the drawn core and five small_signal runs) were added, and 1,522 s on
-commit 6c621b2, before the model bench at tt (about 400 s of CPU) and its planted fault.
+207 s. The same run took 2,154 s (1,182 s and 207 s) on commit 7a8792c, whose circuits and CI
+benches differ from c62bf20's only in a TopMetal2 slot of the drawn core, and 2,256 s (1,202 s
+and 269 s) on commit c8f0186, which also had the slot and whose transformer bench computed
+its least-loss figure another way with the same printed figures. The time therefore moves by
+up to 520 s from run to run, and the aim is not held with a margin. It took 1,881 s on commit
+71c0adc, before the core-band row, the stress rows and the neutralization fault (a rebuild of
+the drawn core and five small_signal runs) were added, and 1,522 s on commit 6c621b2, before
+the model bench at tt (about 400 s of CPU) and its planted fault.
 
 Both signoff/pa_core.toml and signoff/eskel.toml give SIGNOFF PASS: every locked row is met.
 The specification is not complete, though. signoff/pending, which `make test` prints, lists
